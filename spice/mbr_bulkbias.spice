@@ -16,21 +16,21 @@ XMcp nd VG VDD VDD sg13_lv_pmos w=5u l=15u ng=1
 XMnd nd nd VSS VSS sg13_lv_nmos w=4u l=20u ng=1
 XMsb VBP nd VSS VSS sg13_lv_nmos w=4u l=20u ng=1
 * RSB: 0.5 uA x 480 k = 0.24 V of forward bias at tt: below 0.30 V with spread, trim
-* and start-up overshoot (the specification's 0.3 V bound); 16 rppd units of 30 k
-XRsb1 VS rsb1 VSS rppd w=1u l=114u b=0
-XRsb2 rsb1 rsb2 VSS rppd w=1u l=114u b=0
-XRsb3 rsb2 rsb3 VSS rppd w=1u l=114u b=0
-XRsb4 rsb3 rsb4 VSS rppd w=1u l=114u b=0
-XRsb5 rsb4 rsb5 VSS rppd w=1u l=114u b=0
-XRsb6 rsb5 rsb6 VSS rppd w=1u l=114u b=0
-XRsb7 rsb6 rsb7 VSS rppd w=1u l=114u b=0
-XRsb8 rsb7 rsb8 VSS rppd w=1u l=114u b=0
-XRsb9 rsb8 rsb9 VSS rppd w=1u l=114u b=0
-XRsb10 rsb9 rsb10 VSS rppd w=1u l=114u b=0
-XRsb11 rsb10 rsb11 VSS rppd w=1u l=114u b=0
-XRsb12 rsb11 rsb12 VSS rppd w=1u l=114u b=0
-XRsb13 rsb12 rsb13 VSS rppd w=1u l=114u b=0
-XRsb14 rsb13 rsb14 VSS rppd w=1u l=114u b=0
-XRsb15 rsb14 rsb15 VSS rppd w=1u l=114u b=0
-XRsb16 rsb15 VBP VSS rppd w=1u l=114u b=0
+* and start-up overshoot (the specification's 0.3 V bound); 16 rppd units of 30.1 k (482 k)
+XRsb1 VS rsb1 VSS rppd w=1u l=117u b=0
+XRsb2 rsb1 rsb2 VSS rppd w=1u l=117u b=0
+XRsb3 rsb2 rsb3 VSS rppd w=1u l=117u b=0
+XRsb4 rsb3 rsb4 VSS rppd w=1u l=117u b=0
+XRsb5 rsb4 rsb5 VSS rppd w=1u l=117u b=0
+XRsb6 rsb5 rsb6 VSS rppd w=1u l=117u b=0
+XRsb7 rsb6 rsb7 VSS rppd w=1u l=117u b=0
+XRsb8 rsb7 rsb8 VSS rppd w=1u l=117u b=0
+XRsb9 rsb8 rsb9 VSS rppd w=1u l=117u b=0
+XRsb10 rsb9 rsb10 VSS rppd w=1u l=117u b=0
+XRsb11 rsb10 rsb11 VSS rppd w=1u l=117u b=0
+XRsb12 rsb11 rsb12 VSS rppd w=1u l=117u b=0
+XRsb13 rsb12 rsb13 VSS rppd w=1u l=117u b=0
+XRsb14 rsb13 rsb14 VSS rppd w=1u l=117u b=0
+XRsb15 rsb14 rsb15 VSS rppd w=1u l=117u b=0
+XRsb16 rsb15 VBP VSS rppd w=1u l=117u b=0
 .ends mbr_bulkbias

@@ -1,0 +1,158 @@
+"""Box TC and the trim-code picker (architecture, section "Model and picker").
+
+The core gives (architecture, section "How it works")
+
+    Vref(T, code) = (R3 / R2(code)) VEB(T) + (R3 / R1) VT ln 8,
+    R2(code)      = R2c (1 + (code - 15.5) * 0.0039),   code 0..31,
+
+so with g(code) = 1 / (1 + (code - 15.5) * 0.0039)
+
+    Vref(T, code) = A(T) g(code) + B(T),   A = (R3 / R2c) VEB,   B = (R3 / R1) VT ln 8.
+
+Readings at two temperatures and two distinct codes give A and B at both temperatures (a
+2 x 2 linear solve at each). A is carried over the range in the Tsividis form of VEB,
+
+    A(T) = a [VG0 - (VG0 - VEB0) T / T0 - (eta - m) VT ln(T / T0)],
+
+with T0 the lower reading temperature, a and VEB0 solved from A's two values, and VG0, eta
+and m typed in (estimates, see pick). B is kept linear through its two values: that
+reproduces all four readings exactly, and for a B that is truly PTAT it is the same line;
+a least-squares PTAT line through 0 K would instead push any flat part of B (an offset's
+share) into a wrong slope. The predicted curves on a 5 C grid from -40 to 125 C give each
+code's box TC, and the code with the least wins.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+TRIM_STEP = 0.0039  # relative R2 change a code (architecture, section "How it works")
+TRIM_CENTRE = 15.5  # R2(code) = R2c at this code
+CODES = tuple(range(32))
+GRID_C = tuple(float(t) for t in range(-40, 126, 5))  # the row's range, on a 5 C grid
+
+KELVIN = 273.15
+BOLTZMANN = 1.380649e-23  # J/K
+CHARGE = 1.602176634e-19  # C
+
+# The kit's VBIC card for npn13G2 gives ea = 1.056 V (the activation energy of IS, which is
+# VG0 in the Tsividis form) and xis = 2.30 (its temperature exponent, which is eta): both
+# typed in here as estimates, not fitted.
+VG0 = 1.056  # V
+# eta: the temperature exponent of a bipolar's saturation current, 3.5 as an estimate for a
+# bipolar at constant collector current (the kit's card says 2.30 for npn13G2).
+ETA = 3.5
+# m: the collector current's own exponent, Ic ~ T^m. Q1 here carries VT ln 8 / R1, roughly
+# PTAT, so m = 1 and the curvature term goes with eta - 1: an estimate (R1's own TC is left out).
+CURRENT_EXPONENT = 1.0
+
+
+class PickerError(ValueError):
+    """Readings or a curve that can't be used."""
+
+
+def thermal_voltage(temp_k):
+    return BOLTZMANN * np.asarray(temp_k, float) / CHARGE
+
+
+def trim_gain(code):
+    """g(code) = R2c / R2(code)."""
+    return 1.0 / (1.0 + (np.asarray(code, float) - TRIM_CENTRE) * TRIM_STEP)
+
+
+def box_tc_ppm(temps_c, vrefs):
+    """(Vmax - Vmin) / (Vmean (Tmax - Tmin)) * 1e6, in ppm/C. Temperatures strictly increasing,
+    three points or more, all finite."""
+    temps, values = np.asarray(temps_c, float), np.asarray(vrefs, float)
+    if temps.ndim != 1 or temps.shape != values.shape:
+        raise PickerError(f"{temps.size} temperatures against {values.size} values")
+    if temps.size < 3:
+        raise PickerError(f"{temps.size} points; box TC needs three or more")
+    if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(values))):
+        raise PickerError("a temperature or value is NaN or infinite")
+    if np.any(np.diff(temps) <= 0):
+        raise PickerError("the temperatures are not strictly increasing (unsorted or repeated)")
+    mean = values.mean()
+    if mean <= 0:
+        raise PickerError(f"the mean value {mean:g} is not positive")
+    return float((values.max() - values.min()) / (mean * (temps[-1] - temps[0])) * 1e6)
+
+
+@dataclass(frozen=True)
+class Pick:
+    code: int
+    tc_ppm: float  # predicted box TC at that code
+    temps_c: np.ndarray  # the grid
+    predicted: np.ndarray  # Vref, shape (32 codes, grid)
+    tc_by_code: np.ndarray  # predicted box TC of each code
+    a: float  # the Tsividis fit of A
+    veb0: float  # VEB at the lower reading temperature, as the fit sees it
+    b_at_0k: float  # B's line at 0 K, against B at T0: 0 for a pure PTAT B
+
+    def curve(self, code):
+        return self.predicted[code]
+
+
+def _readings(readings):
+    """{(temp_c, code): volts} from a mapping or from (temp_c, code, volts) triples, checked."""
+    items = readings.items() if hasattr(readings, "items") else (((t, c), v) for t, c, v in readings)
+    table = {}
+    for (temp, code), volts in items:
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 31:
+            raise PickerError(f"code {code!r} is not an integer from 0 to 31")
+        temp, volts = float(temp), float(volts)
+        if not (math.isfinite(temp) and math.isfinite(volts)):
+            raise PickerError(f"the reading at {temp} C, code {code} is NaN or infinite")
+        if volts <= 0:
+            raise PickerError(f"the reading at {temp:g} C, code {code} is {volts:g} V, not positive")
+        if (temp, int(code)) in table:
+            raise PickerError(f"two readings at {temp:g} C, code {code}")
+        table[temp, int(code)] = volts
+    temps = sorted({temp for temp, _ in table})
+    codes = sorted({code for _, code in table})
+    if len(temps) != 2 or len(codes) != 2 or len(table) != 4:
+        raise PickerError(f"{len(table)} readings at {len(temps)} temperatures and {len(codes)} codes; "
+                          "the picker needs two temperatures by two distinct codes")
+    return table, temps, codes
+
+
+def solve_ab(v_first, v_second, code_first, code_second):
+    """A and B at one temperature from V = A g(code) + B at two codes."""
+    g1, g2 = trim_gain(code_first), trim_gain(code_second)
+    a_value = (v_first - v_second) / (g1 - g2)
+    return float(a_value), float(v_first - a_value * g1)
+
+
+def pick(readings, eta=ETA, vg0=VG0, current_exponent=CURRENT_EXPONENT, grid_c=GRID_C):
+    """The code with the least predicted box TC over grid_c, from four readings
+    {(temp_c, code): vref} at two temperatures and two distinct codes (27 and 125 C, codes 16
+    and 0 by default in the bench). Raises PickerError on readings that can't be used."""
+    table, (t_low, t_high), (c1, c2) = _readings(readings)
+    a0, b0 = solve_ab(table[t_low, c1], table[t_low, c2], c1, c2)
+    a1, b1 = solve_ab(table[t_high, c1], table[t_high, c2], c1, c2)
+    if a0 <= 0 or a1 <= 0:
+        raise PickerError(f"A = (R3/R2c) VEB comes out {a0:g} V at {t_low:g} C and {a1:g} V at {t_high:g} C; "
+                          "it must be positive: the readings don't follow the trim")
+    if b0 <= 0 or b1 <= 0:
+        raise PickerError(f"B = (R3/R1) VT ln 8 comes out {b0:g} V at {t_low:g} C and {b1:g} V at {t_high:g} C; "
+                          "it must be positive")
+
+    # Tsividis: A(T) = a [VG0 - (VG0 - VEB0) T/T0 - k VT ln(T/T0)], k = eta - m, so that
+    # A(T0) = a VEB0 and A(T1) = a [VG0 (1 - T1/T0) - k VT1 ln(T1/T0)] + A(T0) T1/T0.
+    T0, T1 = t_low + KELVIN, t_high + KELVIN
+    k = eta - current_exponent
+    shape = vg0 * (1 - T1 / T0) - k * thermal_voltage(T1) * math.log(T1 / T0)
+    a = (a1 - a0 * T1 / T0) / shape
+    if a <= 0:
+        raise PickerError(f"the Tsividis fit of A gives a = {a:g}: the readings' slope is not a bipolar's")
+    veb0 = a0 / a
+
+    T = np.asarray(grid_c, float) + KELVIN
+    A = a * (vg0 - (vg0 - veb0) * T / T0 - k * thermal_voltage(T) * np.log(T / T0))
+    B = b0 + (b1 - b0) * (T - T0) / (T1 - T0)  # linear through both values
+    predicted = trim_gain(np.array(CODES))[:, None] * A[None, :] + B[None, :]
+    tc = np.array([box_tc_ppm(grid_c, curve) for curve in predicted])
+    best = int(np.argmin(tc))
+    b_at_0k = (b0 - (b1 - b0) * T0 / (T1 - T0)) / b0
+    return Pick(best, float(tc[best]), np.asarray(grid_c, float), predicted, tc, float(a), float(veb0), float(b_at_0k))

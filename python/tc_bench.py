@@ -1,0 +1,280 @@
+"""The tc bench of madbulkref: box TC after trim, at one corner.
+
+signoff runs it once a corner from the project's root, with SIGNOFF_HEADER (models,
+temperature, parameters), SIGNOFF_NETLIST (the cells), SIGNOFF_DIR (its work folder) and
+SIGNOFF_VDD set:
+
+    python3 python/tc_bench.py [--codes 16,0]
+
+1. One ngspice run: a power-up transient (10 us ramp to SIGNOFF_VDD, 150 us) at 27 C and at
+   125 C, at each of two codes (16 and 0 unless told). Each reading is VREF's last sample,
+   taken only where the window check passes (last 20 us within 0.570 to 0.630 V, under 1 mV
+   peak to peak; architecture, section "Benches").
+2. The picker (architecture, section "Model and picker") takes the four readings and picks
+   the code with the least predicted box TC from -40 to 125 C.
+3. A second ngspice run at that code: power-ups at -40 C and at 125 C, checked the same way,
+   then `.dc temp -40 125 5`. The sweep is taken only where every point is within 0.570 to
+   0.630 V and its ends agree with the two power-ups within 1 mV, so that it has followed
+   the working state and not another solution.
+
+It prints `code = N` and `tc_ppm = X` (box TC of the sweep), and exits non-zero when a
+simulation fails or any check does. Two ngspice runs in all: each costs about 3 s of model
+loading before it simulates.
+
+The bench: VDD from a source at SIGNOFF_VDD through 10 ohm; each TRIM pin through 10 kohm
+from 0 V or from that source, per the code's bits (TRIM0 the least); 10 pF on VREF.
+
+What has run: the project's tests drive it with a stand-in for ngspice (its decks, parsing
+and checks). It has not yet run on the macro's own netlist.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from mbr.measures import MeasureError, check_window, read_table, read_tran  # noqa: E402
+from mbr.picker import PickerError, box_tc_ppm, pick  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "madbulkref.spice"
+
+READING_TEMPS = (27, 125)  # C: where the picker's readings are taken
+SWEEP = (-40, 125, 5)  # C: the row's range and the sweep's step
+RAMP = 10e-6  # s: the supply's power-up ramp
+POWERUP = 150e-6  # s: length of a power-up transient (start-up row: settled 40 us after a 10 us ramp)
+TSTEP, TMAX = 0.1e-6, 0.2e-6  # s: print step and fixed largest step
+SUPPLY_R = 10.0  # ohm: the supply's source resistance
+TRIM_R = 10e3  # ohm: each trim pin's drive
+CLOAD = 10e-12  # F: the VREF bus
+AGREE = 1e-3  # V: how far the sweep's ends may sit from the checked power-ups
+VREF_MIN, VREF_MAX = 0.570, 0.630
+
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                    r"unable to open|iteration limit reached|can't find")
+
+
+class BenchError(Exception):
+    """A simulation or a check failed: the bench prints no figure and exits non-zero."""
+
+
+@dataclass(frozen=True)
+class Setup:
+    header: Path
+    netlist: Path
+    top: Path
+    folder: Path
+    vdd: float
+    corner: str
+
+
+def setup_from(env, top=TOP):
+    """The run's files and supply, from signoff's variables."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not env.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    try:
+        vdd = float(env["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {env['SIGNOFF_VDD']!r}") from None
+    if not 0.5 <= vdd <= 2.0:
+        raise BenchError(f"SIGNOFF_VDD = {vdd:g} V is no supply for this macro")
+    setup = Setup(Path(env["SIGNOFF_HEADER"]).resolve(), Path(env["SIGNOFF_NETLIST"]).resolve(), Path(top).resolve(),
+                  Path(env["SIGNOFF_DIR"]).resolve(), vdd, env.get("SIGNOFF_CORNER", ""))
+    for path in (setup.header, setup.netlist, setup.top):
+        if not path.is_file():
+            raise BenchError(f"no such file: {path}")
+    if not setup.folder.is_dir():
+        raise BenchError(f"no such folder: {setup.folder}")
+    return setup
+
+
+def trim_bits(code):
+    """TRIM0..TRIM4 of a code, TRIM0 the least significant bit."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 31:
+        raise BenchError(f"code {code!r} is not an integer from 0 to 31")
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def circuit(setup, code):
+    """The bench around the macro, trimmed to code (changed later by alter)."""
+    v = f"{setup.vdd:g}"
+    lines = [f'.include "{setup.header}"', f'.include "{setup.netlist}"', f'.include "{setup.top}"', "",
+             f"* supply: {v} V through {SUPPLY_R:g} ohm; the PWL ramp serves the power-ups, the DC value the .dc sweep",
+             f"VSUP sup 0 DC {v} PWL(0 0 {RAMP * 1e6:g}u {v})",
+             f"RSUP sup vdd {SUPPLY_R:g}",
+             f"* trim pins: {TRIM_R / 1e3:g} kohm from 0 V or the supply; ETBn's gain is bit n of the code (0 or 1)"]
+    for bit, value in enumerate(trim_bits(code)):
+        lines += [f"ETB{bit} tb{bit} 0 sup 0 {value}", f"RTB{bit} tb{bit} trim{bit} {TRIM_R / 1e3:g}k"]
+    lines += ["XDUT vdd 0 vref trim0 trim1 trim2 trim3 trim4 madbulkref",
+              f"CLOAD vref 0 {CLOAD * 1e12:g}p"]
+    return lines
+
+
+def set_code(code):
+    return [f"alter ETB{bit} gain={value}" for bit, value in enumerate(trim_bits(code))]
+
+
+def powerup(temp, code, file):
+    """Control lines: a power-up at temp and code, its trace written to file (time, vref, vdd, idd)."""
+    return [f"* power-up at {temp:g} C, code {code}", f"option temp={temp:g}", *set_code(code),
+            f"tran {TSTEP * 1e6:g}u {POWERUP * 1e6:g}u 0 {TMAX * 1e6:g}u",
+            "let idd = -i(VSUP)",
+            f"wrdata {file} v(vref) v(vdd) idd",
+            "destroy all"]  # so that a later failed analysis can't leave this plot to be written again
+
+
+def deck(setup, title, code, control):
+    body = [f"* {title}", *circuit(setup, code), "", ".control", "set num_threads=1", "set wr_singlescale",
+            "set wr_vecnames", *control, ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def powerup_file(temp, code):
+    return f"powerup_{'m' if temp < 0 else ''}{abs(temp):g}c_code{code}.txt"
+
+
+def readings_deck(setup, codes):
+    """The first run: power-ups at both reading temperatures and both codes."""
+    files, control = {}, []
+    for temp in READING_TEMPS:
+        for code in codes:
+            files[temp, code] = powerup_file(temp, code)
+            control += powerup(temp, code, files[temp, code])
+    title = f"madbulkref tc bench, readings at {READING_TEMPS[0]} and {READING_TEMPS[1]} C, codes {codes[0]} and {codes[1]}"
+    return deck(setup, title, codes[0], control), files
+
+
+SWEEP_FILE = "sweep_dc.txt"
+
+
+def sweep_deck(setup, code):
+    """The second run: checked power-ups at both ends of the range, then the .dc sweep."""
+    low, high, step = SWEEP
+    files = {low: powerup_file(low, code), high: powerup_file(high, code)}
+    control = powerup(low, code, files[low]) + powerup(high, code, files[high])
+    control += [f"* the sweep, at code {code}", f"dc temp {low} {high} {step}", f"wrdata {SWEEP_FILE} v(vref)", "destroy all"]
+    return deck(setup, f"madbulkref tc bench, -40 to 125 C at code {code}", code, control), files
+
+
+def run_ngspice(deck_path):
+    """ngspice -b on one thread, in the deck's folder; the log is returned. A non-zero exit
+    or an error in the log raises BenchError (ngspice exits 0 after many failures)."""
+    log = deck_path.with_suffix(".log")
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=stream,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    found = [line.strip() for line in text.splitlines() if ERRORS.search(line)]
+    if done.returncode or found:
+        raise BenchError(f"ngspice on {deck_path.name} ({log}): " + ("; ".join(found[:3]) or f"exit code {done.returncode}"))
+    return text
+
+
+def simulate(setup, name, text, files, runner):
+    """Write the deck, clear the outputs it will write, and run it."""
+    for file in files:
+        (setup.folder / file).unlink(missing_ok=True)
+    path = setup.folder / name
+    path.write_text(text)
+    runner(path)
+
+
+def checked_powerup(path, what):
+    """VREF's last sample of a power-up whose window check passed."""
+    try:
+        trace = read_tran(path)
+        if abs(trace.time[-1] - POWERUP) > 1e-3 * POWERUP:
+            raise BenchError(f"{what}: the transient stops at {trace.time[-1] * 1e6:g} us, not {POWERUP * 1e6:g} us")
+        window = check_window(trace.time, trace.vref)
+    except MeasureError as error:
+        raise BenchError(f"{what}: {error}") from None
+    if not window.ok:
+        raise BenchError(f"{what}: {window.why()}")
+    return float(trace.vref[-1])
+
+
+def read_sweep(path, ends):
+    """The .dc sweep's temperatures and VREF, checked against the range and the power-ups at both ends."""
+    low, high, step = SWEEP
+    try:
+        table = read_table(path, columns=2)
+    except MeasureError as error:
+        raise BenchError(f"the sweep: {error}") from None
+    temps, vref = table.column(0), table.column(1)
+    grid = np.arange(low, high + step / 2, step, dtype=float)
+    if temps.shape != grid.shape or not np.allclose(temps, grid, atol=1e-6):
+        raise BenchError(f"the sweep holds {temps.size} temperatures, not {low} to {high} C in steps of {step}")
+    outside = [f"{t:g} C: {v:.4f} V" for t, v in zip(temps, vref) if not VREF_MIN <= v <= VREF_MAX]
+    if outside:
+        raise BenchError(f"the sweep leaves {VREF_MIN:.3f} to {VREF_MAX:.3f} V at " + ", ".join(outside[:4]))
+    for temp, index in ((low, 0), (high, -1)):
+        if abs(vref[index] - ends[temp]) > AGREE:
+            raise BenchError(f"the sweep gives {vref[index]:.5f} V at {temp:g} C, the power-up {ends[temp]:.5f} V: "
+                             f"more than {AGREE * 1e3:g} mV apart, so the sweep is not on the working state")
+    return temps, vref
+
+
+def codes_argument(text):
+    try:
+        codes = [int(part) for part in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not two codes: {text!r}") from None
+    if len(codes) != 2 or codes[0] == codes[1] or not all(0 <= code <= 31 for code in codes):
+        raise argparse.ArgumentTypeError(f"two distinct codes from 0 to 31, not {text!r}")
+    return codes
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="tc_bench.py", description="madbulkref's tc bench at one corner")
+    parser.add_argument("--codes", type=codes_argument, default=[16, 0], help="the two reading codes (16,0)")
+    parser.add_argument("--eta", type=float, help="the picker's eta (its default unless given)")
+    parser.add_argument("--top", default=str(TOP), help="the top subcircuit's file")
+    return parser.parse_args(argv)
+
+
+def run(setup, codes, runner=run_ngspice, eta=None, out=sys.stdout):
+    """The whole bench. Returns (code, tc_ppm); raises BenchError."""
+    text, files = readings_deck(setup, codes)
+    simulate(setup, "tc_readings.sp", text, files.values(), runner)
+    readings = {}
+    for (temp, code), file in files.items():
+        readings[temp, code] = checked_powerup(setup.folder / file, f"the power-up at {temp:g} C, code {code}")
+        print(f"tc_bench: reading at {temp:g} C, code {code}: VREF {readings[temp, code]:.6f} V", file=out)
+    try:
+        picked = pick(readings) if eta is None else pick(readings, eta=eta)
+    except PickerError as error:
+        raise BenchError(f"the picker: {error}") from None
+    print(f"tc_bench: the picker predicts {picked.tc_ppm:.2f} ppm/C at code {picked.code}", file=out)
+
+    text, files = sweep_deck(setup, picked.code)
+    simulate(setup, "tc_sweep.sp", text, [*files.values(), SWEEP_FILE], runner)
+    ends = {temp: checked_powerup(setup.folder / file, f"the power-up at {temp:g} C, code {picked.code}")
+            for temp, file in files.items()}
+    temps, vref = read_sweep(setup.folder / SWEEP_FILE, ends)
+    return picked.code, box_tc_ppm(temps, vref)
+
+
+def main(argv=None, env=None, runner=run_ngspice, out=None):
+    out = out or sys.stdout
+    args = arguments(argv)
+    try:
+        setup = setup_from(os.environ if env is None else env, top=args.top)
+        code, tc = run(setup, args.codes, runner, args.eta, out)
+    except BenchError as error:
+        print(f"tc_bench: failed: {error}", file=sys.stderr)
+        return 1
+    print(f"code = {code}", file=out)
+    print(f"tc_ppm = {tc:.6g}", file=out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

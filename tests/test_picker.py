@@ -1,0 +1,351 @@
+"""Tests of box TC, the trim picker and the tc bench's driver (its decks and parsing; no simulation)."""
+
+import io
+import re
+import stat
+
+import numpy as np
+import pytest
+
+import tc_bench
+from mbr import picker
+from mbr.picker import PickerError, box_tc_ppm, pick, trim_gain
+
+T0 = 27.0 + picker.KELVIN
+
+
+def truth(temp_c, code, b, a=0.53, veb0=0.70, vg0=picker.VG0, eta=picker.ETA, m=picker.CURRENT_EXPONENT):
+    """A made-up core: V = A(T) g(code) + b T, with A in the Tsividis form."""
+    T = np.asarray(temp_c, float) + picker.KELVIN
+    A = a * (vg0 - (vg0 - veb0) * T / T0 - (eta - m) * picker.thermal_voltage(T) * np.log(T / T0))
+    return A * trim_gain(code) + b * T
+
+
+def b_for(code, **kwargs):
+    """The PTAT slope that cancels A's slope near 42 C at this code: its zero-TC code."""
+    A = truth([37.0, 47.0], picker.TRIM_CENTRE, b=0.0, **kwargs)
+    return -(A[1] - A[0]) / 10 * float(trim_gain(code))
+
+
+def readings(b, codes=(16, 0), temps=(27, 125), **kwargs):
+    return {(t, c): float(truth(t, c, b, **kwargs)) for t in temps for c in codes}
+
+
+def best_code(b, **kwargs):
+    tcs = [box_tc_ppm(picker.GRID_C, truth(picker.GRID_C, code, b, **kwargs)) for code in range(32)]
+    return int(np.argmin(tcs)), tcs
+
+
+# ----------------------------------------------------------------------------- box TC and trim
+
+
+def test_box_tc_of_a_line():
+    temps = np.arange(-40.0, 126.0, 5.0)
+    values = 0.6 + 1e-5 * temps  # 1.65 mV over 165 C about a mean of 0.600425 V
+    expected = 1.65e-3 / (0.600425 * 165) * 1e6
+    assert box_tc_ppm(temps, values) == pytest.approx(expected, rel=1e-9)
+    assert box_tc_ppm(temps, values[::-1]) == pytest.approx(expected, rel=1e-9)  # falling: the same
+
+
+def test_box_tc_of_a_bow():
+    temps = np.array([-40.0, 42.5, 125.0])
+    assert box_tc_ppm(temps, [0.600, 0.601, 0.600]) == pytest.approx(1e-3 / (0.600333333 * 165) * 1e6, rel=1e-6)
+    assert box_tc_ppm(temps, [0.601, 0.600, 0.601]) == pytest.approx(1e-3 / (0.600666667 * 165) * 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("temps, values", [
+    ([27, 125], [0.6, 0.601]),  # two points
+    ([125, 27, -40], [0.6, 0.6, 0.601]),  # unsorted
+    ([-40, 27, 27, 125], [0.6, 0.6, 0.6, 0.601]),  # repeated
+    ([-40, 27, 125], [0.6, float("nan"), 0.601]),  # NaN
+    ([-40, float("nan"), 125], [0.6, 0.6, 0.601]),
+    ([-40, 27, 125], [0.6, 0.601]),  # lengths differ
+])
+def test_box_tc_refuses(temps, values):
+    with pytest.raises(PickerError):
+        box_tc_ppm(temps, values)
+
+
+def test_trim_gain():
+    assert trim_gain(15.5) == pytest.approx(1.0)
+    assert trim_gain(0) == pytest.approx(1 / (1 - 0.06045))
+    assert trim_gain(31) == pytest.approx(1 / (1 + 0.06045))
+    assert trim_gain(16) == pytest.approx(1 / 1.00195)  # code 16: R2 0.2% over the centre
+
+
+# ----------------------------------------------------------------------------- the picker
+
+
+@pytest.mark.parametrize("target", [9, 24, 3])
+@pytest.mark.parametrize("codes", [(16, 0), (0, 16), (31, 5), (20, 21)])
+def test_picks_the_known_best_code(target, codes):
+    b = b_for(target)
+    best, tcs = best_code(b)
+    assert best == target  # the made-up core's own best code, by brute force over its true curves
+    assert sorted(tcs)[1] > tcs[best] + 0.3  # and a clear one
+    result = pick(readings(b, codes))
+    assert result.code == target
+    assert result.tc_ppm == pytest.approx(tcs[target], rel=1e-6)
+    # the same form as the made-up core, so the predicted curves are the true ones
+    assert result.curve(target) == pytest.approx(truth(picker.GRID_C, target, b), abs=1e-9)
+    assert result.veb0 == pytest.approx(0.70, rel=1e-9) and result.a == pytest.approx(0.53, rel=1e-9)
+
+
+def test_readings_as_triples_in_any_order():
+    b = b_for(9)
+    triples = [(t, c, v) for (t, c), v in readings(b).items()][::-1]
+    assert pick(triples).code == 9
+
+
+def test_picker_with_the_cards_eta_given():
+    b = b_for(9, eta=2.3)
+    assert best_code(b, eta=2.3)[0] == 9
+    assert pick(readings(b, eta=2.3), eta=2.3).code == 9
+
+
+@pytest.mark.xfail(strict=True, reason="a listed miss: with its default eta of 3.5, the picker misses a core whose "
+                   "curvature follows the kit card's xis of 2.30 by two codes (7 for 9), about 4.7 ppm/C lost; "
+                   "the eta to use is open")
+def test_picker_default_eta_on_a_core_with_the_cards_eta():
+    b = b_for(9, eta=2.3)
+    assert pick(readings(b, eta=2.3)).code == best_code(b, eta=2.3)[0]
+
+
+def test_a_pure_ptat_b_meets_0_k():
+    assert pick(readings(b_for(9))).b_at_0k == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda r: {**r, (27, 16): float("nan")},
+    lambda r: {**r, (27, 16): float("inf")},
+    lambda r: {**r, (27, 16): 0.0},
+    lambda r: {k: v for k, v in r.items() if k != (125, 0)},  # three readings
+    lambda r: {**r, (85, 16): 0.6},  # a third temperature
+    lambda r: {**r, (27, 5): 0.6},  # a third code
+    lambda r: {(t, 32 if c == 0 else c): v for (t, c), v in r.items()},  # code out of range
+    lambda r: {(t, -1 if c == 0 else c): v for (t, c), v in r.items()},
+    lambda r: {(t, 16.0 if c == 16 else c): v for (t, c), v in r.items()},  # not an integer
+    lambda r: {(t, True if c == 0 else c): v for (t, c), v in r.items()},
+    lambda r: {(t, 16 if c == 0 else 0): v for (t, c), v in r.items()},  # codes swapped: A comes out negative
+    lambda r: {(t, c): v for (t, c), v in zip([(27, 16), (27, 0), (125, 0), (125, 16)], r.values())},  # mixed at 125
+])
+def test_garbled_readings_fail(garble):
+    with pytest.raises(PickerError):
+        pick(garble(readings(b_for(9))))
+
+
+def test_two_readings_at_one_point_fail():
+    triples = [(t, c, v) for (t, c), v in readings(b_for(9)).items()]
+    with pytest.raises(PickerError, match="two readings"):
+        pick(triples[:3] + [triples[0]])
+
+
+# ----------------------------------------------------------------------------- the tc bench's driver
+
+
+@pytest.fixture
+def setup(tmp_path):
+    for name in ("header.spice", "cells.spice", "top.spice"):
+        (tmp_path / name).write_text(f"* {name}\n")
+    (tmp_path / "run").mkdir()
+    env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+           "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "tt"}
+    return env, tmp_path / "top.spice"
+
+
+@pytest.mark.parametrize("code, bits", [(16, [0, 0, 0, 0, 1]), (0, [0] * 5), (1, [1, 0, 0, 0, 0]), (5, [1, 0, 1, 0, 0]),
+                                        (31, [1] * 5), (22, [0, 1, 1, 0, 1])])
+def test_trim_bits_lsb_first(code, bits):
+    assert tc_bench.trim_bits(code) == bits
+
+
+@pytest.mark.parametrize("code", [32, -1, 16.0, True])
+def test_trim_bits_refuse(code):
+    with pytest.raises(tc_bench.BenchError):
+        tc_bench.trim_bits(code)
+
+
+def test_readings_deck(setup):
+    env, top = setup
+    s = tc_bench.setup_from(env, top)
+    text, files = tc_bench.readings_deck(s, [16, 0])
+    lines = text.splitlines()
+    assert lines[0].startswith("* madbulkref tc bench")
+    includes = [line for line in lines if line.startswith(".include")]
+    assert includes == [f'.include "{s.header}"', f'.include "{s.netlist}"', f'.include "{s.top}"']
+    assert "VSUP sup 0 DC 1.2 PWL(0 0 10u 1.2)" in lines and "RSUP sup vdd 10" in lines
+    assert "XDUT vdd 0 vref trim0 trim1 trim2 trim3 trim4 madbulkref" in lines and "CLOAD vref 0 10p" in lines
+    assert [line for line in lines if line.startswith("ETB")] == [f"ETB{n} tb{n} 0 sup 0 {b}" for n, b in enumerate([0, 0, 0, 0, 1])]
+    assert all(f"RTB{n} tb{n} trim{n} 10k" in lines for n in range(5))
+    assert set(files) == {(27, 16), (27, 0), (125, 16), (125, 0)}
+    control = lines[lines.index(".control"):]
+    assert "set num_threads=1" in control and "set wr_singlescale" in control and "set wr_vecnames" in control
+    # each power-up: temperature, code, transient, trace
+    for (temp, code), file in files.items():
+        at = control.index(f"wrdata {file} v(vref) v(vdd) idd")
+        block = control[at - 8:at + 1]
+        assert block[0] == f"option temp={temp:g}"
+        assert block[1:6] == [f"alter ETB{n} gain={b}" for n, b in enumerate(tc_bench.trim_bits(code))]
+        assert block[6] == "tran 0.1u 150u 0 0.2u" and block[7] == "let idd = -i(VSUP)"
+    assert control.count("destroy all") == 4 and lines[-1] == ".end"
+
+
+def test_sweep_deck(setup):
+    env, top = setup
+    text, files = tc_bench.sweep_deck(tc_bench.setup_from(env, top), 9)
+    lines = text.splitlines()
+    assert files == {-40: "powerup_m40c_code9.txt", 125: "powerup_125c_code9.txt"}
+    assert "dc temp -40 125 5" in lines and "wrdata sweep_dc.txt v(vref)" in lines
+    assert lines.index("option temp=-40") < lines.index("option temp=125") < lines.index("dc temp -40 125 5")
+    assert [line for line in lines if line.startswith("ETB")] == [f"ETB{n} tb{n} 0 sup 0 {b}" for n, b in enumerate([1, 0, 0, 1, 0])]
+
+
+@pytest.mark.parametrize("change", [
+    lambda env: env.pop("SIGNOFF_HEADER"), lambda env: env.pop("SIGNOFF_DIR"), lambda env: env.pop("SIGNOFF_VDD"),
+    lambda env: env.update(SIGNOFF_VDD="1.2V"), lambda env: env.update(SIGNOFF_VDD="12"),
+    lambda env: env.update(SIGNOFF_NETLIST="/nonexistent/cells.spice"),
+])
+def test_setup_refuses(setup, change):
+    env, top = setup
+    change(env)
+    with pytest.raises(tc_bench.BenchError):
+        tc_bench.setup_from(env, top)
+
+
+def test_setup_refuses_a_missing_top(setup, tmp_path):
+    env, _ = setup
+    with pytest.raises(tc_bench.BenchError, match="no such file"):
+        tc_bench.setup_from(env, tmp_path / "spice" / "madbulkref.spice")
+
+
+class FakeNgspice:
+    """Stands in for ngspice: follows the deck's control lines and writes the traces that a
+    made-up core would give. spoil(temp, code, time, vref) may change a power-up's trace."""
+
+    def __init__(self, b, spoil=None, dc_offset=0.0):
+        self.b, self.spoil, self.dc_offset, self.decks = b, spoil, dc_offset, []
+
+    def __call__(self, deck_path):
+        text = deck_path.read_text()
+        self.decks.append(text)
+        temp, bits = None, {}
+        for line in text.splitlines():
+            if match := re.fullmatch(r"option temp=(\S+)", line):
+                temp = float(match[1])
+            elif match := re.fullmatch(r"alter ETB(\d) gain=(\d)", line):
+                bits[int(match[1])] = int(match[2])
+            elif match := re.fullmatch(r"wrdata (\S+) v\(vref\) v\(vdd\) idd", line):
+                self.powerup(deck_path.parent / match[1], temp, sum(b << n for n, b in bits.items()))
+            elif match := re.fullmatch(r"wrdata (\S+) v\(vref\)", line):
+                code = sum(b << n for n, b in bits.items())
+                grid = np.arange(-40.0, 126.0, 5.0)
+                rows = [f"{t:.6e} {v + self.dc_offset:.10e}" for t, v in zip(grid, truth(grid, code, self.b))]
+                (deck_path.parent / match[1]).write_text(" temp-sweep v(vref)\n" + "\n".join(rows) + "\n")
+
+    def powerup(self, path, temp, code):
+        time = np.arange(0, 150e-6 + 0.05e-6, 0.2e-6)
+        final = float(truth(temp, code, self.b))
+        vref = final * (1 - np.exp(-np.clip(time - 10e-6, 0, None) / 3e-6))
+        if self.spoil:
+            vref = self.spoil(temp, code, time, vref)
+        vdd = 1.2 * np.clip(time / 10e-6, 0, 1)
+        rows = [f"{t:.6e} {v:.10e} {d:.6e} {14e-6:.6e}" for t, v, d in zip(time, vref, vdd)]
+        path.write_text(" time v(vref) v(vdd) idd\n" + "\n".join(rows) + "\n")
+
+
+def run_bench(setup, fake, argv=()):
+    env, top = setup
+    out = io.StringIO()
+    code = tc_bench.main([*argv, "--top", str(top)], env=env, runner=fake, out=out)
+    return code, out.getvalue()
+
+
+@pytest.mark.parametrize("argv", [(), ("--codes", "0,16"), ("--codes", "31,5")])
+def test_bench_with_a_made_up_core(setup, argv):
+    b = b_for(9)
+    fake = FakeNgspice(b)
+    code, out = run_bench(setup, fake, argv)
+    assert code == 0, out
+    assert re.search(r"(?m)^code = 9$", out)
+    tc = float(re.search(r"(?m)^tc_ppm = (\S+)$", out)[1])
+    assert tc == pytest.approx(best_code(b)[1][9], rel=1e-5)
+    assert len(fake.decks) == 2  # two ngspice runs in all
+    assert [line for line in out.splitlines() if "=" in line] == ["code = 9", out.splitlines()[-1]]
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda temp, code, time, vref: vref * 0 if (temp, code) == (125, 0) else vref,  # stuck
+    lambda temp, code, time, vref: vref + 3e-3 * np.sin(2e5 * np.pi * time) if temp == 27 else vref,  # ringing
+    lambda temp, code, time, vref: vref + 0.05 if temp == -40 else vref,  # out of range at the sweep's check
+    lambda temp, code, time, vref: vref * 0.93 if (temp, code) == (27, 16) else vref,  # readings off the trim
+])
+def test_bench_fails_on_a_bad_powerup(setup, spoil):
+    code, out = run_bench(setup, FakeNgspice(b_for(9), spoil=spoil))
+    assert code == 1 and "code =" not in out and "tc_ppm" not in out
+
+
+def test_bench_fails_when_the_sweep_leaves_the_powerups(setup):
+    code, out = run_bench(setup, FakeNgspice(b_for(9), dc_offset=2e-3))
+    assert code == 1 and "tc_ppm" not in out
+
+
+def test_bench_fails_when_a_trace_is_missing(setup):
+    code, out = run_bench(setup, lambda path: None)
+    assert code == 1 and "tc_ppm" not in out
+
+
+def test_bench_fails_on_a_stale_trace(setup):
+    # a trace left over from an earlier run is removed before ngspice runs, so it can't be read as new
+    fake = FakeNgspice(b_for(9))
+    assert run_bench(setup, fake)[0] == 0
+    code, _ = run_bench(setup, lambda path: None)
+    assert code == 1
+
+
+def test_bench_fails_when_ngspice_fails(setup):
+    def failing(path):
+        raise tc_bench.BenchError("ngspice: Error: no such vector vref")
+    assert run_bench(setup, failing)[0] == 1
+
+
+@pytest.mark.parametrize("log, bad", [
+    ("Circuit: * test\nDoing analysis at TEMP = 27.000000\nNo. of Data Rows : 73\n", False),
+    ("Note: No compatibility mode selected!\nNote: Simulation executed from .control section\n", False),
+    ("Error: no such vector a\n", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1.2e-06, timestep = 1e-20\n", True),
+    ("run simulation(s) aborted\n", True),
+    ("Unable to open input file\n", True),
+])
+def test_ngspice_log_errors(tmp_path, monkeypatch, log, bad):
+    # a stand-in ngspice on the PATH that prints a log and exits 0, as ngspice does after most failures
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    (tmp_path / "log.txt").write_text(log)
+    fake.write_text(f"#!/bin/sh\ncat {tmp_path / 'log.txt'}\nexit 0\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{fake.parent}:/usr/bin:/bin")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.end\n")
+    if bad:
+        with pytest.raises(tc_bench.BenchError):
+            tc_bench.run_ngspice(deck)
+    else:
+        assert tc_bench.run_ngspice(deck) == log
+
+
+def test_ngspice_exit_code(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\nexit 1\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{fake.parent}:/usr/bin:/bin")
+    (tmp_path / "deck.sp").write_text("* deck\n.end\n")
+    with pytest.raises(tc_bench.BenchError, match="exit code 1"):
+        tc_bench.run_ngspice(tmp_path / "deck.sp")
+
+
+def test_codes_argument():
+    assert tc_bench.codes_argument("16,0") == [16, 0]
+    for text in ("16", "16,16", "16,32", "a,b", "1,2,3"):
+        with pytest.raises(Exception):
+            tc_bench.codes_argument(text)
