@@ -7,25 +7,29 @@ SIGNOFF_VDD set:
     python3 python/tc_bench.py [--codes 16,0]
 
 1. One ngspice run: a power-up transient (10 us ramp to SIGNOFF_VDD, 150 us) at 27 C and at
-   125 C, at each of two codes (16 and 0 unless told). Each reading is VREF's last sample,
-   taken only where the window check passes (last 20 us within 0.570 to 0.630 V, under 1 mV
-   peak to peak; architecture, section "Benches").
+   125 C, at each of two codes (16 and 0 unless told): four power-ups. Each reading is VREF's
+   last sample, taken only where the window check passes (last 20 us within 0.535 to
+   0.671 V, the code-16 window widened by the trim, under 1 mV peak to peak; architecture,
+   section "Benches").
 2. The picker (architecture, section "Model and picker") takes the four readings and picks
-   the code with the least predicted box TC from -40 to 125 C.
-3. A second ngspice run at that code: power-ups at -40 C and at 125 C, checked the same way,
-   then `.dc temp -40 125 5`. The sweep is taken only where every point is within 0.570 to
-   0.630 V and its ends agree with the two power-ups within 1 mV, so that it has followed
-   the working state and not another solution.
+   the code with the least predicted box TC from -40 to 125 C (on its own 5 C grid).
+3. A second ngspice run at that code: the same power-up at each of 12 temperatures, -40 to
+   125 C in steps of 15 C, each checked the same way. The curve is the 12 checked values,
+   and any power-up that fails its check fails the bench. There is no .dc temperature
+   sweep: a DC solution of this self-biased loop can land on another state ("Notes on the
+   tools and the kit", section ngspice 45), while each power-up starts the loop from a dead
+   supply, as the part starts.
 
-It prints `code = N` and `tc_ppm = X` (box TC of the sweep), and exits non-zero when a
-simulation fails or any check does. Two ngspice runs in all: each costs about 3 s of model
-loading before it simulates.
+It prints `code = N` and `tc_ppm = X` (box TC of the 12 checked values), and exits non-zero
+when a simulation fails or any check does. Two ngspice runs in all (4 and 12 power-ups):
+each costs about 3 s of model loading before it simulates.
 
 The bench: VDD from a source at SIGNOFF_VDD through 10 ohm; each TRIM pin through 10 kohm
 from 0 V or from that source, per the code's bits (TRIM0 the least); 10 pF on VREF.
 
 What has run: the project's tests drive it with a stand-in for ngspice (its decks, parsing
-and checks). It has not yet run on the macro's own netlist.
+and checks), and it has run once on the macro's schematic at tt and 1.2 V, where all 16
+power-ups passed their checks. It has not run at the other corners.
 """
 
 import argparse
@@ -36,26 +40,26 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from mbr.measures import MeasureError, check_window, read_table, read_tran  # noqa: E402
+from mbr.measures import MeasureError, check_window, read_tran  # noqa: E402
 from mbr.picker import PickerError, box_tc_ppm, pick  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "madbulkref.spice"
 
 READING_TEMPS = (27, 125)  # C: where the picker's readings are taken
-SWEEP = (-40, 125, 5)  # C: the row's range and the sweep's step
+CURVE_TEMPS = tuple(range(-40, 126, 15))  # C: the row's range in 15 C steps, one power-up each (12)
 RAMP = 10e-6  # s: the supply's power-up ramp
 POWERUP = 150e-6  # s: length of a power-up transient (start-up row: settled 40 us after a 10 us ramp)
 TSTEP, TMAX = 0.1e-6, 0.2e-6  # s: print step and fixed largest step
 SUPPLY_R = 10.0  # ohm: the supply's source resistance
 TRIM_R = 10e3  # ohm: each trim pin's drive
 CLOAD = 10e-12  # F: the VREF bus
-AGREE = 1e-3  # V: how far the sweep's ends may sit from the checked power-ups
-VREF_MIN, VREF_MAX = 0.570, 0.630
+# A trim code moves R2 by up to 6.05% from its centre (the architecture, section
+# How it works, Trim), so a reading or a curve point at another code is checked against the
+# code-16 window widened a little more than that: 0.570 x (1 - 0.0605) to 0.630 x (1 + 0.0645).
+VREF_MIN, VREF_MAX = 0.535, 0.671
 
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|iteration limit reached|can't find")
@@ -107,7 +111,7 @@ def circuit(setup, code):
     """The bench around the macro, trimmed to code (changed later by alter)."""
     v = f"{setup.vdd:g}"
     lines = [f'.include "{setup.header}"', f'.include "{setup.netlist}"', f'.include "{setup.top}"', "",
-             f"* supply: {v} V through {SUPPLY_R:g} ohm; the PWL ramp serves the power-ups, the DC value the .dc sweep",
+             f"* supply: {v} V through {SUPPLY_R:g} ohm, ramped from 0 V for each power-up",
              f"VSUP sup 0 DC {v} PWL(0 0 {RAMP * 1e6:g}u {v})",
              f"RSUP sup vdd {SUPPLY_R:g}",
              f"* trim pins: {TRIM_R / 1e3:g} kohm from 0 V or the supply; ETBn's gain is bit n of the code (0 or 1)"]
@@ -152,16 +156,15 @@ def readings_deck(setup, codes):
     return deck(setup, title, codes[0], control), files
 
 
-SWEEP_FILE = "sweep_dc.txt"
-
-
-def sweep_deck(setup, code):
-    """The second run: checked power-ups at both ends of the range, then the .dc sweep."""
-    low, high, step = SWEEP
-    files = {low: powerup_file(low, code), high: powerup_file(high, code)}
-    control = powerup(low, code, files[low]) + powerup(high, code, files[high])
-    control += [f"* the sweep, at code {code}", f"dc temp {low} {high} {step}", f"wrdata {SWEEP_FILE} v(vref)", "destroy all"]
-    return deck(setup, f"madbulkref tc bench, -40 to 125 C at code {code}", code, control), files
+def curve_deck(setup, code):
+    """The second run: a power-up at each of CURVE_TEMPS, all at the picked code."""
+    files, control = {}, []
+    for temp in CURVE_TEMPS:
+        files[temp] = powerup_file(temp, code)
+        control += powerup(temp, code, files[temp])
+    title = (f"madbulkref tc bench, power-ups from {CURVE_TEMPS[0]} to {CURVE_TEMPS[-1]} C "
+             f"in steps of {CURVE_TEMPS[1] - CURVE_TEMPS[0]} C at code {code}")
+    return deck(setup, title, code, control), files
 
 
 def run_ngspice(deck_path):
@@ -193,33 +196,12 @@ def checked_powerup(path, what):
         trace = read_tran(path)
         if abs(trace.time[-1] - POWERUP) > 1e-3 * POWERUP:
             raise BenchError(f"{what}: the transient stops at {trace.time[-1] * 1e6:g} us, not {POWERUP * 1e6:g} us")
-        window = check_window(trace.time, trace.vref)
+        window = check_window(trace.time, trace.vref, lo=VREF_MIN, hi=VREF_MAX)
     except MeasureError as error:
         raise BenchError(f"{what}: {error}") from None
     if not window.ok:
         raise BenchError(f"{what}: {window.why()}")
     return float(trace.vref[-1])
-
-
-def read_sweep(path, ends):
-    """The .dc sweep's temperatures and VREF, checked against the range and the power-ups at both ends."""
-    low, high, step = SWEEP
-    try:
-        table = read_table(path, columns=2)
-    except MeasureError as error:
-        raise BenchError(f"the sweep: {error}") from None
-    temps, vref = table.column(0), table.column(1)
-    grid = np.arange(low, high + step / 2, step, dtype=float)
-    if temps.shape != grid.shape or not np.allclose(temps, grid, atol=1e-6):
-        raise BenchError(f"the sweep holds {temps.size} temperatures, not {low} to {high} C in steps of {step}")
-    outside = [f"{t:g} C: {v:.4f} V" for t, v in zip(temps, vref) if not VREF_MIN <= v <= VREF_MAX]
-    if outside:
-        raise BenchError(f"the sweep leaves {VREF_MIN:.3f} to {VREF_MAX:.3f} V at " + ", ".join(outside[:4]))
-    for temp, index in ((low, 0), (high, -1)):
-        if abs(vref[index] - ends[temp]) > AGREE:
-            raise BenchError(f"the sweep gives {vref[index]:.5f} V at {temp:g} C, the power-up {ends[temp]:.5f} V: "
-                             f"more than {AGREE * 1e3:g} mV apart, so the sweep is not on the working state")
-    return temps, vref
 
 
 def codes_argument(text):
@@ -254,12 +236,17 @@ def run(setup, codes, runner=run_ngspice, eta=None, out=sys.stdout):
         raise BenchError(f"the picker: {error}") from None
     print(f"tc_bench: the picker predicts {picked.tc_ppm:.2f} ppm/C at code {picked.code}", file=out)
 
-    text, files = sweep_deck(setup, picked.code)
-    simulate(setup, "tc_sweep.sp", text, [*files.values(), SWEEP_FILE], runner)
-    ends = {temp: checked_powerup(setup.folder / file, f"the power-up at {temp:g} C, code {picked.code}")
-            for temp, file in files.items()}
-    temps, vref = read_sweep(setup.folder / SWEEP_FILE, ends)
-    return picked.code, box_tc_ppm(temps, vref)
+    text, files = curve_deck(setup, picked.code)
+    simulate(setup, "tc_curve.sp", text, files.values(), runner)
+    temps = sorted(files)
+    vref = [checked_powerup(setup.folder / files[temp], f"the power-up at {temp:g} C, code {picked.code}")
+            for temp in temps]
+    for temp, volts in zip(temps, vref):
+        print(f"tc_bench: curve at {temp:g} C, code {picked.code}: VREF {volts:.6f} V", file=out)
+    try:
+        return picked.code, box_tc_ppm(temps, vref)
+    except PickerError as error:
+        raise BenchError(f"the curve: {error}") from None
 
 
 def main(argv=None, env=None, runner=run_ngspice, out=None):

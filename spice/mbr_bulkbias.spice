@@ -15,8 +15,8 @@ XMcp nd VG VDD VDD sg13_lv_pmos w=5u l=15u ng=1
 * (ff_hot) and for matching; weak inversion, so MSB stays saturated above about 0.1 V
 XMnd nd nd VSS VSS sg13_lv_nmos w=4u l=20u ng=1
 XMsb VBP nd VSS VSS sg13_lv_nmos w=4u l=20u ng=1
-* RSB: 0.5 uA x 480 k = 0.24 V of forward bias at tt: below 0.30 V with spread, trim
-* and start-up overshoot (the specification's 0.3 V bound); 16 rppd units of 30.1 k (482 k)
+* RSB: I/4 = 0.535 uA x 452 k = 0.24 V of forward bias at tt: below 0.30 V with spread,
+* trim and start-up overshoot (the specification's 0.3 V bound); 15 rppd units of 30.1 k
 XRsb1 VS rsb1 VSS rppd w=1u l=117u b=0
 XRsb2 rsb1 rsb2 VSS rppd w=1u l=117u b=0
 XRsb3 rsb2 rsb3 VSS rppd w=1u l=117u b=0
@@ -31,6 +31,5 @@ XRsb11 rsb10 rsb11 VSS rppd w=1u l=117u b=0
 XRsb12 rsb11 rsb12 VSS rppd w=1u l=117u b=0
 XRsb13 rsb12 rsb13 VSS rppd w=1u l=117u b=0
 XRsb14 rsb13 rsb14 VSS rppd w=1u l=117u b=0
-XRsb15 rsb14 rsb15 VSS rppd w=1u l=117u b=0
-XRsb16 rsb15 VBP VSS rppd w=1u l=117u b=0
+XRsb15 rsb14 VBP VSS rppd w=1u l=117u b=0
 .ends mbr_bulkbias

@@ -8,16 +8,16 @@
 * ratios R2/R1 and R3/R2 track over process and temperature.
 * Ports: VDD VSS VG N1 N2 VREF TG0..TG4 (trim switch gates from mbr_out)
 * The subcircuit mbr_core_trim below is generated: written by tools/gen_trim.py with
-* arguments 2 2 (16 Ru switch 2 um wide, 2 um fingers) and pasted here; edit the generator.
+* arguments OUT 2 2 7.2 (16 Ru switch 2 um wide, 2 um fingers, Ru 7.2 um long) and pasted here; edit the generator.
 * mbr_core_trim: the binary trim segments of one R2 half (R2A1 or R2B1) of madbulkref
 * Segments of 16, 8, 4, 2 and 1 Ru sit in series from BOT (the N1 or N2 end) up to TOP.
 * A segment is in circuit when its bit is 1: its switch gate TGk is then low (off).
 * TGk high (VDD) turns the switch on and shorts the segment.
 *
-* Ru: one rppd w=1u l=8.01u b=0, 2129 ohm at tt (0.39% of R2 = 545 k; a step is Ru - r = 0.39%).
-*   It is 1/14 of the R2 unit (w=1u l=117u, 30.13 k): a step of 0.39% of R2 needs a
+* Ru: one rppd w=1u l=7.2u b=0, 1920 ohm at tt (0.39% of R2 centre + r; a step is Ru - r).
+*   It is 1/16 of the R2 unit (w=1u l=117u, 30.13 k): a step of 0.39% of R2 needs a
 *   resistor shorter than one unit; same width and material, so Ru/R2 tracks over process
-*   and temperature but for the two end contacts (70 ohm, 3.3% of Ru, 0.23% of a unit).
+*   and temperature but for the two end contacts (70 ohm, 3.6% of Ru, 0.23% of a unit).
 *   Each segment is n separate Ru instances in series, so the binary ratios hold exactly,
 *   end contacts included.
 * Switches: sg13_lv_nmos l=0.13u (the least off-leakage per on-conductance of the lengths
@@ -29,45 +29,45 @@
 * Bodies of all switches and resistors at VSS.
 .subckt mbr_core_trim TOP BOT VSS TG0 TG1 TG2 TG3 TG4
 * bit 4: 16 Ru from BOT up to n4
-XR4_01 s4_1 BOT VSS rppd w=1u l=8.01u b=0
-XR4_02 s4_2 s4_1 VSS rppd w=1u l=8.01u b=0
-XR4_03 s4_3 s4_2 VSS rppd w=1u l=8.01u b=0
-XR4_04 s4_4 s4_3 VSS rppd w=1u l=8.01u b=0
-XR4_05 s4_5 s4_4 VSS rppd w=1u l=8.01u b=0
-XR4_06 s4_6 s4_5 VSS rppd w=1u l=8.01u b=0
-XR4_07 s4_7 s4_6 VSS rppd w=1u l=8.01u b=0
-XR4_08 s4_8 s4_7 VSS rppd w=1u l=8.01u b=0
-XR4_09 s4_9 s4_8 VSS rppd w=1u l=8.01u b=0
-XR4_10 s4_10 s4_9 VSS rppd w=1u l=8.01u b=0
-XR4_11 s4_11 s4_10 VSS rppd w=1u l=8.01u b=0
-XR4_12 s4_12 s4_11 VSS rppd w=1u l=8.01u b=0
-XR4_13 s4_13 s4_12 VSS rppd w=1u l=8.01u b=0
-XR4_14 s4_14 s4_13 VSS rppd w=1u l=8.01u b=0
-XR4_15 s4_15 s4_14 VSS rppd w=1u l=8.01u b=0
-XR4_16 n4 s4_15 VSS rppd w=1u l=8.01u b=0
+XR4_01 s4_1 BOT VSS rppd w=1u l=7.2u b=0
+XR4_02 s4_2 s4_1 VSS rppd w=1u l=7.2u b=0
+XR4_03 s4_3 s4_2 VSS rppd w=1u l=7.2u b=0
+XR4_04 s4_4 s4_3 VSS rppd w=1u l=7.2u b=0
+XR4_05 s4_5 s4_4 VSS rppd w=1u l=7.2u b=0
+XR4_06 s4_6 s4_5 VSS rppd w=1u l=7.2u b=0
+XR4_07 s4_7 s4_6 VSS rppd w=1u l=7.2u b=0
+XR4_08 s4_8 s4_7 VSS rppd w=1u l=7.2u b=0
+XR4_09 s4_9 s4_8 VSS rppd w=1u l=7.2u b=0
+XR4_10 s4_10 s4_9 VSS rppd w=1u l=7.2u b=0
+XR4_11 s4_11 s4_10 VSS rppd w=1u l=7.2u b=0
+XR4_12 s4_12 s4_11 VSS rppd w=1u l=7.2u b=0
+XR4_13 s4_13 s4_12 VSS rppd w=1u l=7.2u b=0
+XR4_14 s4_14 s4_13 VSS rppd w=1u l=7.2u b=0
+XR4_15 s4_15 s4_14 VSS rppd w=1u l=7.2u b=0
+XR4_16 n4 s4_15 VSS rppd w=1u l=7.2u b=0
 XS4 n4 TG4 BOT VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * bit 3: 8 Ru from n4 up to n3
-XR3_01 s3_1 n4 VSS rppd w=1u l=8.01u b=0
-XR3_02 s3_2 s3_1 VSS rppd w=1u l=8.01u b=0
-XR3_03 s3_3 s3_2 VSS rppd w=1u l=8.01u b=0
-XR3_04 s3_4 s3_3 VSS rppd w=1u l=8.01u b=0
-XR3_05 s3_5 s3_4 VSS rppd w=1u l=8.01u b=0
-XR3_06 s3_6 s3_5 VSS rppd w=1u l=8.01u b=0
-XR3_07 s3_7 s3_6 VSS rppd w=1u l=8.01u b=0
-XR3_08 n3 s3_7 VSS rppd w=1u l=8.01u b=0
+XR3_01 s3_1 n4 VSS rppd w=1u l=7.2u b=0
+XR3_02 s3_2 s3_1 VSS rppd w=1u l=7.2u b=0
+XR3_03 s3_3 s3_2 VSS rppd w=1u l=7.2u b=0
+XR3_04 s3_4 s3_3 VSS rppd w=1u l=7.2u b=0
+XR3_05 s3_5 s3_4 VSS rppd w=1u l=7.2u b=0
+XR3_06 s3_6 s3_5 VSS rppd w=1u l=7.2u b=0
+XR3_07 s3_7 s3_6 VSS rppd w=1u l=7.2u b=0
+XR3_08 n3 s3_7 VSS rppd w=1u l=7.2u b=0
 XS3 n3 TG3 n4 VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * bit 2: 4 Ru from n3 up to n2
-XR2_01 s2_1 n3 VSS rppd w=1u l=8.01u b=0
-XR2_02 s2_2 s2_1 VSS rppd w=1u l=8.01u b=0
-XR2_03 s2_3 s2_2 VSS rppd w=1u l=8.01u b=0
-XR2_04 n2 s2_3 VSS rppd w=1u l=8.01u b=0
+XR2_01 s2_1 n3 VSS rppd w=1u l=7.2u b=0
+XR2_02 s2_2 s2_1 VSS rppd w=1u l=7.2u b=0
+XR2_03 s2_3 s2_2 VSS rppd w=1u l=7.2u b=0
+XR2_04 n2 s2_3 VSS rppd w=1u l=7.2u b=0
 XS2 n2 TG2 n3 VSS sg13_lv_nmos w=8u l=0.13u ng=4
 * bit 1: 2 Ru from n2 up to n1
-XR1_01 s1_1 n2 VSS rppd w=1u l=8.01u b=0
-XR1_02 n1 s1_1 VSS rppd w=1u l=8.01u b=0
+XR1_01 s1_1 n2 VSS rppd w=1u l=7.2u b=0
+XR1_02 n1 s1_1 VSS rppd w=1u l=7.2u b=0
 XS1 n1 TG1 n2 VSS sg13_lv_nmos w=16u l=0.13u ng=8
 * bit 0: 1 Ru from n1 up to TOP
-XR0_01 TOP n1 VSS rppd w=1u l=8.01u b=0
+XR0_01 TOP n1 VSS rppd w=1u l=7.2u b=0
 XS0 TOP TG0 n1 VSS sg13_lv_nmos w=32u l=0.13u ng=16
 .ends mbr_core_trim
 
@@ -156,10 +156,12 @@ XQ2_64 C C VSS VSS npn13G2 Nx=1
 * R1 = 2 U (60.3 k): sets the PTAT current VT ln8/R1 = 0.89 uA at 27 C
 XR1_1 B r1_1 VSS rppd w=1u l=117u b=0
 XR1_2 r1_1 C VSS rppd w=1u l=117u b=0
-* R2A = R2A1 (11 U fixed, then the trim segments at the N1 end) + R2A2 (6 U to VSS)
-* R2A2/R2 = 0.33: N1 = 0.2 V at tt, keeping the pair's headroom (the architecture, section Budgets)
-* R2 centre = 17 U + 15.5 Ru = 546 k = 9.06 R1, the zero-TC ratio for the kit's VBE slope
-* of -1.63 mV/K (the design review, DR-11)
+* R2A = R2A1 (10 U fixed, then the trim segments at the N1 end) + R2A2 (5 U to VSS)
+* R2A2/R2 = 0.31: N1 = 0.19 V at tt, keeping the pair's headroom (the architecture, section Budgets)
+* R2 centre = 15 U + 15.5 Ru = 485 k = 8.05 R1. The design review (DR-11) gives 9.1 from
+* the VBE slope at constant current (-1.63 mV/K); the collector current here rises with
+* temperature, so VEB falls more slowly, and the design runs with R2 = 9.06 R1 gave
+* +0.13 mV/K at code 16 (tt): 8.05 R1 moves that to the middle of the trim's reach
 XR2A1_1 A r2a1_1 VSS rppd w=1u l=117u b=0
 XR2A1_2 r2a1_1 r2a1_2 VSS rppd w=1u l=117u b=0
 XR2A1_3 r2a1_2 r2a1_3 VSS rppd w=1u l=117u b=0
@@ -169,14 +171,12 @@ XR2A1_6 r2a1_5 r2a1_6 VSS rppd w=1u l=117u b=0
 XR2A1_7 r2a1_6 r2a1_7 VSS rppd w=1u l=117u b=0
 XR2A1_8 r2a1_7 r2a1_8 VSS rppd w=1u l=117u b=0
 XR2A1_9 r2a1_8 r2a1_9 VSS rppd w=1u l=117u b=0
-XR2A1_10 r2a1_9 r2a1_10 VSS rppd w=1u l=117u b=0
-XR2A1_11 r2a1_10 ta VSS rppd w=1u l=117u b=0
+XR2A1_10 r2a1_9 ta VSS rppd w=1u l=117u b=0
 XR2A2_1 N1 r2a2_1 VSS rppd w=1u l=117u b=0
 XR2A2_2 r2a2_1 r2a2_2 VSS rppd w=1u l=117u b=0
 XR2A2_3 r2a2_2 r2a2_3 VSS rppd w=1u l=117u b=0
 XR2A2_4 r2a2_3 r2a2_4 VSS rppd w=1u l=117u b=0
-XR2A2_5 r2a2_4 r2a2_5 VSS rppd w=1u l=117u b=0
-XR2A2_6 r2a2_5 VSS VSS rppd w=1u l=117u b=0
+XR2A2_5 r2a2_4 VSS VSS rppd w=1u l=117u b=0
 XTA ta N1 VSS TG0 TG1 TG2 TG3 TG4 mbr_core_trim
 * R2B: the same divider on the B side
 XR2B1_1 B r2b1_1 VSS rppd w=1u l=117u b=0
@@ -188,13 +188,11 @@ XR2B1_6 r2b1_5 r2b1_6 VSS rppd w=1u l=117u b=0
 XR2B1_7 r2b1_6 r2b1_7 VSS rppd w=1u l=117u b=0
 XR2B1_8 r2b1_7 r2b1_8 VSS rppd w=1u l=117u b=0
 XR2B1_9 r2b1_8 r2b1_9 VSS rppd w=1u l=117u b=0
-XR2B1_10 r2b1_9 r2b1_10 VSS rppd w=1u l=117u b=0
-XR2B1_11 r2b1_10 tb VSS rppd w=1u l=117u b=0
+XR2B1_10 r2b1_9 tb VSS rppd w=1u l=117u b=0
 XTB tb N2 VSS TG0 TG1 TG2 TG3 TG4 mbr_core_trim
 XR2B2_1 N2 r2b2_1 VSS rppd w=1u l=117u b=0
 XR2B2_2 r2b2_1 r2b2_2 VSS rppd w=1u l=117u b=0
 XR2B2_3 r2b2_2 r2b2_3 VSS rppd w=1u l=117u b=0
 XR2B2_4 r2b2_3 r2b2_4 VSS rppd w=1u l=117u b=0
-XR2B2_5 r2b2_4 r2b2_5 VSS rppd w=1u l=117u b=0
-XR2B2_6 r2b2_5 VSS VSS rppd w=1u l=117u b=0
+XR2B2_5 r2b2_4 VSS VSS rppd w=1u l=117u b=0
 .ends mbr_core

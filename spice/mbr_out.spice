@@ -9,8 +9,8 @@
 .subckt mbr_out VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TG0 TG1 TG2 TG3 TG4
 *
 * ---- R3: series string of the R2 unit (rppd w=1u l=117u b=0, 30.13 k at tt), so R3/R2
-* tracks over process and temperature. 10 units = 301.3 k at tt. To change the count,
-* add or drop a line and keep the last unit landing on VSS.
+* tracks over process and temperature. 9 units and a 22.3 um piece = 277 k at tt, set
+* so that Vref = 0.600 V at code 16 at tt (design runs on the whole reference).
 XR3_01 VREF r3_1 VSS rppd w=1u l=117u b=0
 XR3_02 r3_1 r3_2 VSS rppd w=1u l=117u b=0
 XR3_03 r3_2 r3_3 VSS rppd w=1u l=117u b=0
@@ -20,7 +20,7 @@ XR3_06 r3_5 r3_6 VSS rppd w=1u l=117u b=0
 XR3_07 r3_6 r3_7 VSS rppd w=1u l=117u b=0
 XR3_08 r3_7 r3_8 VSS rppd w=1u l=117u b=0
 XR3_09 r3_8 r3_9 VSS rppd w=1u l=117u b=0
-XR3_10 r3_9 VSS VSS rppd w=1u l=117u b=0
+XR3_10 r3_9 VSS VSS rppd w=1u l=22.3u b=0
 *
 * ---- Pull-downs on TRIM0..TRIM3: five nMOS of w=0.15u l=20u in series (l=100u in all),
 * gates at VREF (0.6 V). A gate at VREF rather than VDD keeps the gate-oxide leakage

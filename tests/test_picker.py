@@ -190,13 +190,27 @@ def test_readings_deck(setup):
     assert control.count("destroy all") == 4 and lines[-1] == ".end"
 
 
-def test_sweep_deck(setup):
+CURVE = [-40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110, 125]  # C: the curve's power-ups
+
+
+def test_curve_deck(setup):
     env, top = setup
-    text, files = tc_bench.sweep_deck(tc_bench.setup_from(env, top), 9)
+    text, files = tc_bench.curve_deck(tc_bench.setup_from(env, top), 9)
     lines = text.splitlines()
-    assert files == {-40: "powerup_m40c_code9.txt", 125: "powerup_125c_code9.txt"}
-    assert "dc temp -40 125 5" in lines and "wrdata sweep_dc.txt v(vref)" in lines
-    assert lines.index("option temp=-40") < lines.index("option temp=125") < lines.index("dc temp -40 125 5")
+    assert list(tc_bench.CURVE_TEMPS) == CURVE
+    assert files == {t: f"powerup_{'m' if t < 0 else ''}{abs(t)}c_code9.txt" for t in CURVE}
+    assert files[-40] == "powerup_m40c_code9.txt" and files[5] == "powerup_5c_code9.txt"
+    # one power-up a temperature, in order, each at code 9 with its own transient and trace; no DC analysis
+    control = lines[lines.index(".control"):]
+    assert [line for line in control if line.startswith("option temp=")] == [f"option temp={t}" for t in CURVE]
+    for temp, file in files.items():
+        at = control.index(f"wrdata {file} v(vref) v(vdd) idd")
+        block = control[at - 8:at + 1]
+        assert block[0] == f"option temp={temp}"
+        assert block[1:6] == [f"alter ETB{n} gain={b}" for n, b in enumerate([1, 0, 0, 1, 0])]
+        assert block[6] == "tran 0.1u 150u 0 0.2u" and block[7] == "let idd = -i(VSUP)"
+    assert control.count("destroy all") == 12 and sum(line.startswith("tran ") for line in control) == 12
+    assert not any(re.match(r"\.?(dc|op)\b", line) for line in lines)
     assert [line for line in lines if line.startswith("ETB")] == [f"ETB{n} tb{n} 0 sup 0 {b}" for n, b in enumerate([1, 0, 0, 1, 0])]
 
 
@@ -220,10 +234,11 @@ def test_setup_refuses_a_missing_top(setup, tmp_path):
 
 class FakeNgspice:
     """Stands in for ngspice: follows the deck's control lines and writes the traces that a
-    made-up core would give. spoil(temp, code, time, vref) may change a power-up's trace."""
+    made-up core would give. spoil(temp, code, time, vref) may change a power-up's trace.
+    It knows no DC analysis: a deck that asks for one gets no trace of it."""
 
-    def __init__(self, b, spoil=None, dc_offset=0.0):
-        self.b, self.spoil, self.dc_offset, self.decks = b, spoil, dc_offset, []
+    def __init__(self, b, spoil=None):
+        self.b, self.spoil, self.decks, self.powerups = b, spoil, [], []
 
     def __call__(self, deck_path):
         text = deck_path.read_text()
@@ -236,13 +251,9 @@ class FakeNgspice:
                 bits[int(match[1])] = int(match[2])
             elif match := re.fullmatch(r"wrdata (\S+) v\(vref\) v\(vdd\) idd", line):
                 self.powerup(deck_path.parent / match[1], temp, sum(b << n for n, b in bits.items()))
-            elif match := re.fullmatch(r"wrdata (\S+) v\(vref\)", line):
-                code = sum(b << n for n, b in bits.items())
-                grid = np.arange(-40.0, 126.0, 5.0)
-                rows = [f"{t:.6e} {v + self.dc_offset:.10e}" for t, v in zip(grid, truth(grid, code, self.b))]
-                (deck_path.parent / match[1]).write_text(" temp-sweep v(vref)\n" + "\n".join(rows) + "\n")
 
     def powerup(self, path, temp, code):
+        self.powerups.append((len(self.decks), temp, code))
         time = np.arange(0, 150e-6 + 0.05e-6, 0.2e-6)
         final = float(truth(temp, code, self.b))
         vref = final * (1 - np.exp(-np.clip(time - 10e-6, 0, None) / 3e-6))
@@ -268,15 +279,18 @@ def test_bench_with_a_made_up_core(setup, argv):
     assert code == 0, out
     assert re.search(r"(?m)^code = 9$", out)
     tc = float(re.search(r"(?m)^tc_ppm = (\S+)$", out)[1])
-    assert tc == pytest.approx(best_code(b)[1][9], rel=1e-5)
+    # the box TC of the made-up core's curve at code 9, on the 12 power-ups' temperatures
+    assert tc == pytest.approx(box_tc_ppm(CURVE, truth(CURVE, 9, b)), rel=1e-5)
     assert len(fake.decks) == 2  # two ngspice runs in all
+    assert sum(run == 1 for run, _, _ in fake.powerups) == 4  # the readings: 4 power-ups
+    assert [(t, c) for run, t, c in fake.powerups if run == 2] == [(t, 9) for t in CURVE]
     assert [line for line in out.splitlines() if "=" in line] == ["code = 9", out.splitlines()[-1]]
 
 
 @pytest.mark.parametrize("spoil", [
     lambda temp, code, time, vref: vref * 0 if (temp, code) == (125, 0) else vref,  # stuck
     lambda temp, code, time, vref: vref + 3e-3 * np.sin(2e5 * np.pi * time) if temp == 27 else vref,  # ringing
-    lambda temp, code, time, vref: vref + 0.05 if temp == -40 else vref,  # out of range at the sweep's check
+    lambda temp, code, time, vref: vref + 0.07 if temp == -40 else vref,  # out of the widened range in the curve
     lambda temp, code, time, vref: vref * 0.93 if (temp, code) == (27, 16) else vref,  # readings off the trim
 ])
 def test_bench_fails_on_a_bad_powerup(setup, spoil):
@@ -284,9 +298,36 @@ def test_bench_fails_on_a_bad_powerup(setup, spoil):
     assert code == 1 and "code =" not in out and "tc_ppm" not in out
 
 
-def test_bench_fails_when_the_sweep_leaves_the_powerups(setup):
-    code, out = run_bench(setup, FakeNgspice(b_for(9), dc_offset=2e-3))
-    assert code == 1 and "tc_ppm" not in out
+@pytest.mark.parametrize("temp", CURVE)
+@pytest.mark.parametrize("how", ["stuck high", "stuck low", "ringing"])
+def test_bench_fails_on_a_failed_powerup_at_any_curve_temperature(setup, temp, how):
+    # at code 9, only in the curve's run (27 and 125 C are readings too, at codes 16 and 0)
+    def spoil(t, code, time, vref):
+        if (t, code) != (temp, 9):
+            return vref
+        if how == "stuck high":  # the wrong state near 1.1 V
+            return np.where(time > 10e-6, 1.1, vref)
+        if how == "stuck low":
+            return vref * 0
+        return vref + 3e-3 * np.sin(2e5 * np.pi * time)
+    code, out = run_bench(setup, FakeNgspice(b_for(9), spoil=spoil))
+    assert code == 1 and "code =" not in out and "tc_ppm" not in out
+
+
+def test_box_tc_from_the_checked_values(setup):
+    # a power-up that settles 1 mV high at 65 C, still within its window, moves the box TC
+    # to that of the values read, not of the made-up core's own curve
+    b = b_for(9)
+    lift = 1e-3
+
+    def spoil(t, code, time, vref):
+        return vref + lift * np.clip((time - 10e-6) / 10e-6, 0, 1) if (t, code) == (65, 9) else vref
+    code, out = run_bench(setup, FakeNgspice(b, spoil=spoil))
+    assert code == 0, out
+    values = truth(CURVE, 9, b) + lift * (np.array(CURVE) == 65)
+    tc = float(re.search(r"(?m)^tc_ppm = (\S+)$", out)[1])
+    assert tc == pytest.approx(box_tc_ppm(CURVE, values), rel=1e-5)
+    assert tc != pytest.approx(box_tc_ppm(CURVE, truth(CURVE, 9, b)), rel=1e-3)
 
 
 def test_bench_fails_when_a_trace_is_missing(setup):

@@ -5,7 +5,7 @@ import sys
 out = sys.argv[1]
 w16 = float(sys.argv[2]) if len(sys.argv) > 2 else 24.0
 wf = float(sys.argv[3]) if len(sys.argv) > 3 else 6.0
-lru = sys.argv[4] if len(sys.argv) > 4 else "8.01"
+lru = sys.argv[4] if len(sys.argv) > 4 else "7.2"
 ng16 = max(1, round(w16 / wf))
 L = []
 L.append("* mbr_core_trim: the binary trim segments of one R2 half (R2A1 or R2B1) of madbulkref")
@@ -13,10 +13,10 @@ L.append("* Segments of 16, 8, 4, 2 and 1 Ru sit in series from BOT (the N1 or N
 L.append("* A segment is in circuit when its bit is 1: its switch gate TGk is then low (off).")
 L.append("* TGk high (VDD) turns the switch on and shorts the segment.")
 L.append("*")
-L.append(f"* Ru: one rppd w=1u l={lru}u b=0, 2129 ohm at tt (0.39% of R2 = 545 k; a step is Ru - r = 0.39%).")
-L.append("*   It is 1/14 of the R2 unit (w=1u l=117u, 30.13 k): a step of 0.39% of R2 needs a")
+L.append(f"* Ru: one rppd w=1u l={lru}u b=0, {256.9*float(lru)+70:.0f} ohm at tt (0.39% of R2 centre + r; a step is Ru - r).")
+L.append("*   It is 1/16 of the R2 unit (w=1u l=117u, 30.13 k): a step of 0.39% of R2 needs a")
 L.append("*   resistor shorter than one unit; same width and material, so Ru/R2 tracks over process")
-L.append("*   and temperature but for the two end contacts (70 ohm, 3.3% of Ru, 0.23% of a unit).")
+L.append("*   and temperature but for the two end contacts (70 ohm, 3.6% of Ru, 0.23% of a unit).")
 L.append("*   Each segment is n separate Ru instances in series, so the binary ratios hold exactly,")
 L.append("*   end contacts included.")
 L.append(f"* Switches: sg13_lv_nmos l=0.13u (the least off-leakage per on-conductance of the lengths")

@@ -11,6 +11,8 @@
 * against each pull) drives two more copies: open_code and r2_open_pct.
 * VREF: 2 uA into R3 stands for the M3 copy of the loop current.
 *
+* the trim segments: mbr_core_trim, defined in the core's file
+.include ../../spice/mbr_core.spice
 Vdd vdd 0 {vdd}
 Vmo vdd vddo 0
 Vmo2 vdd vddo2 0

@@ -160,6 +160,8 @@ class Window:
     vmax: float
     samples: int
     label: str
+    lo: float = VREF_MIN
+    hi: float = VREF_MAX
 
     @property
     def pp(self):
@@ -167,7 +169,7 @@ class Window:
 
     @property
     def in_range(self):
-        return VREF_MIN <= self.vmin and self.vmax <= VREF_MAX
+        return self.lo <= self.vmin and self.vmax <= self.hi
 
     @property
     def quiet(self):
@@ -182,7 +184,7 @@ class Window:
         span = f"{self.label} span {self.vmin:.4f} to {self.vmax:.4f} V"
         parts = []
         if not self.in_range:
-            parts.append(f"outside {VREF_MIN:.3f} to {VREF_MAX:.3f} V")
+            parts.append(f"outside {self.lo:.3f} to {self.hi:.3f} V")
         if not self.quiet:
             parts.append(f"{self.pp * 1e3:.2f} mV peak to peak, not under {RIPPLE_MAX * 1e3:g} mV")
         return f"{span}, {' and '.join(parts)}" if parts else ""
@@ -202,7 +204,7 @@ def time_mean(time, values, start, end):
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (end - start))
 
 
-def check_window(time, vref, end=None, length=WINDOW_S, label=None):
+def check_window(time, vref, end=None, length=WINDOW_S, label=None, lo=VREF_MIN, hi=VREF_MAX):
     """VREF over [end - length, end] (end defaults to the trace's end). Returns a Window whose
     ok says whether the check passed; raises MeasureError where the trace does not cover the
     window or holds too few samples in it."""
@@ -221,7 +223,7 @@ def check_window(time, vref, end=None, length=WINDOW_S, label=None):
                            f"fewer than {MIN_WINDOW_POINTS}: the trace is too coarse to show ripple")
     t, v = _piece(time, vref, start, end)
     label = label or f"VREF's last {length * 1e6:g} us"
-    return Window(start, end, time_mean(time, vref, start, end), float(v.min()), float(v.max()), samples, label)
+    return Window(start, end, time_mean(time, vref, start, end), float(v.min()), float(v.max()), samples, label, lo, hi)
 
 
 def require(window):

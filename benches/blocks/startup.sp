@@ -1,0 +1,100 @@
+* startup block bench: power-up of the whole reference from a supply ramp; release point, peak forward bias, settling, start-up leakage into VG
+*
+* The reference (madbulkref, every block as transistors) powers up from a PWL ramp of
+* {tramp} to {vdd} through 10 ohm, into the 10 pF load; the trim pins are driven through
+* 10 k from the bits of {code}, at the supply's level. tramp = 10u is the start-up row's
+* ramp, 1m the slow one.
+* A second mbr_startup, Xsu, sits beside the reference with its VG, VREF and VDD pins
+* driven by voltage followers of the reference's VG, VREF and VDD: it carries exactly
+* the start-up current that the reference's own start-up does, and its VG and VDD
+* currents are measured through 0 V sources. It loads nothing in the reference: these
+* followers are bench instruments, outside the IP.
+* Prints:
+*   release_v    VREF when the injector turns off (its VG current last falls below a
+*                tenth of its peak)
+*   release_us   that time, from the end of the ramp
+*   inj_peak_ua  the injector's peak current out of VG
+*   peak_vsb_mv  peak forward bias VS - VBP of the amplifier's pair over the run
+*   settle_us    time from the end of the ramp until VREF stays within 1% of its final
+*                value; printed only where VREF's last 20 us stay within 0.570 to 0.630 V
+*                with under 1 mV peak to peak (the architecture, section Benches)
+*   leak_na      start-up current into VG over the last 20 us, after release
+*   su_idd_ua    start-up supply current over the last 20 us
+*   vref_v       VREF's mean over the last 20 us
+.include ../../spice/madbulkref.spice
+.param vdd=1.0 tramp=10u code=16 tafter=120u
+.param tstop={1u+tramp+tafter}
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
+.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
+.csparam tramp={tramp}
+.csparam tstop={tstop}
+Vsup vsup 0 PWL(0 0 1u 0 {1u+tramp} {vdd})
+Rsup vsup vdd 10
+Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 madbulkref
+Cl vref 0 10p
+* trim pins: a driver on the same rail, through 10 k
+Ed0 d0 0 vdd 0 {b0}
+Ed1 d1 0 vdd 0 {b1}
+Ed2 d2 0 vdd 0 {b2}
+Ed3 d3 0 vdd 0 {b3}
+Ed4 d4 0 vdd 0 {b4}
+Rt0 d0 trim0 10k
+Rt1 d1 trim1 10k
+Rt2 d2 trim2 10k
+Rt3 d3 trim3 10k
+Rt4 d4 trim4 10k
+* the start-up's twin, on followers of the reference's nodes
+Esd sdd 0 vdd 0 1
+Esg sg 0 xdut.vg 0 1
+Esr sr 0 vref 0 1
+Vsd sdd sddm 0
+Vsg sg sgm 0
+Xsu sddm 0 sgm sr mbr_startup
+.option method=gear reltol=1e-4
+.tran 0.1u {tstop} 0 0.1u
+.control
+set num_threads=1
+save v(vdd) v(vref) v(xdut.vs) v(xdut.vbp) v(xdut.vg) i(vsg) i(vsd) v(xsu.s1) v(xsu.s2) v(xsu.s3) v(xdut.xamp.sb) v(xdut.xamp.x) v(xdut.n1) v(xdut.n2)
+run
+let tend = tramp + 1u
+let tlast = tstop
+let tw = tlast - 20u
+* injector current out of VG (into the start-up), its peak and its last turn-off
+let inj = i(vsg)
+let inj_peak = vecmax(inj)
+let inj_peak_ua = inj_peak/1u
+let ison = inj gt 0.1*inj_peak
+let toff = vecmax(time*ison)
+let release_us = (toff - tend)/1u
+meas tran release_v find v(vref) at=$&toff
+let vsb = v(xdut.vs) - v(xdut.vbp)
+let peak_vsb_mv = vecmax(vsb)/1m
+* the last 20 us: mean, least and greatest VREF
+let inw = time ge tw
+meas tran vref_v avg v(vref) from=$&tw to=$&tlast
+let vlo = vecmin(v(vref) + 10*(1-inw))
+let vhi = vecmax(v(vref)*inw)
+let pp_mv = (vhi - vlo)/1m
+meas tran leak_avg avg i(vsg) from=$&tw to=$&tlast
+meas tran su_idd avg i(vsd) from=$&tw to=$&tlast
+let leak_na = abs(leak_avg)/1n
+let su_idd_ua = su_idd/1u
+print inj_peak_ua release_us peak_vsb_mv vref_v pp_mv leak_na su_idd_ua
+if toff > tlast - 1u
+  echo "startup bench: the injector never turned off"
+else
+  print release_v release_us
+end
+if vlo < 0.570 or vhi > 0.630 or pp_mv >= 1
+  echo "startup bench: VREF's last 20 us fail the window (0.570 to 0.630 V, under 1 mV pp): no settle_us"
+else
+  let outside = abs(v(vref) - vref_v) gt 0.01*vref_v
+  let tout = vecmax(time*outside)
+  let settle_us = (tout - tend)/1u
+  if settle_us < 0
+    let settle_us = 0
+  end
+  print settle_us
+end
+.endc
+.end

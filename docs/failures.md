@@ -1,0 +1,62 @@
+# Design failures met, with cause and fix
+
+Each entry names the run that showed it. "Design run" means a plain ngspice deck in a
+scratch folder on the schematic, at the corner named; "signoff sim" means
+`signoff sim signoff/madbulkref.toml BENCH --corner tt` on the schematic.
+
+1. **Wide single MOS fingers simulate wrong.** Design run, tt: a pMOS of 80 um in one
+   finger carried less current (1.3 uA) than one of 10 um (2.3 uA) at the same bias, and an
+   nMOS's current per um grew 2.3 times from 1 um to 40 um. Every first-cut ratio (mirror
+   copies, the CS stage against its diode) was off by up to 60%, which upset the
+   amplifier's balance. Cause: the kit's model card is not meant for such widths in one
+   finger. Fix: every MOS wider than 5 um is drawn in 5 um fingers (ng = w/5), and ratioed
+   devices are whole numbers of the same finger; currents then scale exactly with ng.
+
+2. **The reference stayed off with the first start-up.** Design run, tt power-up: VG stayed
+   at 1.18 V and VREF at 8 uV while the injector was on. Cause: with no current in the
+   amplifier, its first-stage output X floated at about 0.6 V, so the CS stage was fully on
+   and held VG at VDD against the injector. Fix: a long pMOS (0.15u/100u, gate at VSS) from
+   X to the mirror diode E; at balance X = E, so it carries almost nothing working, and with
+   no current it holds X near VDD and the CS stage off.
+
+3. **The first sense threshold released in the resistor-only state.** Design run, tt: VREF
+   settled at 0.22 V, N1 = N2 = 0.14 V, with the npn barely conducting, and the start-up had
+   released. Cause: the sense nMOS (2u/2u) turned on at about 0.2 V. Fix: a weaker sense and
+   a stronger pull-up as a stop-gap, then the start-up block designed against DR-3 (release
+   near 0.42 V at every corner); see the start-up block's file.
+
+4. **The loop measurement showed the amplifier with the wrong sign.** Design run, tt, loop
+   broken at the amplifier's port with an inductor: the amplifier's gain came out negative
+   (-1130) while the core's was the expected -0.31. Cause: the tail's gate was inside the
+   amplifier on its own output VG, so the amplifier held a local common-mode loop (VG, tail,
+   pair current, sinks, VG) that was regenerative on its own, and the break did not open it.
+   Fix: the tail moved to mbr_bulkbias (which it feeds anyway: I_tail = I_pair + I/4), so the
+   amplifier's VG port is only the CS output, and the loop bench breaks every path there.
+
+5. **Negative phase margin: the loop gain flattened near the unity-gain frequency.** Design
+   run, tt: phase -192 degrees at 107 kHz, then -225 degrees at 443 kHz with smaller nMOS.
+   Cause: the same common-mode path, now around the whole loop: above the dominant pole the
+   CS stage looks like a diode (through Cb), and the sinks' current, which followed the pair's
+   common-mode current, fed back about half of VG's change with the wrong sign; the 1600 um2
+   sinks on the diode nodes also put a pole near 33 kHz. Fix: the sinks' gates on SB, fed
+   from D1 and D2 through two long nMOS resistors and held by a 2.4 pF MIM capacitor, so
+   the sink follows the pair only below a few kHz; nMOS mirrors at L = 10 um. Result
+   (design run, tt, 1.2 V, 10 pF, start-up left out): 56 dB at 10 Hz, 108 kHz, 72 degrees.
+
+6. **Trim switches leak through their gates when hot.** Trim design runs, ff_hot: the largest
+   code step was 6.4% of R2 with switches sized for 100 ohm, and R2 was not monotonic.
+   Cause: the kit's thin oxide leaks about 1.3 nA/um2 at 125 C and 1.32 V, and an on switch
+   sends that current into the R2 chain at N1; the gate area that is on changes with the
+   code. Fix so far: switches 14 times smaller (the 16 Ru switch 2 um wide), which cuts the
+   leakage and leaves the step larger than 0.4% at some corners; the step row stays open in
+   signoff/pending.
+
+7. **The temperature sweep of the tc bench found a wrong solution.** signoff sim tc, tt: the
+   `.dc temp` sweep gave 1.11 V at -40 C. Cause: a DC sweep starts from its own operating
+   point, and this self-biased loop has more than one. Fix: the curve is made of checked
+   power-up transients, one a temperature.
+
+8. **A trim reading at code 0 failed the code-16 window.** signoff sim tc, tt: VREF at code 0
+   was 0.638 V, outside 0.570 to 0.630 V. Cause: the window is the code-16 range; a code moves
+   Vref by up to 6%. Fix: the tc bench checks its power-ups against the window widened by the
+   trim's range (0.535 to 0.671 V).
