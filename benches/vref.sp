@@ -12,10 +12,11 @@ Rt2 T2 0 10k
 Rt3 T3 0 10k
 Rt4 T4 VDD 10k
 Cl VREF 0 10p
+* fixed largest step 0.05 us: with 0.2 us the npn stalled ngspice cold ("timestep too small")
 .option method=gear reltol=1e-4
 .control
 save v(VREF) v(VDD) i(Vsup)
-tran 0.1u 150u 0 0.2u
+tran 0.1u 150u 0 0.05u
 let idd = -i(Vsup)
 set wr_singlescale
 set wr_vecnames

@@ -34,13 +34,14 @@ XMxe X VSS E VDD sg13_lv_pmos w=0.15u l=100u ng=1
 * outweighs the common-mode path VG -> tail -> sinks (about 2 gm(M1))
 XMcs VG X VDD VDD sg13_lv_pmos w=80u l=5u ng=16
 * nMOS sinks: 8 times a diode (4 uA), gates on SB: the mean of D1 and D2 through two
-* long nMOS resistors (gates at E, about VDD - 0.4 V, which keeps their gate leakage
-* small when hot; several Mohm each), so the sink follows the pair's
+* long nMOS resistors (gates at VDD, several Mohm each; with the gates at E, about
+* VDD - 0.4 V, they were too slow at -40 C and the loop cycled after start-up), so the
+* sink follows the pair's
 * common-mode current at DC but not its difference, and not at all above the SB pole:
 * the fast path VG -> tail -> pair current -> sink -> VG is positive feedback and would
 * flatten the loop gain near the unity-gain frequency
-XMr1 D1 E SB VSS sg13_lv_nmos w=0.15u l=50u ng=1
-XMr2 D2 E SB VSS sg13_lv_nmos w=0.15u l=50u ng=1
+XMr1 D1 VDD SB VSS sg13_lv_nmos w=0.15u l=50u ng=1
+XMr2 D2 VDD SB VSS sg13_lv_nmos w=0.15u l=50u ng=1
 XMs1 VG SB VSS VSS sg13_lv_nmos w=40u l=10u ng=8
 XMs2 VG SB VSS VSS sg13_lv_nmos w=40u l=10u ng=8
 * SB filter capacitor to VSS, with the sinks' gates: SB pole a few kHz

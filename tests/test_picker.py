@@ -186,7 +186,7 @@ def test_readings_deck(setup):
         block = control[at - 8:at + 1]
         assert block[0] == f"option temp={temp:g}"
         assert block[1:6] == [f"alter ETB{n} gain={b}" for n, b in enumerate(tc_bench.trim_bits(code))]
-        assert block[6] == "tran 0.1u 150u 0 0.2u" and block[7] == "let idd = -i(VSUP)"
+        assert block[6] == "tran 0.1u 150u 0 0.05u" and block[7] == "let idd = -i(VSUP)"
     assert control.count("destroy all") == 4 and lines[-1] == ".end"
 
 
@@ -208,7 +208,7 @@ def test_curve_deck(setup):
         block = control[at - 8:at + 1]
         assert block[0] == f"option temp={temp}"
         assert block[1:6] == [f"alter ETB{n} gain={b}" for n, b in enumerate([1, 0, 0, 1, 0])]
-        assert block[6] == "tran 0.1u 150u 0 0.2u" and block[7] == "let idd = -i(VSUP)"
+        assert block[6] == "tran 0.1u 150u 0 0.05u" and block[7] == "let idd = -i(VSUP)"
     assert control.count("destroy all") == 12 and sum(line.startswith("tran ") for line in control) == 12
     assert not any(re.match(r"\.?(dc|op)\b", line) for line in lines)
     assert [line for line in lines if line.startswith("ETB")] == [f"ETB{n} tb{n} 0 sup 0 {b}" for n, b in enumerate([1, 0, 0, 1, 0])]

@@ -20,7 +20,11 @@
 *                with under 1 mV peak to peak (the architecture, section Benches)
 *   leak_na      start-up current into VG over the last 20 us, after release
 *   su_idd_ua    start-up supply current over the last 20 us
-*   vref_v       VREF's mean over the last 20 us
+*   vref_v       VREF's mean over the last 20 us; pp_mv its peak to peak there
+* (leak_avg and su_idd are the signed averages behind leak_na and su_idd_ua.) A run whose
+* transient stops early prints no figure. settle_us counts from the last sample outside
+* the 1% band (no interpolation; 0.1 us largest step). Design runs: about 3 to 6 s with a
+* 10 us ramp, 25 to 35 s with a 1 ms ramp.
 .include ../../spice/madbulkref.spice
 .param vdd=1.0 tramp=10u code=16 tafter=120u
 .param tstop={1u+tramp+tafter}
@@ -54,47 +58,52 @@ Xsu sddm 0 sgm sr mbr_startup
 .tran 0.1u {tstop} 0 0.1u
 .control
 set num_threads=1
-save v(vdd) v(vref) v(xdut.vs) v(xdut.vbp) v(xdut.vg) i(vsg) i(vsd) v(xsu.s1) v(xsu.s2) v(xsu.s3) v(xdut.xamp.sb) v(xdut.xamp.x) v(xdut.n1) v(xdut.n2)
+save v(vdd) v(vref) v(xdut.vs) v(xdut.vbp) i(vsg) i(vsd)
 run
 let tend = tramp + 1u
 let tlast = tstop
 let tw = tlast - 20u
-* injector current out of VG (into the start-up), its peak and its last turn-off
-let inj = i(vsg)
-let inj_peak = vecmax(inj)
-let inj_peak_ua = inj_peak/1u
-let ison = inj gt 0.1*inj_peak
-let toff = vecmax(time*ison)
-let release_us = (toff - tend)/1u
-meas tran release_v find v(vref) at=$&toff
-let vsb = v(xdut.vs) - v(xdut.vbp)
-let peak_vsb_mv = vecmax(vsb)/1m
-* the last 20 us: mean, least and greatest VREF
-let inw = time ge tw
-meas tran vref_v avg v(vref) from=$&tw to=$&tlast
-let vlo = vecmin(v(vref) + 10*(1-inw))
-let vhi = vecmax(v(vref)*inw)
-let pp_mv = (vhi - vlo)/1m
-meas tran leak_avg avg i(vsg) from=$&tw to=$&tlast
-meas tran su_idd avg i(vsd) from=$&tw to=$&tlast
-let leak_na = abs(leak_avg)/1n
-let su_idd_ua = su_idd/1u
-print inj_peak_ua release_us peak_vsb_mv vref_v pp_mv leak_na su_idd_ua
-if toff > tlast - 1u
-  echo "startup bench: the injector never turned off"
+let tfin = time[length(time)-1]
+if tfin < tlast - 1n
+  echo "startup bench: the transient stopped before its end: no figures"
 else
-  print release_v release_us
-end
-if vlo < 0.570 or vhi > 0.630 or pp_mv >= 1
-  echo "startup bench: VREF's last 20 us fail the window (0.570 to 0.630 V, under 1 mV pp): no settle_us"
-else
-  let outside = abs(v(vref) - vref_v) gt 0.01*vref_v
-  let tout = vecmax(time*outside)
-  let settle_us = (tout - tend)/1u
-  if settle_us < 0
-    let settle_us = 0
+  * injector current out of VG (into the start-up twin), its peak and its last turn-off
+  let inj = i(vsg)
+  let inj_peak = vecmax(inj)
+  let inj_peak_ua = inj_peak/1u
+  let ison = inj gt 0.1*inj_peak
+  let toff = vecmax(time*ison)
+  let vsb = v(xdut.vs) - v(xdut.vbp)
+  let peak_vsb_mv = vecmax(vsb)/1m
+  * the last 20 us: mean, least and greatest VREF; the twin's VG and supply currents
+  meas tran vref_v avg v(vref) from=$&tw to=$&tlast
+  meas tran leak_avg avg i(vsg) from=$&tw to=$&tlast
+  meas tran su_idd avg i(vsd) from=$&tw to=$&tlast
+  let inw = time ge tw
+  let vlo = vecmin(v(vref) + 10*(1-inw))
+  let vhi = vecmax(v(vref)*inw)
+  let pp_mv = (vhi - vlo)/1m
+  let leak_na = abs(leak_avg)/1n
+  let su_idd_ua = su_idd/1u
+  print inj_peak_ua peak_vsb_mv pp_mv leak_na su_idd_ua
+  if toff > tlast - 1u
+    echo "startup bench: the injector never turned off: no release_v"
+  else
+    meas tran release_v find v(vref) at=$&toff
+    let release_us = (toff - tend)/1u
+    print release_us
   end
-  print settle_us
+  if vlo < 0.570 or vhi > 0.630 or pp_mv >= 1
+    echo "startup bench: VREF's last 20 us fail the window (0.570 to 0.630 V, under 1 mV pp): no settle_us"
+  else
+    let outside = abs(v(vref) - vref_v) gt 0.01*vref_v
+    let tout = vecmax(time*outside)
+    let settle_us = (tout - tend)/1u
+    if settle_us < 0
+      let settle_us = 0
+    end
+    print settle_us
+  end
 end
 .endc
 .end
