@@ -37,7 +37,34 @@ measured by python/mbr/post.py.
 
 ## Results
 
-RESULTS_TABLE
+From `signoff run signoff/madbulkref.toml` on 2026-12-25 (copied from its spec/table.md),
+every figure on the schematic (no block is drawn yet, so nothing is extracted yet), at the
+corners tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.0 V, -40 C) and ff_hot (ff, bcs, 1.32 V,
+125 C). The verdict was SIGNOFF OPEN: every row that is missed or not measured is listed,
+with its best figure and reason, in signoff/pending. Release 0.1 is not cut.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Vref, typical corner, 1.2 V, 27 C, code 16 | at least 0.594, at most 0.606 | 0.60076 | V | tt | 0.60076 | 0.60076 | met on the schematic |
+| Vref at each corner's supply and temperature, code 16 | at least 0.57, at most 0.63 | 0.61365 | V | ff_hot | 0.60076 | 0.61365 | met on the schematic |
+| Vref spread before trim, 27 C, 1.2 V, over mismatch: sigma/mean, 5% at 3 sigma | at most 0.016667 |  |  |  |  |  | not measured |
+| Supply current, typical corner, 1.2 V, 27 C | at most 40 | 15.635 | uA | tt | 15.635 | 15.635 | met on the schematic |
+| Box TC after trim, 1.2 V, -40 to 125 C | at most 50 |  | ppm/C |  |  |  | not measured |
+| Box TC after trim, 1.2 V, -40 to 125 C (stretch) | at most 25 |  | ppm/C |  |  |  | not measured (stretch) |
+| Vref change from 1.0 to 1.32 V | at most 3 |  | mV |  |  |  | not measured |
+| Vref at 0.95 V against its 1.2 V value (stretch) | at most 1 |  | % |  |  |  | not measured (stretch) |
+| PSRR at 10 kHz, 1.0 V, 10 pF load | at least 40 | 25.223 | dB | ff_hot vdd=1.0 | 25.223 | 35.474 | missed on the schematic |
+| Loop phase margin, 0 and 10 pF on VREF, both supply ends | at least 50 |  | deg |  |  |  | not measured |
+| Time from the end of a 10 us ramp to 1.0 V until Vref stays within 1% of its final value | at most 40 | 42.291 | us | ss_cold temp=125 vdd=1.0 | 10.553 | 42.291 | missed on the schematic |
+| Vref 200 us after the end of a 1 ms ramp to 1.0 V (never stuck) | at least 0.57, at most 0.63 | 0.60354 | V | ss_cold temp=125 vdd=1.0 | 0.59812 | 0.60354 | met on the schematic |
+| Model against transistors: worst \|Vref difference\| from -40 to 125 C, 1.2 V | at most 1.5 |  | mV |  |  |  | not measured |
+| Trim: the largest step of R2 between adjacent codes (the specification: steps under 0.4%) | at most 0.4 |  | % |  |  |  | not measured |
+| Trim: the smallest step of R2 between adjacent codes is positive | at least 0 |  | % |  |  |  | not measured |
+| Trim: R2 at code 0 against its centre (the specification: the trim covers -6%) | at most -6 |  | % |  |  |  | not measured |
+| Trim: R2 at code 31 against its centre (the specification: the trim covers +6%) | at least 6 |  | % |  |  |  | not measured |
+| Trim: the code read with every TRIM pin open (the design review, DR-5) | at least 16, at most 16 |  |  |  |  |  | not measured |
+| Start-up: its current into VG after release, 1.0 V (architecture, section Budgets: at most 1 nA at ff_hot) | at most 1 | 0.0078944 | nA | ff_hot vdd=1.0 | 0.0012361 | 0.0078944 | met on the schematic |
+| Bulk bias: peak forward bias VS - VBP during a 10 us power-up to 1.0 V (the specification: at or below 0.3 V) | at most 300 | 265.67 | mV | ss_cold vdd=1.0 | 219.24 | 265.67 | met on the schematic |
 
 ## Commands
 
@@ -58,4 +85,6 @@ signoff/, whole, then the pending list); this is what .ci/run runs:
 
 ## Time
 
-CI_TIME
+The whole `signoff run` took 4 min 10 s on 8 cores (2026-12-25, this machine), with 50
+mismatch samples for the spread row and the planted start-up fault; .ci/run prints its own
+time at its end. Each transient uses a fixed largest step of 0.05 us.
