@@ -60,3 +60,23 @@ scratch folder on the schematic, at the corner named; "signoff sim" means
    was 0.638 V, outside 0.570 to 0.630 V. Cause: the window is the code-16 range; a code moves
    Vref by up to 6%. Fix: the tc bench checks its power-ups against the window widened by the
    trim's range (0.535 to 0.671 V).
+
+9. **The loop cycled after start-up at -40 C.** Start-up design runs, ss_cold and tt at
+   -40 C, 1.0 V: VREF cycled between 0.35 and 0.54 V after release until ngspice stopped.
+   Cause: the gates of the amplifier's SB filter resistors had been moved from VDD to E
+   (to cut their gate leakage when hot), which made them far more resistive cold and SB
+   far too slow. Fix: the gates back on VDD; signoff sim startup at ss_cold then gave
+   17.8 us at -40 C.
+
+10. **ngspice stopped on "timestep too small" at an npn13G2 when cold.** signoff run, every
+   -40 C transient with a 0.2 us largest step. Cause: not found; the kit's note on HBT
+   self-heating points that way, and selft=0 on the units did not cure it. Fix so far: a
+   fixed largest step of 0.05 us, which cured the start-up bench at tt, -40 C; the line
+   bench at -40 C, one tc power-up at tt and ff_hot, and the trim and loop benches' operating
+   points at ff_hot still stop (listed in signoff/pending).
+
+11. **The trim no longer reached zero TC; the core was PTAT-heavy.** signoff sim tc, tt,
+   with R2 = 9.06 R1: the picker chose code 0 and the curve gave 108 ppm/C. Cause: DR-11's
+   ratio takes VBE's slope at constant current; here the collector current rises with
+   temperature, so VEB falls more slowly. Fix: R2 = 15 units + the trim (8.05 R1), R3 277 k;
+   the whole run then gave 17.3 ppm/C at code 9 at ss_cold.
