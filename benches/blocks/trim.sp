@@ -1,10 +1,10 @@
 * trim block bench: R2 of one core half against trim code, open-pin code, mbr_out supply current
 *
 * mbr_out drives two mbr_core_trim copies (R2A1 and R2B1 of the core) through TG0..TG4.
-* Each half is the core's R2: 11 R2 units from A to the trim's TOP, the trim, then 6 units
+* Each half is the core's R2: 10 R2 units from A to the trim's TOP, the trim, then 5 units
 * (R2A2) from its BOT (N1) to VSS. A is held at VEB1's estimate, 0.60 V at 27 C and
 * -1.63 mV/K (the architecture, section Operating point), so the trim sees its own
-* current (1.1 uA at 27 C) and BOT sits where N1 does. R2 is V(A)/I(A): the resistance
+* current (1.25 uA at 27 C) and BOT sits where N1 does. R2 is V(A)/I(A): the resistance
 * the core sees, with any current that the switches inject at N1 (gate leakage) in it.
 * TRIM pins are driven through 10 k from static levels; the code is swept by a DC sweep.
 * A second mbr_out with every TRIM pin held by its pull alone (and 1 nA of outside leakage
@@ -33,7 +33,7 @@ Rt3 d3 trim3 10k
 Rt4 d4 trim4 10k
 Xout vddo 0 vref trim0 trim1 trim2 trim3 trim4 tg0 tg1 tg2 tg3 tg4 mbr_out
 *
-* half A: A - 11 units - trim - N1 - 6 units - VSS
+* half A: A - 10 units - trim - N1 - 5 units - VSS (as in mbr_core)
 Ba a 0 V = 0.6 - 1.63e-3*(temper-27)
 Vma a a1 0
 XA01 a1 a2 0 rppd w=1u l=117u b=0
@@ -45,15 +45,13 @@ XA06 a6 a7 0 rppd w=1u l=117u b=0
 XA07 a7 a8 0 rppd w=1u l=117u b=0
 XA08 a8 a9 0 rppd w=1u l=117u b=0
 XA09 a9 a10 0 rppd w=1u l=117u b=0
-XA10 a10 a11 0 rppd w=1u l=117u b=0
-XA11 a11 ta 0 rppd w=1u l=117u b=0
+XA10 a10 ta 0 rppd w=1u l=117u b=0
 Xta ta n1 0 tg0 tg1 tg2 tg3 tg4 mbr_core_trim
 XA12 n1 a13 0 rppd w=1u l=117u b=0
 XA13 a13 a14 0 rppd w=1u l=117u b=0
 XA14 a14 a15 0 rppd w=1u l=117u b=0
 XA15 a15 a16 0 rppd w=1u l=117u b=0
-XA16 a16 a17 0 rppd w=1u l=117u b=0
-XA17 a17 nab 0 rppd w=1u l=117u b=0
+XA16 a16 nab 0 rppd w=1u l=117u b=0
 Vmb nab 0 0
 * half B: the same, on its own A-level source
 Bb b 0 V = 0.6 - 1.63e-3*(temper-27)
@@ -66,15 +64,13 @@ XB06 b6 b7 0 rppd w=1u l=117u b=0
 XB07 b7 b8 0 rppd w=1u l=117u b=0
 XB08 b8 b9 0 rppd w=1u l=117u b=0
 XB09 b9 b10 0 rppd w=1u l=117u b=0
-XB10 b10 b11 0 rppd w=1u l=117u b=0
-XB11 b11 tb 0 rppd w=1u l=117u b=0
+XB10 b10 tb 0 rppd w=1u l=117u b=0
 Xtb tb n2 0 tg0 tg1 tg2 tg3 tg4 mbr_core_trim
 XB12 n2 b13 0 rppd w=1u l=117u b=0
 XB13 b13 b14 0 rppd w=1u l=117u b=0
 XB14 b14 b15 0 rppd w=1u l=117u b=0
 XB15 b15 b16 0 rppd w=1u l=117u b=0
-XB16 b16 b17 0 rppd w=1u l=117u b=0
-XB17 b17 0 0 rppd w=1u l=117u b=0
+XB16 b16 0 0 rppd w=1u l=117u b=0
 *
 * ---- open copy: no drive on the pins; 1 nA of outside leakage pushes each pin away from its pull
 Ilk0 vdd otrim0 dc 1n
@@ -94,15 +90,13 @@ XOA06 oa6 oa7 0 rppd w=1u l=117u b=0
 XOA07 oa7 oa8 0 rppd w=1u l=117u b=0
 XOA08 oa8 oa9 0 rppd w=1u l=117u b=0
 XOA09 oa9 oa10 0 rppd w=1u l=117u b=0
-XOA10 oa10 oa11 0 rppd w=1u l=117u b=0
-XOA11 oa11 ota 0 rppd w=1u l=117u b=0
+XOA10 oa10 ota 0 rppd w=1u l=117u b=0
 Xota ota on1 0 otg0 otg1 otg2 otg3 otg4 mbr_core_trim
 XOA12 on1 oa13 0 rppd w=1u l=117u b=0
 XOA13 oa13 oa14 0 rppd w=1u l=117u b=0
 XOA14 oa14 oa15 0 rppd w=1u l=117u b=0
 XOA15 oa15 oa16 0 rppd w=1u l=117u b=0
-XOA16 oa16 oa17 0 rppd w=1u l=117u b=0
-XOA17 oa17 0 0 rppd w=1u l=117u b=0
+XOA16 oa16 0 0 rppd w=1u l=117u b=0
 Bob ob 0 V = 0.6 - 1.63e-3*(temper-27)
 XOB01 ob ob2 0 rppd w=1u l=117u b=0
 XOB02 ob2 ob3 0 rppd w=1u l=117u b=0
@@ -113,15 +107,13 @@ XOB06 ob6 ob7 0 rppd w=1u l=117u b=0
 XOB07 ob7 ob8 0 rppd w=1u l=117u b=0
 XOB08 ob8 ob9 0 rppd w=1u l=117u b=0
 XOB09 ob9 ob10 0 rppd w=1u l=117u b=0
-XOB10 ob10 ob11 0 rppd w=1u l=117u b=0
-XOB11 ob11 otb 0 rppd w=1u l=117u b=0
+XOB10 ob10 otb 0 rppd w=1u l=117u b=0
 Xotb otb on2 0 otg0 otg1 otg2 otg3 otg4 mbr_core_trim
 XOB12 on2 ob13 0 rppd w=1u l=117u b=0
 XOB13 ob13 ob14 0 rppd w=1u l=117u b=0
 XOB14 ob14 ob15 0 rppd w=1u l=117u b=0
 XOB15 ob15 ob16 0 rppd w=1u l=117u b=0
-XOB16 ob16 ob17 0 rppd w=1u l=117u b=0
-XOB17 ob17 0 0 rppd w=1u l=117u b=0
+XOB16 ob16 0 0 rppd w=1u l=117u b=0
 * the code that the open pins give: bit k is 1 where TGk is low
 Bocode ocode 0 V = (v(otg0) < v(vdd)/2 ? 1 : 0) + (v(otg1) < v(vdd)/2 ? 2 : 0)
 + + (v(otg2) < v(vdd)/2 ? 4 : 0) + (v(otg3) < v(vdd)/2 ? 8 : 0) + (v(otg4) < v(vdd)/2 ? 16 : 0)

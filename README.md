@@ -58,11 +58,11 @@ with its best figure and reason, in signoff/pending. Release 0.1 is not cut.
 | Time from the end of a 10 us ramp to 1.0 V until Vref stays within 1% of its final value | at most 40 | 42.291 | us | ss_cold temp=125 vdd=1.0 | 10.553 | 42.291 | missed on the schematic |
 | Vref 200 us after the end of a 1 ms ramp to 1.0 V (never stuck) | at least 0.57, at most 0.63 | 0.60354 | V | ss_cold temp=125 vdd=1.0 | 0.59812 | 0.60354 | met on the schematic |
 | Model against transistors: worst \|Vref difference\| from -40 to 125 C, 1.2 V | at most 1.5 |  | mV |  |  |  | not measured |
-| Trim: the largest step of R2 between adjacent codes (the specification: steps under 0.4%) | at most 0.4 |  | % |  |  |  | not measured |
-| Trim: the smallest step of R2 between adjacent codes is positive | at least 0 |  | % |  |  |  | not measured |
-| Trim: R2 at code 0 against its centre (the specification: the trim covers -6%) | at most -6 |  | % |  |  |  | not measured |
-| Trim: R2 at code 31 against its centre (the specification: the trim covers +6%) | at least 6 |  | % |  |  |  | not measured |
-| Trim: the code read with every TRIM pin open (the design review, DR-5) | at least 16, at most 16 |  |  |  |  |  | not measured |
+| Trim: the largest step of R2 between adjacent codes (the specification: steps under 0.4%) | at most 0.4 | 0.76518 | % | ff_hot | 0.41641 | 0.76518 | missed on the schematic |
+| Trim: the smallest step of R2 between adjacent codes is positive | at least 0 | 0.16287 | % | ff_hot | 0.16287 | 0.38207 | met on the schematic |
+| Trim: R2 at code 0 against its centre (the specification: the trim covers -6%) | at most -6 | -5.9117 | % | ss_cold | -6.0702 | -5.9117 | missed on the schematic |
+| Trim: R2 at code 31 against its centre (the specification: the trim covers +6%) | at least 6 | 5.8685 | % | ff_hot | 5.8685 | 6.0655 | missed on the schematic |
+| Trim: the code read with every TRIM pin open (the design review, DR-5) | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
 | Start-up: its current into VG after release, 1.0 V (architecture, section Budgets: at most 1 nA at ff_hot) | at most 1 | 0.0078944 | nA | ff_hot vdd=1.0 | 0.0012361 | 0.0078944 | met on the schematic |
 | Bulk bias: peak forward bias VS - VBP during a 10 us power-up to 1.0 V (the specification: at or below 0.3 V) | at most 300 | 265.67 | mV | ss_cold vdd=1.0 | 219.24 | 265.67 | met on the schematic |
 
