@@ -1,14 +1,13 @@
-* madbulkref: top level of the sub-1 V bandgap reference macro (not a listed cell: the
-* benches include it). Five blocks and estimated wire loads.
-* Ports: VDD VSS VREF TRIM0..TRIM4 (TRIM0 the LSB; open pins read code 16)
+* madbulkref: top level of the sub-1 V bandgap reference macro
 .subckt madbulkref VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 Xcore VDD VSS VG N1 N2 VREF TG0 TG1 TG2 TG3 TG4 mbr_core
 Xamp VDD VSS VG N1 N2 VS VBP mbr_amp
 Xbulk VDD VSS VG VS VBP mbr_bulkbias
 Xstart VDD VSS VG VREF mbr_startup
 Xout VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TG0 TG1 TG2 TG3 TG4 mbr_out
-* estimated wire loads (schematic only; dropped once the blocks are drawn and extracted):
-* about 0.1 fF/um of Metal2 over the expected run of each net in a 0.03 mm2 macro
+
+* estimated wire loads, until the blocks are drawn
+* About 0.1 fF/um of Metal2 over each net's expected run in a 0.03 mm2 macro.
 Cw_vg VG VSS 30f
 Cw_n1 N1 VSS 15f
 Cw_n2 N2 VSS 15f

@@ -80,3 +80,17 @@ scratch folder on the schematic, at the corner named; "signoff sim" means
    ratio takes VBE's slope at constant current; here the collector current rises with
    temperature, so VEB falls more slowly. Fix: R2 = 15 units + the trim (8.05 R1), R3 277 k;
    the whole run then gave 17.3 ppm/C at code 9 at ss_cold.
+
+12. **The reference cycled after start-up at -40 C and 1.2 or 1.32 V.** signoff sim vref at
+   tt, -40 C, 1.2 V, and design runs at tt, ff, sf, fs and ss at -40 C and 1.2 to 1.32 V:
+   VREF swung between 0.42 and 0.55 V with a period of about 6 us, and the start-up
+   re-engaged every cycle (sf at -40 C stopped on "timestep too small"). With the start-up
+   replaced by a 2 uA pulse into VG the same loop settled at 0.600 V, so the loop itself was
+   stable. Cause: the injector, an nMOS with Vgs = VDD, sank about 3 uA cold at 1.32 V and
+   drove the loop current past its working point before VREF (lagging by R3 times 10 pF)
+   reached the release point. The amplifier pushed VG up against it, and at release VG
+   jumped by 50 to 90 mV, so the loop current fell into the resistor-only state, where the
+   core gives the amplifier no signal. Fix: the injector's current set by a 600 k rppd in
+   series with its switch, about VG/600 k at every corner. Design runs then settled once at
+   all twelve supply, temperature and process points tried, and the project row
+   vref_cold_high holds the case.
