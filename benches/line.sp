@@ -1,18 +1,22 @@
-* line: power-up to 1.32 V, then supply steps 1.32 -> 1.2 -> 1.1 -> 1.0 -> 0.95 V in one
-* transient, 1 us edges, each level held 60 us (the first 100 us). The post script checks
-* the last 20 us of every level and prints dvref_mv (max - min of the level means from
-* 1.0 to 1.32 V) and dev095_pct (0.95 V against 1.2 V).
-* The corner's own {vdd} is not used: the bench sets the supply itself.
+* line: power-up to 1.32 V, then supply steps down to 0.95 V in one transient
 .include ../spice/madbulkref.spice
+
+* supply through 10 ohm, each level held 60 us
 Vsup vsup 0 PWL(0 0 1u 0 11u 1.32 100u 1.32 101u 1.2 160u 1.2 161u 1.1 220u 1.1 221u 1.0 280u 1.0 281u 0.95 340u 0.95)
 Rsup vsup VDD 10
+
 Xdut VDD 0 VREF T0 T1 T2 T3 T4 madbulkref
+
+* trim pins at code 16 through 10 k
 Rt0 T0 0 10k
 Rt1 T1 0 10k
 Rt2 T2 0 10k
 Rt3 T3 0 10k
 Rt4 T4 VDD 10k
+
+* the bus
 Cl VREF 0 10p
+
 * fixed largest step 0.05 us: with 0.2 us the npn stalled ngspice cold ("timestep too small")
 .option method=gear reltol=1e-4
 .control

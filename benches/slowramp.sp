@@ -1,16 +1,22 @@
-* slowramp: 1 ms supply ramp to {vdd} (from 1 us to 1001 us), then 200 us more.
-* The post script checks the last 20 us and prints vref_v, the value at the end,
-* 200 us after the ramp (a reference stuck at 0 V or in the resistor-only state fails).
+* slowramp: 1 ms supply ramp to {vdd}, then 200 us more
 .include ../spice/madbulkref.spice
+
+* supply through 10 ohm
 Vsup vsup 0 PWL(0 0 1u 0 1001u {vdd})
 Rsup vsup VDD 10
+
 Xdut VDD 0 VREF T0 T1 T2 T3 T4 madbulkref
+
+* trim pins at code 16 through 10 k
 Rt0 T0 0 10k
 Rt1 T1 0 10k
 Rt2 T2 0 10k
 Rt3 T3 0 10k
 Rt4 T4 VDD 10k
+
+* the bus
 Cl VREF 0 10p
+
 * fixed largest step 0.05 us: with 0.2 us the npn stalled ngspice cold ("timestep too small")
 .option method=gear reltol=1e-4
 .control

@@ -1,17 +1,22 @@
-* vref: power-up of the whole reference to {vdd}, untrimmed (code 16), 10 pF on VREF
-* The supply rises in 10 us through 10 ohm; the TRIM pins are driven through 10 kohm.
-* Writes tran.txt (time, vref, vdd, idd) for python/mbr/post.py, which checks the last
-* 20 us (0.570 to 0.630 V, under 1 mV peak to peak) and prints vref_v and idd_ua.
+* vref: power-up of the whole reference to {vdd}, code 16, 10 pF on VREF
 .include ../spice/madbulkref.spice
+
+* supply through 10 ohm
 Vsup vsup 0 PWL(0 0 1u 0 11u {vdd})
 Rsup vsup VDD 10
+
 Xdut VDD 0 VREF T0 T1 T2 T3 T4 madbulkref
+
+* trim pins at code 16 through 10 k
 Rt0 T0 0 10k
 Rt1 T1 0 10k
 Rt2 T2 0 10k
 Rt3 T3 0 10k
 Rt4 T4 VDD 10k
+
+* the bus
 Cl VREF 0 10p
+
 * fixed largest step 0.05 us: with 0.2 us the npn stalled ngspice cold ("timestep too small")
 .option method=gear reltol=1e-4
 .control

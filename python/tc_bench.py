@@ -1,36 +1,4 @@
-"""The tc bench of madbulkref: box TC after trim, at one corner.
-
-signoff runs it once a corner from the project's root, with SIGNOFF_HEADER (models,
-temperature, parameters), SIGNOFF_NETLIST (the cells), SIGNOFF_DIR (its work folder) and
-SIGNOFF_VDD set:
-
-    python3 python/tc_bench.py [--codes 16,0]
-
-1. One ngspice run: a power-up transient (10 us ramp to SIGNOFF_VDD, 150 us) at 27 C and at
-   125 C, at each of two codes (16 and 0 unless told): four power-ups. Each reading is VREF's
-   last sample, taken only where the window check passes (last 20 us within 0.535 to
-   0.671 V, the code-16 window widened by the trim, under 1 mV peak to peak; architecture,
-   section "Benches").
-2. The picker (architecture, section "Model and picker") takes the four readings and picks
-   the code with the least predicted box TC from -40 to 125 C (on its own 5 C grid).
-3. A second ngspice run at that code: the same power-up at each of 12 temperatures, -40 to
-   125 C in steps of 15 C, each checked the same way. The curve is the 12 checked values,
-   and any power-up that fails its check fails the bench. There is no .dc temperature
-   sweep: a DC solution of this self-biased loop can land on another state ("Notes on the
-   tools and the kit", section ngspice 45), while each power-up starts the loop from a dead
-   supply, as the part starts.
-
-It prints `code = N` and `tc_ppm = X` (box TC of the 12 checked values), and exits non-zero
-when a simulation fails or any check does. Two ngspice runs in all (4 and 12 power-ups):
-each costs about 3 s of model loading before it simulates.
-
-The bench: VDD from a source at SIGNOFF_VDD through 10 ohm; each TRIM pin through 10 kohm
-from 0 V or from that source, per the code's bits (TRIM0 the least); 10 pF on VREF.
-
-What has run: the project's tests drive it with a stand-in for ngspice (its decks, parsing
-and checks), and it has run once on the macro's schematic at tt and 1.2 V, where all 16
-power-ups passed their checks. It has not run at the other corners.
-"""
+"""The tc bench: readings at 27 and 125 C, the picker's code, then checked power-ups from -40 to 125 C."""
 
 import argparse
 import os

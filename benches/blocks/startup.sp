@@ -1,30 +1,4 @@
-* startup block bench: power-up of the whole reference from a supply ramp; release point, peak forward bias, settling, start-up leakage into VG
-*
-* The reference (madbulkref, every block as transistors) powers up from a PWL ramp of
-* {tramp} to {vdd} through 10 ohm, into the 10 pF load; the trim pins are driven through
-* 10 k from the bits of {code}, at the supply's level. tramp = 10u is the start-up row's
-* ramp, 1m the slow one.
-* A second mbr_startup, Xsu, sits beside the reference with its VG, VREF and VDD pins
-* driven by voltage followers of the reference's VG, VREF and VDD: it carries exactly
-* the start-up current that the reference's own start-up does, and its VG and VDD
-* currents are measured through 0 V sources. It loads nothing in the reference: these
-* followers are bench instruments, outside the IP.
-* Prints:
-*   release_v    VREF when the injector turns off (its VG current last falls below a
-*                tenth of its peak)
-*   release_us   that time, from the end of the ramp
-*   inj_peak_ua  the injector's peak current out of VG
-*   peak_vsb_mv  peak forward bias VS - VBP of the amplifier's pair over the run
-*   settle_us    time from the end of the ramp until VREF stays within 1% of its final
-*                value; printed only where VREF's last 20 us stay within 0.570 to 0.630 V
-*                with under 1 mV peak to peak (the architecture, section Benches)
-*   leak_na      start-up current into VG over the last 20 us, after release
-*   su_idd_ua    start-up supply current over the last 20 us
-*   vref_v       VREF's mean over the last 20 us; pp_mv its peak to peak there
-* (leak_avg and su_idd are the signed averages behind leak_na and su_idd_ua.) A run whose
-* transient stops early prints no figure. settle_us counts from the last sample outside
-* the 1% band (no interpolation; 0.1 us largest step). Design runs: about 3 to 6 s with a
-* 10 us ramp, 25 to 35 s with a 1 ms ramp.
+* startup block bench: release point, peak forward bias, settling and leakage into VG
 .include ../../spice/madbulkref.spice
 .param vdd=1.0 tramp=10u code=16 tafter=120u
 .param tstop={1u+tramp+tafter}
@@ -48,6 +22,8 @@ Rt2 d2 trim2 10k
 Rt3 d3 trim3 10k
 Rt4 d4 trim4 10k
 * the start-up's twin, on followers of the reference's nodes
+* It carries the same current as the reference's own start-up, measured through 0 V
+* sources, and loads nothing in the reference. The followers are bench instruments.
 Esd sdd 0 vdd 0 1
 Esg sg 0 xdut.vg 0 1
 Esr sr 0 vref 0 1

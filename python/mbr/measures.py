@@ -1,21 +1,4 @@
-"""Transient measures of madbulkref's benches.
-
-Every transient deck of the project writes its trace with ngspice's wrdata, under
-`set wr_singlescale` and `set wr_vecnames`, to tran.txt in its run folder: a header line
-of vector names, then rows of numbers in the columns
-
-    time [s], vref [V], vdd [V] (the macro's VDD pin), idd [A] (supply current into the macro)
-
-A figure rests on the window check of the architecture, section "Benches" (the fix of the
-design review, DR-4): over the last 20 us, VREF stays within 0.570 to 0.630 V and has under
-1 mV peak to peak. A stuck reference fails the range, a ringing one the ripple.
-
-Two kinds of failure are kept apart:
-- MeasureError: the input can't be measured (missing, garbled, too short). A bench that
-  gets one has failed.
-- CheckFailed: the input was read, and the window check failed. The figure is not printed;
-  the reason says what VREF did.
-"""
+"""Transient measures and the window check of the benches."""
 
 import math
 import os

@@ -1,26 +1,4 @@
-"""Box TC and the trim-code picker (architecture, section "Model and picker").
-
-The core gives (architecture, section "How it works")
-
-    Vref(T, code) = (R3 / R2(code)) VEB(T) + (R3 / R1) VT ln 8,
-    R2(code)      = R2c (1 + (code - 15.5) * 0.0039),   code 0..31,
-
-so with g(code) = 1 / (1 + (code - 15.5) * 0.0039)
-
-    Vref(T, code) = A(T) g(code) + B(T),   A = (R3 / R2c) VEB,   B = (R3 / R1) VT ln 8.
-
-Readings at two temperatures and two distinct codes give A and B at both temperatures (a
-2 x 2 linear solve at each). A is carried over the range in the Tsividis form of VEB,
-
-    A(T) = a [VG0 - (VG0 - VEB0) T / T0 - (eta - m) VT ln(T / T0)],
-
-with T0 the lower reading temperature, a and VEB0 solved from A's two values, and VG0, eta
-and m typed in (estimates, see pick). B is kept linear through its two values: that
-reproduces all four readings exactly, and for a B that is truly PTAT it is the same line;
-a least-squares PTAT line through 0 K would instead push any flat part of B (an offset's
-share) into a wrong slope. The predicted curves on a 5 C grid from -40 to 125 C give each
-code's box TC, and the code with the least wins.
-"""
+"""Box TC and the trim-code picker."""
 
 import math
 from dataclasses import dataclass
@@ -124,6 +102,13 @@ def solve_ab(v_first, v_second, code_first, code_second):
     return float(a_value), float(v_first - a_value * g1)
 
 
+# The model behind the pick. The core gives
+#     Vref(T, code) = A(T) g(code) + B(T),   A = (R3 / R2c) VEB,   B = (R3 / R1) VT ln 8,
+# with g(code) = R2c / R2(code). Readings at two temperatures and two codes give A and B at
+# both temperatures (a 2 x 2 solve at each). A is carried over the range in the Tsividis form
+#     A(T) = a [VG0 - (VG0 - VEB0) T / T0 - (eta - m) VT ln(T / T0)],
+# and B stays linear through its two values, which keeps any flat part of B (an offset's
+# share) out of the slope. The code with the least predicted box TC on the grid wins.
 def pick(readings, eta=ETA, vg0=VG0, current_exponent=CURRENT_EXPONENT, grid_c=GRID_C):
     """The code with the least predicted box TC over grid_c, from four readings
     {(temp_c, code): vref} at two temperatures and two distinct codes (27 and 125 C, codes 16

@@ -1,17 +1,4 @@
-"""Post scripts of madbulkref's transient benches.
-
-Run after a deck, from the project's root:
-
-    python3 python/mbr/post.py vref
-    python3 python/mbr/post.py startup --ramp-end 10u
-    python3 python/mbr/post.py slowramp
-    python3 python/mbr/post.py line --levels 1.32,1.2,1.1,1.0,0.95 --ends 100u,140u,180u,220u,260u
-
-Each reads tran.txt in $SIGNOFF_DIR (or --file) and prints its figures as `name = number`.
-Where a figure's window check fails (architecture, section "Benches"), it prints no figure
-but a line saying what failed, and exits 0. An unreadable, garbled or missing input, or
-arguments that can't be measured, exit 2.
-"""
+"""Post scripts of the transient benches: figures from tran.txt, printed as name = number."""
 
 import argparse
 import re
