@@ -7,68 +7,79 @@
 * All resistors are one rppd unit, U = w 1u l 114u (30.13 k at tt), so that the
 * ratios R2/R1 and R3/R2 track over process and temperature.
 * Ports: VDD VSS VG N1 N2 VREF TG0..TG4 (trim switch gates from mbr_out)
-* The subcircuit mbr_core_trim below is generated: written by tools/gen_trim.py with
-* arguments OUT 2 2 7.2 (16 Ru switch 2 um wide, 2 um fingers, Ru 7.2 um long) and pasted here; edit the generator.
-* mbr_core_trim: the binary trim segments of one R2 half (R2A1 or R2B1) of madbulkref
-* Segments of 16, 8, 4, 2 and 1 Ru sit in series from BOT (the N1 or N2 end) up to TOP.
-* A segment is in circuit when its bit is 1: its switch gate TGk is then low (off).
-* TGk high (VDD) turns the switch on and shorts the segment.
-*
-* Ru: one rppd w=1u l=7.2u b=0, 1920 ohm at tt (0.39% of R2 centre + r; a step is Ru - r).
-*   It is 1/16 of the R2 unit (w=1u l=117u, 30.13 k): a step of 0.39% of R2 needs a
-*   resistor shorter than one unit; same width and material, so Ru/R2 tracks over process
-*   and temperature but for the two end contacts (70 ohm, 3.6% of Ru, 0.23% of a unit).
-*   Each segment is n separate Ru instances in series, so the binary ratios hold exactly,
-*   end contacts included.
-* Switches: sg13_lv_nmos l=0.13u (the least off-leakage per on-conductance of the lengths
-*   tried: 0.13 to 1 um), fingers of 2 um. Switch k has 16/n_k times the fingers of
-*   the 16 Ru switch, so its on-resistance is n_k r (r = R_on per Ru) and R2 = fixed + 31 r
-*   + code (Ru - r): every code step is Ru - r, whatever r is at the corner.
-*   16 Ru switch: w=2u ng=1; its source is BOT at every code (it sits at the BOT end),
-*   so the largest on-resistance has the least code-dependent Vgs.
-* Bodies of all switches and resistors at VSS.
-.subckt mbr_core_trim TOP BOT VSS TG0 TG1 TG2 TG3 TG4
-* bit 4: 16 Ru from BOT up to n4
-XR4_01 s4_1 BOT VSS rppd w=1u l=7.2u b=0
-XR4_02 s4_2 s4_1 VSS rppd w=1u l=7.2u b=0
-XR4_03 s4_3 s4_2 VSS rppd w=1u l=7.2u b=0
-XR4_04 s4_4 s4_3 VSS rppd w=1u l=7.2u b=0
-XR4_05 s4_5 s4_4 VSS rppd w=1u l=7.2u b=0
-XR4_06 s4_6 s4_5 VSS rppd w=1u l=7.2u b=0
-XR4_07 s4_7 s4_6 VSS rppd w=1u l=7.2u b=0
-XR4_08 s4_8 s4_7 VSS rppd w=1u l=7.2u b=0
-XR4_09 s4_9 s4_8 VSS rppd w=1u l=7.2u b=0
-XR4_10 s4_10 s4_9 VSS rppd w=1u l=7.2u b=0
-XR4_11 s4_11 s4_10 VSS rppd w=1u l=7.2u b=0
-XR4_12 s4_12 s4_11 VSS rppd w=1u l=7.2u b=0
-XR4_13 s4_13 s4_12 VSS rppd w=1u l=7.2u b=0
-XR4_14 s4_14 s4_13 VSS rppd w=1u l=7.2u b=0
-XR4_15 s4_15 s4_14 VSS rppd w=1u l=7.2u b=0
-XR4_16 n4 s4_15 VSS rppd w=1u l=7.2u b=0
-XS4 n4 TG4 BOT VSS sg13_lv_nmos w=2u l=0.13u ng=1
-* bit 3: 8 Ru from n4 up to n3
-XR3_01 s3_1 n4 VSS rppd w=1u l=7.2u b=0
-XR3_02 s3_2 s3_1 VSS rppd w=1u l=7.2u b=0
-XR3_03 s3_3 s3_2 VSS rppd w=1u l=7.2u b=0
-XR3_04 s3_4 s3_3 VSS rppd w=1u l=7.2u b=0
-XR3_05 s3_5 s3_4 VSS rppd w=1u l=7.2u b=0
-XR3_06 s3_6 s3_5 VSS rppd w=1u l=7.2u b=0
-XR3_07 s3_7 s3_6 VSS rppd w=1u l=7.2u b=0
-XR3_08 n3 s3_7 VSS rppd w=1u l=7.2u b=0
-XS3 n3 TG3 n4 VSS sg13_lv_nmos w=4u l=0.13u ng=2
-* bit 2: 4 Ru from n3 up to n2
-XR2_01 s2_1 n3 VSS rppd w=1u l=7.2u b=0
-XR2_02 s2_2 s2_1 VSS rppd w=1u l=7.2u b=0
-XR2_03 s2_3 s2_2 VSS rppd w=1u l=7.2u b=0
-XR2_04 n2 s2_3 VSS rppd w=1u l=7.2u b=0
-XS2 n2 TG2 n3 VSS sg13_lv_nmos w=8u l=0.13u ng=4
-* bit 1: 2 Ru from n2 up to n1
-XR1_01 s1_1 n2 VSS rppd w=1u l=7.2u b=0
-XR1_02 n1 s1_1 VSS rppd w=1u l=7.2u b=0
-XS1 n1 TG1 n2 VSS sg13_lv_nmos w=16u l=0.13u ng=8
-* bit 0: 1 Ru from n1 up to TOP
-XR0_01 TOP n1 VSS rppd w=1u l=7.2u b=0
-XS0 TOP TG0 n1 VSS sg13_lv_nmos w=32u l=0.13u ng=16
+* mbr_core_trim: trim segments of one R2 half, generated (edit the generator) by
+* python3 tools/gen_trim.py --widths 4,10,10,10,8 --ru 7.1 spice/mbr_core.spice
+* Each bit has two equal switches with their sources on the bit's lower node: XSI puts
+* the segment in circuit (bit 1), XSB bypasses it (bit 0). One of the two is always on,
+* so R2 = fixed + sum of r + code Ru whatever r is, and the gate current of the on
+* switches enters the chain at the same node at every code.
+* Switch widths are not binary. A switch's on-resistance moves with its source, which
+* the segments below lift by up to 31 Ru I, so the switches above wide segments are wide;
+* the LSB's source never moves. Bit 4's pair is narrower: off, across 16 Ru, it leaks
+* 0.03% of the segment's current at ff_hot. l=0.13u has the least gate current for its
+* on-resistance. Ru, 0.393% of R2 at the centre, is a short piece of the R2 unit's rppd.
+.subckt mbr_core_trim TOP BOT VDD VSS TG0 TG1 TG2 TG3 TG4
+
+* bit 0, 1 Ru
+XIP0 TGB0 TG0 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XIN0 TGB0 TG0 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XSI0 m0 TGB0 BOT VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XSB0 b0 TG0 BOT VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XR0_01 m0 b0 VSS rppd w=1u l=7.1u b=0
+
+* bit 1, 2 Ru
+XIP1 TGB1 TG1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XIN1 TGB1 TG1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XSI1 m1 TGB1 b0 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XSB1 b1 TG1 b0 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XR1_01 m1 s1_1 VSS rppd w=1u l=7.1u b=0
+XR1_02 s1_1 b1 VSS rppd w=1u l=7.1u b=0
+
+* bit 2, 4 Ru
+XIP2 TGB2 TG2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XIN2 TGB2 TG2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XSI2 m2 TGB2 b1 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XSB2 b2 TG2 b1 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XR2_01 m2 s2_1 VSS rppd w=1u l=7.1u b=0
+XR2_02 s2_1 s2_2 VSS rppd w=1u l=7.1u b=0
+XR2_03 s2_2 s2_3 VSS rppd w=1u l=7.1u b=0
+XR2_04 s2_3 b2 VSS rppd w=1u l=7.1u b=0
+
+* bit 3, 8 Ru
+XIP3 TGB3 TG3 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XIN3 TGB3 TG3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XSI3 m3 TGB3 b2 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XSB3 b3 TG3 b2 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XR3_01 m3 s3_1 VSS rppd w=1u l=7.1u b=0
+XR3_02 s3_1 s3_2 VSS rppd w=1u l=7.1u b=0
+XR3_03 s3_2 s3_3 VSS rppd w=1u l=7.1u b=0
+XR3_04 s3_3 s3_4 VSS rppd w=1u l=7.1u b=0
+XR3_05 s3_4 s3_5 VSS rppd w=1u l=7.1u b=0
+XR3_06 s3_5 s3_6 VSS rppd w=1u l=7.1u b=0
+XR3_07 s3_6 s3_7 VSS rppd w=1u l=7.1u b=0
+XR3_08 s3_7 b3 VSS rppd w=1u l=7.1u b=0
+
+* bit 4, 16 Ru
+XIP4 TGB4 TG4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XIN4 TGB4 TG4 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XSI4 m4 TGB4 b3 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XSB4 TOP TG4 b3 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XR4_01 m4 s4_1 VSS rppd w=1u l=7.1u b=0
+XR4_02 s4_1 s4_2 VSS rppd w=1u l=7.1u b=0
+XR4_03 s4_2 s4_3 VSS rppd w=1u l=7.1u b=0
+XR4_04 s4_3 s4_4 VSS rppd w=1u l=7.1u b=0
+XR4_05 s4_4 s4_5 VSS rppd w=1u l=7.1u b=0
+XR4_06 s4_5 s4_6 VSS rppd w=1u l=7.1u b=0
+XR4_07 s4_6 s4_7 VSS rppd w=1u l=7.1u b=0
+XR4_08 s4_7 s4_8 VSS rppd w=1u l=7.1u b=0
+XR4_09 s4_8 s4_9 VSS rppd w=1u l=7.1u b=0
+XR4_10 s4_9 s4_10 VSS rppd w=1u l=7.1u b=0
+XR4_11 s4_10 s4_11 VSS rppd w=1u l=7.1u b=0
+XR4_12 s4_11 s4_12 VSS rppd w=1u l=7.1u b=0
+XR4_13 s4_12 s4_13 VSS rppd w=1u l=7.1u b=0
+XR4_14 s4_13 s4_14 VSS rppd w=1u l=7.1u b=0
+XR4_15 s4_14 s4_15 VSS rppd w=1u l=7.1u b=0
+XR4_16 s4_15 TOP VSS rppd w=1u l=7.1u b=0
 .ends mbr_core_trim
 
 .subckt mbr_core VDD VSS VG N1 N2 VREF TG0 TG1 TG2 TG3 TG4
@@ -177,7 +188,7 @@ XR2A2_2 r2a2_1 r2a2_2 VSS rppd w=1u l=117u b=0
 XR2A2_3 r2a2_2 r2a2_3 VSS rppd w=1u l=117u b=0
 XR2A2_4 r2a2_3 r2a2_4 VSS rppd w=1u l=117u b=0
 XR2A2_5 r2a2_4 VSS VSS rppd w=1u l=117u b=0
-XTA ta N1 VSS TG0 TG1 TG2 TG3 TG4 mbr_core_trim
+XTA ta N1 VDD VSS TG0 TG1 TG2 TG3 TG4 mbr_core_trim
 * R2B: the same divider on the B side
 XR2B1_1 B r2b1_1 VSS rppd w=1u l=117u b=0
 XR2B1_2 r2b1_1 r2b1_2 VSS rppd w=1u l=117u b=0
@@ -189,7 +200,7 @@ XR2B1_7 r2b1_6 r2b1_7 VSS rppd w=1u l=117u b=0
 XR2B1_8 r2b1_7 r2b1_8 VSS rppd w=1u l=117u b=0
 XR2B1_9 r2b1_8 r2b1_9 VSS rppd w=1u l=117u b=0
 XR2B1_10 r2b1_9 tb VSS rppd w=1u l=117u b=0
-XTB tb N2 VSS TG0 TG1 TG2 TG3 TG4 mbr_core_trim
+XTB tb N2 VDD VSS TG0 TG1 TG2 TG3 TG4 mbr_core_trim
 XR2B2_1 N2 r2b2_1 VSS rppd w=1u l=117u b=0
 XR2B2_2 r2b2_1 r2b2_2 VSS rppd w=1u l=117u b=0
 XR2B2_3 r2b2_2 r2b2_3 VSS rppd w=1u l=117u b=0

@@ -1,41 +1,77 @@
 #!/usr/bin/env python3
-"""Write mbr_core_trim.spice: binary segments 16,8,4,2,1 Ru from BOT up to TOP,
-each with an nMOS switch across it. usage: gen_trim.py OUT [W16_um] [finger_um] [lru_um]"""
+"""Write the subcircuit mbr_core_trim into the core's SPICE file, in place."""
+import argparse
+import math
+import re
 import sys
-out = sys.argv[1]
-w16 = float(sys.argv[2]) if len(sys.argv) > 2 else 24.0
-wf = float(sys.argv[3]) if len(sys.argv) > 3 else 6.0
-lru = sys.argv[4] if len(sys.argv) > 4 else "7.2"
-ng16 = max(1, round(w16 / wf))
-L = []
-L.append("* mbr_core_trim: the binary trim segments of one R2 half (R2A1 or R2B1) of madbulkref")
-L.append("* Segments of 16, 8, 4, 2 and 1 Ru sit in series from BOT (the N1 or N2 end) up to TOP.")
-L.append("* A segment is in circuit when its bit is 1: its switch gate TGk is then low (off).")
-L.append("* TGk high (VDD) turns the switch on and shorts the segment.")
-L.append("*")
-L.append(f"* Ru: one rppd w=1u l={lru}u b=0, {256.9*float(lru)+70:.0f} ohm at tt (0.39% of R2 centre + r; a step is Ru - r).")
-L.append("*   It is 1/16 of the R2 unit (w=1u l=117u, 30.13 k): a step of 0.39% of R2 needs a")
-L.append("*   resistor shorter than one unit; same width and material, so Ru/R2 tracks over process")
-L.append("*   and temperature but for the two end contacts (70 ohm, 3.6% of Ru, 0.23% of a unit).")
-L.append("*   Each segment is n separate Ru instances in series, so the binary ratios hold exactly,")
-L.append("*   end contacts included.")
-L.append(f"* Switches: sg13_lv_nmos l=0.13u (the least off-leakage per on-conductance of the lengths")
-L.append(f"*   tried: 0.13 to 1 um), fingers of {wf:g} um. Switch k has 16/n_k times the fingers of")
-L.append("*   the 16 Ru switch, so its on-resistance is n_k r (r = R_on per Ru) and R2 = fixed + 31 r")
-L.append("*   + code (Ru - r): every code step is Ru - r, whatever r is at the corner.")
-L.append(f"*   16 Ru switch: w={w16:g}u ng={ng16}; its source is BOT at every code (it sits at the BOT end),")
-L.append("*   so the largest on-resistance has the least code-dependent Vgs.")
-L.append("* Bodies of all switches and resistors at VSS.")
-L.append(".subckt mbr_core_trim TOP BOT VSS TG0 TG1 TG2 TG3 TG4")
-# nodes from BOT upwards: BOT -seg4- n4 -seg3- n3 -seg2- n2 -seg1- n1 -seg0- TOP
-segs = [(4, 16, "BOT", "n4"), (3, 8, "n4", "n3"), (2, 4, "n3", "n2"), (1, 2, "n2", "n1"), (0, 1, "n1", "TOP")]
-for k, n, lo, hi in segs:
-    L.append(f"* bit {k}: {n} Ru from {lo} up to {hi}")
-    nodes = [lo] + [f"s{k}_{i}" for i in range(1, n)] + [hi]
-    for i in range(n):
-        L.append(f"XR{k}_{i+1:02d} {nodes[i+1]} {nodes[i]} VSS rppd w=1u l={lru}u b=0")
-    w = w16 * 16 / n
-    ng = ng16 * 16 // n
-    L.append(f"XS{k} {hi} TG{k} {lo} VSS sg13_lv_nmos w={w:g}u l=0.13u ng={ng}")
-L.append(".ends mbr_core_trim")
-open(out, "w").write("\n".join(L) + "\n")
+
+BITS = (4, 3, 2, 1, 0)
+
+
+def device_lines(widths, lru, msb_top):
+    """Segments, switches and gate inverters of one R2 half, BOT up to TOP."""
+    order = tuple(reversed(BITS)) if msb_top else BITS
+    nodes = ["BOT"] + [f"b{k}" for k in order[:-1]] + ["TOP"]
+    lines = []
+    for i, k in enumerate(order):
+        n = 2 ** k
+        lo, hi = nodes[i], nodes[i + 1]
+        w = widths[k]
+        ng = max(1, math.ceil(w / 5 - 1e-9))
+        lines.append("")
+        lines.append(f"* bit {k}, {n} Ru")
+        lines.append(f"XIP{k} TGB{k} TG{k} VDD VDD sg13_lv_pmos w=0.3u l=0.5u")
+        lines.append(f"XIN{k} TGB{k} TG{k} VSS VSS sg13_lv_nmos w=0.3u l=0.5u")
+        lines.append(f"XSI{k} m{k} TGB{k} {lo} VSS sg13_lv_nmos w={w:g}u l=0.13u ng={ng}")
+        lines.append(f"XSB{k} {hi} TG{k} {lo} VSS sg13_lv_nmos w={w:g}u l=0.13u ng={ng}")
+        seg = [f"m{k}"] + [f"s{k}_{j}" for j in range(1, n)] + [hi]
+        for j in range(n):
+            lines.append(f"XR{k}_{j + 1:02d} {seg[j]} {seg[j + 1]} VSS rppd w=1u l={lru:g}u b=0")
+    return lines
+
+
+def block(args, command):
+    head = [
+        "* mbr_core_trim: trim segments of one R2 half, generated (edit the generator) by",
+        f"* {command}",
+        "* Each bit has two equal switches with their sources on the bit's lower node: XSI puts",
+        "* the segment in circuit (bit 1), XSB bypasses it (bit 0). One of the two is always on,",
+        "* so R2 = fixed + sum of r + code Ru whatever r is, and the gate current of the on",
+        "* switches enters the chain at the same node at every code.",
+        "* Switch widths are not binary. A switch's on-resistance moves with its source, which",
+        "* the segments below lift by up to 31 Ru I, so the switches above wide segments are wide;",
+        "* the LSB's source never moves. Bit 4's pair is narrower: off, across 16 Ru, it leaks",
+        "* 0.03% of the segment's current at ff_hot. l=0.13u has the least gate current for its",
+        "* on-resistance. Ru, 0.393% of R2 at the centre, is a short piece of the R2 unit's rppd.",
+        ".subckt mbr_core_trim TOP BOT VDD VSS TG0 TG1 TG2 TG3 TG4",
+    ]
+    body = device_lines(args.widths, args.ru, not args.msb_bottom)
+    return head + body + [".ends mbr_core_trim"]
+
+
+def main():
+    p = argparse.ArgumentParser(description=__doc__)
+    p.add_argument("file", help="SPICE file that holds mbr_core_trim (spice/mbr_core.spice)")
+    p.add_argument("--widths", default="4,10,10,10,8",
+                   help="switch widths of bits 0 to 4, um, comma separated")
+    p.add_argument("--ru", type=float, default=7.1, help="Ru length, um (rppd w=1u)")
+    p.add_argument("--msb-bottom", action="store_true", help="16 Ru segment at BOT, not at TOP")
+    args = p.parse_args()
+    given = args.widths
+    args.widths = [float(w) for w in given.split(",")]
+    if len(args.widths) != 5:
+        sys.exit("gen_trim: --widths takes five widths, bits 0 to 4")
+    opts = [f"--widths {given}", f"--ru {args.ru:g}"]
+    if args.msb_bottom:
+        opts.append("--msb-bottom")
+    command = "python3 tools/gen_trim.py " + " ".join(opts) + " spice/mbr_core.spice"
+    text = open(args.file).read()
+    pattern = re.compile(r"^\* mbr_core_trim:.*?^\.ends mbr_core_trim\n", re.S | re.M)
+    if len(pattern.findall(text)) != 1:
+        sys.exit(f"gen_trim: no single mbr_core_trim block in {args.file}")
+    new = "\n".join(block(args, command)) + "\n"
+    open(args.file, "w").write(pattern.sub(lambda _: new, text))
+
+
+if __name__ == "__main__":
+    main()

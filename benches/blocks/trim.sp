@@ -1,25 +1,20 @@
-* trim block bench: R2 of one core half against trim code, open-pin code, mbr_out supply current
-*
-* mbr_out drives two mbr_core_trim copies (R2A1 and R2B1 of the core) through TG0..TG4.
-* Each half is the core's R2: 10 R2 units from A to the trim's TOP, the trim, then 5 units
-* (R2A2) from its BOT (N1) to VSS. A is held at VEB1's estimate, 0.60 V at 27 C and
-* -1.63 mV/K (the architecture, section Operating point), so the trim sees its own
-* current (1.25 uA at 27 C) and BOT sits where N1 does. R2 is V(A)/I(A): the resistance
-* the core sees, with any current that the switches inject at N1 (gate leakage) in it.
-* TRIM pins are driven through 10 k from static levels; the code is swept by a DC sweep.
-* A second mbr_out with every TRIM pin held by its pull alone (and 1 nA of outside leakage
-* against each pull) drives two more copies: open_code and r2_open_pct.
-* VREF: 2 uA into R3 stands for the M3 copy of the loop current.
-*
-* the trim segments: mbr_core_trim, defined in the core's file
+* trim: R2 of one core half against trim code, the open-pin code and mbr_out's supply
+* Each half is the core's: 10 R2 units from A down to the trim, the trim, then 5 units
+* from N1 to VSS. A is held at VEB1's estimate (0.60 V at 27 C, -1.63 mV/K) so the trim
+* carries its own current, and R2 = V(A)/I(A) holds whatever the switches inject.
+* A second mbr_out with every pin left to its pull, against 1 nA of outside leakage,
+* drives two more copies for open_code and r2_open_pct.
+
+* mbr_core_trim is defined in the core's file
 .include ../../spice/mbr_core.spice
 Vdd vdd 0 {vdd}
 Vmo vdd vddo 0
 Vmo2 vdd vddo2 0
+* the M3 copy of the loop current into R3
 Iref 0 vref dc 2u
 Iref2 0 vref2 dc 2u
-*
-* ---- driven copy: pins through 10 k from the code's bits
+
+* driven copy: pins through 10 k from the code's bits
 Vcode code 0 0
 Bd0 d0 0 V = {vdd}*(floor((v(code)+0.5)/1)  - 2*floor((v(code)+0.5)/2))
 Bd1 d1 0 V = {vdd}*(floor((v(code)+0.5)/2)  - 2*floor((v(code)+0.5)/4))
@@ -32,7 +27,7 @@ Rt2 d2 trim2 10k
 Rt3 d3 trim3 10k
 Rt4 d4 trim4 10k
 Xout vddo 0 vref trim0 trim1 trim2 trim3 trim4 tg0 tg1 tg2 tg3 tg4 mbr_out
-*
+
 * half A: A - 10 units - trim - N1 - 5 units - VSS (as in mbr_core)
 Ba a 0 V = 0.6 - 1.63e-3*(temper-27)
 Vma a a1 0
@@ -46,7 +41,7 @@ XA07 a7 a8 0 rppd w=1u l=117u b=0
 XA08 a8 a9 0 rppd w=1u l=117u b=0
 XA09 a9 a10 0 rppd w=1u l=117u b=0
 XA10 a10 ta 0 rppd w=1u l=117u b=0
-Xta ta n1 0 tg0 tg1 tg2 tg3 tg4 mbr_core_trim
+Xta ta n1 vdd 0 tg0 tg1 tg2 tg3 tg4 mbr_core_trim
 XA12 n1 a13 0 rppd w=1u l=117u b=0
 XA13 a13 a14 0 rppd w=1u l=117u b=0
 XA14 a14 a15 0 rppd w=1u l=117u b=0
@@ -65,14 +60,14 @@ XB07 b7 b8 0 rppd w=1u l=117u b=0
 XB08 b8 b9 0 rppd w=1u l=117u b=0
 XB09 b9 b10 0 rppd w=1u l=117u b=0
 XB10 b10 tb 0 rppd w=1u l=117u b=0
-Xtb tb n2 0 tg0 tg1 tg2 tg3 tg4 mbr_core_trim
+Xtb tb n2 vdd 0 tg0 tg1 tg2 tg3 tg4 mbr_core_trim
 XB12 n2 b13 0 rppd w=1u l=117u b=0
 XB13 b13 b14 0 rppd w=1u l=117u b=0
 XB14 b14 b15 0 rppd w=1u l=117u b=0
 XB15 b15 b16 0 rppd w=1u l=117u b=0
 XB16 b16 0 0 rppd w=1u l=117u b=0
-*
-* ---- open copy: no drive on the pins; 1 nA of outside leakage pushes each pin away from its pull
+
+* open copy: no drive on the pins; 1 nA of outside leakage pushes each pin away from its pull
 Ilk0 vdd otrim0 dc 1n
 Ilk1 vdd otrim1 dc 1n
 Ilk2 vdd otrim2 dc 1n
@@ -91,7 +86,7 @@ XOA07 oa7 oa8 0 rppd w=1u l=117u b=0
 XOA08 oa8 oa9 0 rppd w=1u l=117u b=0
 XOA09 oa9 oa10 0 rppd w=1u l=117u b=0
 XOA10 oa10 ota 0 rppd w=1u l=117u b=0
-Xota ota on1 0 otg0 otg1 otg2 otg3 otg4 mbr_core_trim
+Xota ota on1 vdd 0 otg0 otg1 otg2 otg3 otg4 mbr_core_trim
 XOA12 on1 oa13 0 rppd w=1u l=117u b=0
 XOA13 oa13 oa14 0 rppd w=1u l=117u b=0
 XOA14 oa14 oa15 0 rppd w=1u l=117u b=0
@@ -108,7 +103,7 @@ XOB07 ob7 ob8 0 rppd w=1u l=117u b=0
 XOB08 ob8 ob9 0 rppd w=1u l=117u b=0
 XOB09 ob9 ob10 0 rppd w=1u l=117u b=0
 XOB10 ob10 otb 0 rppd w=1u l=117u b=0
-Xotb otb on2 0 otg0 otg1 otg2 otg3 otg4 mbr_core_trim
+Xotb otb on2 vdd 0 otg0 otg1 otg2 otg3 otg4 mbr_core_trim
 XOB12 on2 ob13 0 rppd w=1u l=117u b=0
 XOB13 ob13 ob14 0 rppd w=1u l=117u b=0
 XOB14 ob14 ob15 0 rppd w=1u l=117u b=0
@@ -117,10 +112,10 @@ XOB16 ob16 0 0 rppd w=1u l=117u b=0
 * the code that the open pins give: bit k is 1 where TGk is low
 Bocode ocode 0 V = (v(otg0) < v(vdd)/2 ? 1 : 0) + (v(otg1) < v(vdd)/2 ? 2 : 0)
 + + (v(otg2) < v(vdd)/2 ? 4 : 0) + (v(otg3) < v(vdd)/2 ? 8 : 0) + (v(otg4) < v(vdd)/2 ? 16 : 0)
-*
+
 .control
 set num_threads=1
-save v(vdd) v(vref) v(a1) v(n1) v(ta) v(xta.n4) v(xta.n1) i(vma) i(vmb) i(vmo) i(vmo2)
+save v(vdd) v(vref) v(a1) v(n1) v(ta) i(vma) i(vmb) i(vmo) i(vmo2)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 + v(tg0) v(tg4) v(oa1) i(vmoa) v(ocode) v(otrim0) v(otrim1) v(otrim2) v(otrim3) v(otrim4)
 + v(otg0) v(otg4) v(n2)
@@ -143,9 +138,9 @@ let min_step_pct = vecmin(st)
 let ig = i(vmb)-i(vma)
 let ig_code16_na = ig[16]/1n
 let ig_max_na = vecmax(abs(ig))/1n
-* on-resistance at code 0 (every switch on) of the 16 Ru and the 1 Ru switches
-let ron16_ohm = (v(xta.n4)[0]-v(n1)[0])/i(vma)[0]
-let ron1_ohm = (v(ta)[0]-v(xta.n1)[0])/i(vma)[0]
+let ig_spread_na = (vecmax(ig)-vecmin(ig))/1n
+* switch on-resistance in R2 at every code (31 r), read at code 0
+let ron_total_ohm = (v(ta)[0]-v(n1)[0])/i(vma)[0]
 let n1_code16_v = v(n1)[16]
 * mbr_out supply, R3 excluded (R3 is fed from VREF): largest over the 32 codes
 let out_idd_na = vecmax(i(vmo))/1n
@@ -181,6 +176,6 @@ let open_tg4_v = v(otg4)[0]
 let vref_v = v(vref)[0]
 print r2c_kohm r2_code0_pct r2_code16_pct r2_code31_pct max_step_pct min_step_pct
 print open_code r2_open_pct open_trim0_v open_trim3_v open_trim4_low_mv open_tg0_v open_tg4_v
-print out_idd_na out_idd_open_na pull_max_na ig_code16_na ig_max_na ron16_ohm ron1_ohm n1_code16_v vref_v
+print out_idd_na out_idd_open_na pull_max_na ig_code16_na ig_max_na ig_spread_na ron_total_ohm n1_code16_v vref_v
 .endc
 .end
