@@ -1,12 +1,4 @@
-* mbr_core: the Banba current-mode core. M1, M2, M3 share the gate VG; the error
-* amplifier forces N1 = N2, and with equal dividers V(A) = V(B), so
-* I = VEB1/R2 + VT ln8/R1 in M1 and M2, and M3 copies I into R3 (in mbr_out):
-* Vref = (R3/R2)(VEB1 + (R2/R1) VT ln8) (the reference document, section II).
-* Q1 is 8 and Q2 64 separate unit npn13G2 instances: the kit draws a 10% area error
-* on every instance, so only separate units average it (never m or Nx).
-* All resistors are one rppd unit, U = w 1u l 114u (30.13 k at tt), so that the
-* ratios R2/R1 and R3/R2 track over process and temperature.
-* Ports: VDD VSS VG N1 N2 VREF TG0..TG4 (trim switch gates from mbr_out)
+* mbr_core: Banba current-mode core with the R2 trim segments
 * mbr_core_trim: trim segments of one R2 half, generated (edit the generator) by
 * python3 tools/gen_trim.py --widths 4,10,10,10,8 --ru 7.1 spice/mbr_core.spice
 * Each bit has two equal switches with their sources on the bit's lower node: XSI puts
@@ -83,14 +75,16 @@ XR4_16 s4_15 TOP VSS rppd w=1u l=7.1u b=0
 .ends mbr_core_trim
 
 .subckt mbr_core VDD VSS VG N1 N2 VREF TG0 TG1 TG2 TG3 TG4
-* M1, M2, M3: W*L = 300 um2 each for the spread budget (M3 against M1 0.22%, M2 against
-* M1 0.33%); at 2 uA gm/I is 9.3 /V at tt and 10.8 at ss_cold, so the saturation voltage
-* (about 0.19 V) fits the 0.28 V that VDD - VEB1 leaves at ss_cold and 1.0 V
+
+* mirrors M1 to M3, 2 uA each
+* 300 um2 each for matching (M3 to M1 0.22%, M2 to M1 0.33% of VREF). gm/I 9.3 /V at tt
+* keeps Vdsat near 0.19 V, inside the 0.28 V that VDD - VEB1 leaves at ss_cold and 1.0 V.
 XM1 A VG VDD VDD sg13_lv_pmos w=20u l=15u ng=4
 XM2 B VG VDD VDD sg13_lv_pmos w=20u l=15u ng=4
 XM3 VREF VG VDD VDD sg13_lv_pmos w=20u l=15u ng=4
-* Q1: 8 unit npn13G2, diode connected, about 112 nA each at tt
 
+* Q1, 8 units, about 112 nA each at tt
+* Separate instances, never Nx or m: the kit draws a 10% area error on every instance.
 XQ1_1 A A VSS VSS npn13G2 Nx=1
 XQ1_2 A A VSS VSS npn13G2 Nx=1
 XQ1_3 A A VSS VSS npn13G2 Nx=1
@@ -99,7 +93,8 @@ XQ1_5 A A VSS VSS npn13G2 Nx=1
 XQ1_6 A A VSS VSS npn13G2 Nx=1
 XQ1_7 A A VSS VSS npn13G2 Nx=1
 XQ1_8 A A VSS VSS npn13G2 Nx=1
-* Q2: 64 unit npn13G2 behind R1: current density 8 times lower, dVBE = VT ln8
+
+* Q2, 64 units behind R1
 XQ2_1 C C VSS VSS npn13G2 Nx=1
 XQ2_2 C C VSS VSS npn13G2 Nx=1
 XQ2_3 C C VSS VSS npn13G2 Nx=1
@@ -164,15 +159,15 @@ XQ2_61 C C VSS VSS npn13G2 Nx=1
 XQ2_62 C C VSS VSS npn13G2 Nx=1
 XQ2_63 C C VSS VSS npn13G2 Nx=1
 XQ2_64 C C VSS VSS npn13G2 Nx=1
-* R1 = 2 U (60.3 k): sets the PTAT current VT ln8/R1 = 0.89 uA at 27 C
+
+* R1, 2 units of 30.13 k (the R2 unit, so that every ratio tracks)
 XR1_1 B r1_1 VSS rppd w=1u l=117u b=0
 XR1_2 r1_1 C VSS rppd w=1u l=117u b=0
-* R2A = R2A1 (10 U fixed, then the trim segments at the N1 end) + R2A2 (5 U to VSS)
-* R2A2/R2 = 0.31: N1 = 0.19 V at tt, keeping the pair's headroom (the architecture, section Budgets)
-* R2 centre = 15 U + 15.5 Ru = 485 k = 8.05 R1. The design review (DR-11) gives 9.1 from
-* the VBE slope at constant current (-1.63 mV/K); the collector current here rises with
-* temperature, so VEB falls more slowly, and the design runs with R2 = 9.06 R1 gave
-* +0.13 mV/K at code 16 (tt): 8.05 R1 moves that to the middle of the trim's reach
+
+* R2A: R2A1 (10 units and the trim) over R2A2 (5 units)
+* R2A2/R2 = 0.31 puts N1 at 0.19 V at tt, low enough for the pair's headroom.
+* R2 at the trim's centre is 15 units + 15.5 Ru = 8.05 R1, not the 9.1 that VBE's slope at
+* constant current asks for: Q1's current rises with temperature, so VEB falls more slowly.
 XR2A1_1 A r2a1_1 VSS rppd w=1u l=117u b=0
 XR2A1_2 r2a1_1 r2a1_2 VSS rppd w=1u l=117u b=0
 XR2A1_3 r2a1_2 r2a1_3 VSS rppd w=1u l=117u b=0
@@ -183,13 +178,16 @@ XR2A1_7 r2a1_6 r2a1_7 VSS rppd w=1u l=117u b=0
 XR2A1_8 r2a1_7 r2a1_8 VSS rppd w=1u l=117u b=0
 XR2A1_9 r2a1_8 r2a1_9 VSS rppd w=1u l=117u b=0
 XR2A1_10 r2a1_9 ta VSS rppd w=1u l=117u b=0
+
 XR2A2_1 N1 r2a2_1 VSS rppd w=1u l=117u b=0
 XR2A2_2 r2a2_1 r2a2_2 VSS rppd w=1u l=117u b=0
 XR2A2_3 r2a2_2 r2a2_3 VSS rppd w=1u l=117u b=0
 XR2A2_4 r2a2_3 r2a2_4 VSS rppd w=1u l=117u b=0
 XR2A2_5 r2a2_4 VSS VSS rppd w=1u l=117u b=0
+
 XTA ta N1 VDD VSS TG0 TG1 TG2 TG3 TG4 mbr_core_trim
-* R2B: the same divider on the B side
+
+* R2B, the same divider
 XR2B1_1 B r2b1_1 VSS rppd w=1u l=117u b=0
 XR2B1_2 r2b1_1 r2b1_2 VSS rppd w=1u l=117u b=0
 XR2B1_3 r2b1_2 r2b1_3 VSS rppd w=1u l=117u b=0
@@ -200,7 +198,9 @@ XR2B1_7 r2b1_6 r2b1_7 VSS rppd w=1u l=117u b=0
 XR2B1_8 r2b1_7 r2b1_8 VSS rppd w=1u l=117u b=0
 XR2B1_9 r2b1_8 r2b1_9 VSS rppd w=1u l=117u b=0
 XR2B1_10 r2b1_9 tb VSS rppd w=1u l=117u b=0
+
 XTB tb N2 VDD VSS TG0 TG1 TG2 TG3 TG4 mbr_core_trim
+
 XR2B2_1 N2 r2b2_1 VSS rppd w=1u l=117u b=0
 XR2B2_2 r2b2_1 r2b2_2 VSS rppd w=1u l=117u b=0
 XR2B2_3 r2b2_2 r2b2_3 VSS rppd w=1u l=117u b=0

@@ -57,14 +57,14 @@ if vecmin(vcode) < 0.45
   quit 1
 end
 
-* steps between adjacent codes: VREF falls as R2 rises
-let steps = (vcode[1,31] - vcode[0,30])/1m
-let max_step_mv = vecmax(steps)
-let min_step_mv = vecmin(steps)
+* falls between adjacent codes: VREF falls as R2 rises
+let falls = (vcode[0,30] - vcode[1,31])/1m
+let least_fall_mv = vecmin(falls)
+let most_fall_mv = vecmax(falls)
 let vref_code0_v = vcode[0]
 let vref_code16_v = vcode[16]
 let vref_code31_v = vcode[31]
-print max_step_mv min_step_mv vref_code0_v vref_code16_v vref_code31_v pp_max_mv
-print steps
+print least_fall_mv most_fall_mv vref_code0_v vref_code16_v vref_code31_v pp_max_mv
+print falls
 .endc
 .end

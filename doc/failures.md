@@ -94,3 +94,27 @@ scratch folder on the schematic, at the corner named; "signoff sim" means
    series with its switch, about VG/600 k at every corner. Design runs then settled once at
    all twelve supply, temperature and process points tried, and the project row
    vref_cold_high holds the case.
+
+13. **The trim pull-downs loaded VREF with a code-dependent gate current.** signoff sim
+   trimcode at ff_hot: the TRIM0 to TRIM3 pull-downs had their gates on VREF, and a pin at
+   0 V drew about 2.6 nA more gate current from VREF than one at VDD, which moved VREF by
+   about 0.7 mV a pin, more than half a trim step (the step from code 0 to 1 was only
+   -0.31 mV). Fix: the pull-downs mirror one bias branch of long pMOS, so VREF drives only R3.
+
+14. **The on switches' gate current depended on the code (VREF rose at each LSB step when
+   hot).** Whole sign-off run at ff_hot and design runs of the trim block: an on switch
+   passes its gate current into the R2 chain, and the gate area that was on changed with
+   the code. Fix: two equal switches a bit, sources on the bit's lower node, one putting
+   the segment in circuit and one bypassing it, so one of them is always on. The injected
+   current then varies by 0.66 nA over the codes at ff_hot (8.8 nA in all), and signoff sim
+   trimcode gives a VREF fall of 0.82 to 1.07 mV at every step there.
+
+15. **A switch's on-resistance followed its source, which the lower segments lift.** signoff
+   sim trim at ss_cold with the 16 Ru segment at the N1 end and binary switch widths: the
+   largest step was 0.487% of R2. Fix: the 16 Ru segment at the top, and widths of 4, 10,
+   10, 10 and 8 um for bits 0 to 4, so the switches whose sources move most are wide:
+   0.395% there.
+
+16. **A wide bypass switch leaked across the 16 Ru segment when hot.** Design run at ff_hot:
+   a 20 um off switch leaked 0.12% of the segment's current and shrank the step from code
+   15 to 16. Fix: 8 um for bit 4, which leaks 0.034%.
