@@ -1,13 +1,12 @@
-* loop: loop gain of the reference, broken at VG between the amplifier's output (VGA)
-* and every other gate on VG (M1 to M3 in the core, the tail and the MSB copy in the
-* bulk bias, the start-up's injector), with {cload} on VREF, at {vdd}, code 16.
-* Middlebrook's double injection (voltage, then current) gives the return ratio with
-* both sides loaded as in the circuit: T = (Tv Ti - 1)/(Tv + Ti + 2).
-* This deck wires the five blocks as the top subcircuit does, with the same estimated
-* wire loads, so that the probe can sit inside VG; it prints pm_deg, gain_db (at 10 Hz)
-* and ugf_khz, only from an operating point with VREF within 0.570 to 0.630 V.
+* loop: return ratio broken at VG, {cload} on VREF, at {vdd}, code 16
 .include ../spice/madbulkref.spice
-Vdd VDD 0 DC {vdd}
+.param hold_coarse=0 hold_fine=0
+
+* supply ramp for the power-up, DC for the operating point
+Vsup vsup 0 DC {vdd} PWL(0 0 1u 0 11u {vdd})
+Rsup vsup VDD 10
+
+* the blocks as in the top, the amplifier's output on VGA
 Xcore VDD 0 VG N1 N2 VREF TG0 TG1 TG2 TG3 TG4 mbr_core
 Xamp VDD 0 VGA N1 N2 VS VBP mbr_amp
 Xbulk VDD 0 VG VS VBP mbr_bulkbias
@@ -19,39 +18,87 @@ Cw_n2 N2 0 15f
 Cw_vs VS 0 10f
 Cw_vbp VBP 0 10f
 Cw_vref VREF 0 20f
+Cl VREF 0 {cload}
+
+* trim pins at code 16
 Rt0 T0 0 10k
 Rt1 T1 0 10k
 Rt2 T2 0 10k
 Rt3 T3 0 10k
 Rt4 T4 VDD 10k
-Cl VREF 0 {cload}
-* the probe: Vi from the amplifier side to the load side, Ii into the load side
+
+* probe at VG, Vi in series from the amplifier side, Ii into the load side
 Vi VGA VG DC 0 AC 1
 Ii 0 VG DC 0 AC 0
+
+* VG is held at the power-up's final value through 1e12 H, a short for the operating
+* point and open in the power-up and at every analysed frequency. A bare op of this
+* self-biased loop fails or lands on another state at some corners.
+Lhold VG hold 1e12
+Vhold hold 0 DC {hold_coarse + hold_fine*1e-9}
+
 .option method=gear reltol=1e-4
 .control
+set num_threads=1
+
+* power-up, 10 us ramp, fixed largest step
+save v(VREF) v(VG)
+tran 0.1u 100u 0 0.05u
+set tplot = $curplot
+let tfin = time[length(time)-1]
+if tfin < 100u - 1n
+  echo "loop: the power-up stopped before 100 us: no figures"
+  quit
+end
+
+* last 20 us of VREF: 0.570 to 0.630 V, under 1 mV peak to peak
+let inw = time ge 80u
+let up_vmin = vecmin(v(VREF) + 10*(1 - inw))
+let up_vmax = vecmax(v(VREF)*inw)
+if up_vmin < 0.570 or up_vmax > 0.630 or up_vmax - up_vmin >= 1m
+  echo "loop: VREF's last 20 us of the power-up fail the window: no figures"
+  quit
+end
+
+* hold VG at its final value, in two parts since echo keeps six digits
+let last = length(time) - 1
+let vref_end = v(VREF)[last]
+let vg_end = v(VG)[last]
+let vg_coarse = floor(vg_end*1e4)/1e4
+let vg_fine_nv = (vg_end - vg_coarse)/1n
+alterparam hold_coarse = $&vg_coarse
+alterparam hold_fine = $&vg_fine_nv
+reset
+
+* operating point, checked against the power-up
+* The hold must carry under 5 nA with VREF within 1 mV of the power-up's, so that the
+* held point is the loop's own.
 op
-let vop = v(VREF)
-echo "op_vref_v = $&vop"
-if vop < 0.570
-  echo "pm_deg: not printed: the operating point has VREF below 0.570 V"
+if length(v(VREF)) > 1
+  echo "loop: the operating point failed: no figures"
   quit
 end
-if vop > 0.630
-  echo "pm_deg: not printed: the operating point has VREF above 0.630 V"
+let op_vref_v = v(VREF)
+let op_dvref_mv = (v(VREF) - {$tplot}.vref_end)/1m
+let hold_na = i(Vhold)/1n
+if abs(op_dvref_mv) > 1 or abs(hold_na) > 5
+  echo "loop: the operating point is not the power-up's state: no figures"
   quit
 end
+print op_vref_v op_dvref_mv hold_na
+
+* voltage injection, then current injection, T = (Tv Ti - 1)/(Tv + Ti + 2)
 ac dec 40 1 100meg
 let tv = -v(VGA)/v(VG)
+set vplot = $curplot
 alter @Vi[acmag] = 0
 alter @Ii[acmag] = 1
 ac dec 40 1 100meg
-let iv = ac2.i(Vi)
+let iv = i(Vi)
 let ti = -iv/(iv + 1)
-let tt = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tt = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
 let mag = db(tt)
 let ph = 180/pi*unwrap(cph(tt))
-let freq = real(frequency)
 meas ac ugf when mag=0 cross=1
 meas ac phu find ph when mag=0 cross=1
 meas ac g10 find mag at=10
