@@ -118,3 +118,13 @@ scratch folder on the schematic, at the corner named; "signoff sim" means
 16. **A wide bypass switch leaked across the 16 Ru segment when hot.** Design run at ff_hot:
    a 20 um off switch leaked 0.12% of the segment's current and shrank the step from code
    15 to 16. Fix: 8 um for bit 4, which leaks 0.034%.
+
+17. **The AC benches lost their operating point.** Whole sign-off run: the loop bench's op
+   failed at ff_hot, 1.0 V and at tt, 125 C, 1.32 V, so phase_margin had holes. Nodesets on
+   the nine named nodes still fell through to ngspice's transient fallback after a NaN in
+   the npn's self-heating model. Fix: each AC bench first powers the reference up in the same
+   deck, then holds VG at the power-up's final value through a 1e12 H inductor (a short at
+   DC, open at 1 Hz and above) for the op, and prints only where the op's VREF is within
+   1 mV of the power-up's and the hold carries under 5 nA. A value passed on with `$&` keeps
+   six digits, which left the hold 0.5 uV off and carrying 0.28 nA, so it is passed as a
+   coarse part plus a part in nV. signoff sim loop then gave a figure at all twelve points.
