@@ -1,22 +1,21 @@
-* mbr_bulkbias: the MSB/RSB generator that forward biases the source-well junctions of
-* the amplifier's pMOS pair. A pMOS copy of the loop current (gate VG) feeds an nMOS
-* diode; MSB mirrors it and sinks I/4 from VBP, so that the tail node VS pushes I/4
-* through RSB into VBP: VS - VBP = (I/4) RSB, flat with temperature because I is about
-* VEB/R2 + VT ln8/R1 and RSB is rppd like R2 and R1.
-* It also holds the pair's tail source: all the current into VS comes from it, and it
-* carries I_pair + I/4 (the design review, finding DR-8).
-* Ports: VDD VSS VG (loop gate) VS (pair's common source) VBP (pair's well)
+* mbr_bulkbias: forward bias of the pair's wells, and the pair's tail
 .subckt mbr_bulkbias VDD VSS VG VS VBP
-* tail: gate VG, 3/4 of M1 (20u/15u in 5u fingers) = 1.5 uA = pair 1.0 uA + I/4 0.5 uA
-XMt VS VG VDD VDD sg13_lv_pmos w=15u l=15u ng=3
-* copy of the loop current: a quarter of M1 (M1 is 20u/15u), same L so the copy tracks M1
+
+* tail of the amplifier's pair
+* 5/4 of M1 (2.5 uA) because it also feeds MSB's I/4 through RSB: the pair keeps 2 uA
+XMt VS VG VDD VDD sg13_lv_pmos w=25u l=15u ng=5
+
+* loop-current copy and MSB
+* a quarter of M1, same L so the copy tracks M1
 XMcp nd VG VDD VDD sg13_lv_pmos w=5u l=15u ng=1
-* nMOS diode and MSB: equal, long L (20u) for output resistance at VBP down to 0.1 V
-* (ff_hot) and for matching; weak inversion, so MSB stays saturated above about 0.1 V
+* equal, L = 20u for output resistance at VBP down to 0.1 V (ff, 125 C); weak inversion,
+* so MSB stays saturated above about 0.1 V
 XMnd nd nd VSS VSS sg13_lv_nmos w=4u l=20u ng=1
 XMsb VBP nd VSS VSS sg13_lv_nmos w=4u l=20u ng=1
-* RSB: I/4 = 0.535 uA x 452 k = 0.24 V of forward bias at tt: below 0.30 V with spread,
-* trim and start-up overshoot (the specification's 0.3 V bound); 15 rppd units of 30.1 k
+
+* RSB, 15 units of 30.1 k
+* (I/4) RSB = 0.535 uA x 452 k = 0.24 V of forward bias, flat with temperature since I
+* and RSB both follow rppd; under 0.30 V with spread, trim and start-up overshoot
 XRsb1 VS rsb1 VSS rppd w=1u l=117u b=0
 XRsb2 rsb1 rsb2 VSS rppd w=1u l=117u b=0
 XRsb3 rsb2 rsb3 VSS rppd w=1u l=117u b=0
