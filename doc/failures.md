@@ -128,3 +128,28 @@ scratch folder on the schematic, at the corner named; "signoff sim" means
    1 mV of the power-up's and the hold carries under 5 nA. A value passed on with `$&` keeps
    six digits, which left the hold 0.5 uV off and carrying 0.28 nA, so it is passed as a
    coarse part plus a part in nV. signoff sim loop then gave a figure at all twelve points.
+
+18. **A second-stage sink that followed the pair's current latched the loop.** Design run,
+   ss_cold, with the sink's gate on the first stage's diode nodes: VG went to 0.13 V with
+   6 uA in each side of the pair, and the pair in triode. At high current the degenerated
+   diodes lifted the pair's drains until it left saturation, and the common-mode positive
+   feedback through the tail (gate VG) held that state. Fix: the sink's gate on VS, which
+   moves only about n VT for every e-fold of the pair's current.
+
+19. **A folded-cascode first stage latched at high current.** Design run while powering up:
+   the pair's current exceeded the folding sinks, whose bias node was slow, the folding nodes
+   rose and the pair went into triode. The topology was dropped for cascoded copies of the
+   diode loads.
+
+20. **The off-state detector was too weak.** Design runs, tt: its node G sat at 0.37 to
+   0.73 V while the loop ran, so the hold fed 0.14 to 1.9 uA into X and VREF oscillated
+   between 0.696 and 0.734 V. Fix: a stronger loop-current copy (Mdc) and a longer
+   pull-down (Mdp).
+
+21. **A hold device on X cost 15 dB of loop gain when hot.** signoff sim loop at ff_hot:
+   63.8 dB at 10 Hz, 1.32 V. Open-loop design runs showed X at 2.9 Mohm with the device and
+   16.9 Mohm without it, from its leakage 46 mV below VDD. Fix: the hold acts on the diode
+   node E through an inverter: 75.7 dB.
+
+22. **The hold device on E moved VREF when hot.** Design run at ff, 125 C, 1.32 V: at
+   l = 20u the device passed 2.3 nA into E and moved VREF by +1.6 mV. Fix: l = 60u, 0.93 nA.

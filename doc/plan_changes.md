@@ -1,0 +1,65 @@
+# Changes to the plan
+
+The plan that was reviewed first had a two-stage amplifier with nMOS diode loads, a
+second-stage sink fed from a filtered copy of the pair's common-mode current, a start-up
+injector limited by its own channel, and one nMOS switch a trim bit. The landed schematic
+showed that these set the spread, line regulation, PSRR and cold start-up all at once, so
+four blocks were changed. The ports, the core and the currents of the core are as before.
+
+## Amplifier (mbr_amp)
+
+The pair is two pMOS of 40u/10u (400 um2) with their wells on VBP, about 1.1 uA a side at
+tt. Its drains go into nMOS diodes of 400 um2, each with 90 k of rppd in its source. That
+degeneration (about 100 mV) makes each load's share of the offset about 0.7 of a pair
+device's. Two copies of the diodes, cascoded by nMOS whose gates sit on VS, carry the N2
+side's current into the pMOS diode E and the N1 side's into the high-impedance node X.
+The cascode gates on VS hold the copies' drains within about 30 mV of the diodes' at every
+corner, with no bias branch. A pMOS mirror at VDD (400 um2, 60 k in each source) turns E's
+current into the pull-up of X.
+
+The second stage is a pMOS common source from VDD (3.5 uA), gate X, output VG, with Cb
+(cap_cmim 70u x 70u, about 8 pF) and Rz (30 k) from VG back to X. Its nMOS sink has its gate
+on VS and 60 k in its source. VS moves only about n VT for every e-fold of the pair's
+current, so the sink barely follows the loop current and the common-mode path through the
+tail (gate VG) stays near 6% of the CS stage's gm. There is no slow filter node and no MOS
+resistor with its gate at VDD.
+
+With no current in the amplifier, X would float and the CS stage could hold VG at VDD
+against the start-up. A copy of the loop current (gate VG) holds a node G at VDD while the
+loop runs. With VG near VDD, a long nMOS pulls G low, an inverter raises H, and a long
+nMOS on H pulls E down, so the top mirror lifts X to VDD and the CS stage is off.
+
+The pair's tail, in mbr_bulkbias, is 5/4 of M1 (2.5 uA): the pair keeps 2 uA beside MSB's
+I/4. Supply current at tt, 1.2 V is about 16 uA in all.
+
+## Bulk bias (mbr_bulkbias)
+
+As planned: a quarter-size copy of M1 into an nMOS diode, MSB sinking I/4 from VBP, RSB of
+452 k from VS to VBP, so the forward bias is about 0.24 V at tt.
+
+## Start-up (mbr_startup)
+
+The sense is as planned: a current comparison between a loop-current copy (1/13 of M1)
+and an nMOS with its gate on VREF, about 15% hysteresis, three inverters. The injector is
+an nMOS switch in series with 600 k of rppd from VG to the node Z, which is 0 while
+starting and VDD once released. Its current is about VG/600 k, 1.7 to 2.2 uA from the
+zero-current state and under 1 uA near the working point, at every corner and supply.
+The plan's injector, limited by its own channel with Vgs = VDD, overdrove the loop cold at
+1.32 V, and the reference cycled between 0.42 and 0.55 V.
+
+## Trim (mbr_core's trim segments and mbr_out)
+
+Each bit of each R2 half has two equal nMOS switches whose sources sit on the bit's lower
+node: one puts the segment in circuit, the other bypasses it, and one of the two is
+always on. R2 is then a fixed part, the sum of the on-resistances and code times Ru, and
+the on switches' gate current enters the chain at the same node at every code. A small
+inverter a bit in each half makes the complement drive. The 16 Ru segment is at the top;
+switch widths are 4, 10, 10, 10 and 8 um for bits 0 to 4. In mbr_out the pin pulls are
+mirrored from one bias branch of long pMOS, so VREF drives nothing but R3.
+
+## Benches
+
+Every AC bench (loop, psrr, supply share) first powers the reference up in the same deck,
+then holds VG at the power-up's final value through a 1e12 H inductor for its operating
+point, and prints figures only where the operating point's VREF is within 1 mV of the
+power-up's and the hold carries under 5 nA.
