@@ -1,5 +1,5 @@
 * mbr_startup: start-up of madbulkref, sensing VREF
-.subckt mbr_startup VDD VSS VG VREF
+.subckt mbr_startup VDD VSS VG VREF N1
 
 * sense: S1 compares a loop-current copy with MSN on VREF
 * MCA copies the loop current (W/L 0.1, 1/13 of M1), so MSN must carry I/13 at VREF = I R3
@@ -41,4 +41,12 @@ XRINJ7 ri6 ri7 VSS rppd w=0.5u l=115u b=0
 XRINJ8 ri7 ri8 VSS rppd w=0.5u l=115u b=0
 XRINJ9 ri8 ri9 VSS rppd w=0.5u l=115u b=0
 XRINJ10 ri9 Z VSS rppd w=0.5u l=115u b=0
+
+* input nudge: a few nA into N1 while starting, from VG
+* Without it the amplifier, which regulates N1 - N2 to its own offset, held the loop in
+* the resistor-only state against the injector when hot (ff, 125 C, 1.0 V: 74 us to start).
+* Raising N1 by a few mV makes the amplifier itself drive VG down. The source on VG makes
+* the nudge fade as the loop current rises, which keeps the overshoot (and the pair's peak
+* forward bias) low cold at 1.32 V. Released, its gate Z is at VDD: pA into N1 at 125 C.
+XMNUDGE N1 Z VG VDD sg13_lv_pmos w=0.15u l=10u ng=1
 .ends mbr_startup

@@ -27,14 +27,16 @@ Rt4 d4 trim4 10k
 Esd sdd 0 vdd 0 1
 Esg sg 0 xdut.vg 0 1
 Esr sr 0 vref 0 1
+Esn sn 0 xdut.n1 0 1
 Vsd sdd sddm 0
 Vsg sg sgm 0
-Xsu sddm 0 sgm sr mbr_startup
+Vsn sn snm 0
+Xsu sddm 0 sgm sr snm mbr_startup
 .option method=gear reltol=1e-4
 .tran 0.1u {tstop} 0 0.1u
 .control
 set num_threads=1
-save v(vdd) v(vref) v(xdut.vs) v(xdut.vbp) i(vsg) i(vsd)
+save v(vdd) v(vref) v(xdut.vs) v(xdut.vbp) i(vsg) i(vsd) i(vsn)
 run
 let tend = tramp + 1u
 let tlast = tstop
@@ -55,13 +57,15 @@ else
   meas tran vref_v avg v(vref) from=$&tw to=$&tlast
   meas tran leak_avg avg i(vsg) from=$&tw to=$&tlast
   meas tran su_idd avg i(vsd) from=$&tw to=$&tlast
+  meas tran nudge_avg avg i(vsn) from=$&tw to=$&tlast
   let inw = time ge tw
   let vlo = vecmin(v(vref) + 10*(1-inw))
   let vhi = vecmax(v(vref)*inw)
   let pp_mv = (vhi - vlo)/1m
   let leak_na = abs(leak_avg)/1n
+  let leak_n1_na = abs(nudge_avg)/1n
   let su_idd_ua = su_idd/1u
-  print inj_peak_ua peak_vsb_mv pp_mv leak_na su_idd_ua
+  print inj_peak_ua peak_vsb_mv pp_mv leak_na leak_n1_na su_idd_ua
   if toff > tlast - 1u
     echo "startup bench: the injector never turned off: no release_v"
   else
