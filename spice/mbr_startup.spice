@@ -42,11 +42,17 @@ XRINJ8 ri7 ri8 VSS rppd w=0.5u l=115u b=0
 XRINJ9 ri8 ri9 VSS rppd w=0.5u l=115u b=0
 XRINJ10 ri9 Z VSS rppd w=0.5u l=115u b=0
 
-* input nudge: a few nA into N1 while starting, from VG
+* nudge sense: as S1, MSNB four times MSN in W/L (6 um2 of gate on VREF), trips near 0.32 V
+XMCAB S1B VG VDD VDD sg13_lv_pmos w=0.5u l=5u ng=1
+XMPMB S1B VREF VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1
+XMSNB S1B VREF VSS VSS sg13_lv_nmos w=0.6u l=10u ng=1
+XMBP S2B S1B VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1
+XMBN S2B S1B VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
+
+* input nudge: tens of nA from VG into N1 while VREF is under about 0.32 V
 * Without it the amplifier, which regulates N1 - N2 to its own offset, held the loop in
 * the resistor-only state against the injector when hot (ff, 125 C, 1.0 V: 74 us to start).
-* Raising N1 by a few mV makes the amplifier itself drive VG down. The source on VG makes
-* the nudge fade as the loop current rises, which keeps the overshoot (and the pair's peak
-* forward bias) low cold at 1.32 V. Released, its gate Z is at VDD: pA into N1 at 125 C.
-XMNUDGE N1 Z VG VDD sg13_lv_pmos w=0.15u l=10u ng=1
+* Raising N1 by a few mV makes the amplifier itself drive VG down. Its own sense drops it
+* well before the injector's release, so it adds nothing to the overshoot at release.
+XMNUDGE N1 S2B VG VDD sg13_lv_pmos w=0.15u l=10u ng=1
 .ends mbr_startup

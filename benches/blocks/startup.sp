@@ -33,7 +33,7 @@ Vsg sg sgm 0
 Vsn sn snm 0
 Xsu sddm 0 sgm sr snm mbr_startup
 .option method=gear reltol=1e-4
-.tran 0.1u {tstop} 0 0.1u
+.tran 0.1u {tstop} 0 0.05u
 .control
 set num_threads=1
 save v(vdd) v(vref) v(xdut.vs) v(xdut.vbp) i(vsg) i(vsd) i(vsn)

@@ -153,3 +153,23 @@ scratch folder on the schematic, at the corner named; "signoff sim" means
 
 22. **The hold device on E moved VREF when hot.** Design run at ff, 125 C, 1.32 V: at
    l = 20u the device passed 2.3 nA into E and moved VREF by +1.6 mV. Fix: l = 60u, 0.93 nA.
+
+23. **The loop sat in the resistor-only state for 60 us when hot.** Whole sign-off run,
+   startup at ff_hot, 125 C, 1.0 V: 74 us from the end of the ramp, and 52 us at sf, 125 C
+   in design runs. With the injector on, VG stayed near 0.73 V and crept down. Cause: with
+   Q1 off the core gives the amplifier under 0.2 mV of signal, so the amplifier regulates
+   N1 - N2 to its own offset and its CS stage carries whatever the injector sinks; a
+   stronger injector only made it slower. Fix: the start-up nudges N1 up by a few mV while
+   VREF is low, so the amplifier itself drives VG down: 26.8 us there, 32.6 us at ss, 125 C.
+
+24. **The first nudge raised the peak forward bias cold at 1.32 V.** signoff sim subench
+   at ss_cold and tt with vdd 1.32 V: 334 mV with the nudge from VDD, 292 mV with it from
+   VG, against 300 mV, because it stayed on until release and moved the loop's target up.
+   The design review of the change worked the same case by hand. Fix: the nudge has its own
+   sense and stops near VREF = 0.32 V: 279 to 281 mV, and the row startup_peak_vsb now runs
+   at both supply ends.
+
+25. **The start-up block bench stopped on "timestep too small" at ss_cold, 1.32 V.** signoff
+   sim subench, and the planted start-up fault at ss_cold, 1.0 V, which then counted as not
+   caught. Cause: its largest step was 0.1 us, where the other transient benches use 0.05 us
+   against the same npn stall. Fix: 0.05 us; the same case then runs through.

@@ -8,13 +8,15 @@ four blocks were changed. The ports, the core and the currents of the core are a
 
 ## Amplifier (mbr_amp)
 
-The pair is two pMOS of 40u/10u (400 um2) with their wells on VBP, about 1.1 uA a side at
-tt. Its drains go into nMOS diodes of 400 um2, each with 90 k of rppd in its source. That
+The pair is two pMOS of 40u/10u (400 um2) with their wells on VBP, 1.08 uA a side at tt
+(the amplifier's block bench). Its drains go into nMOS diodes of 400 um2, each with 90 k of rppd in its source. That
 degeneration (about 100 mV) makes each load's share of the offset about 0.7 of a pair
 device's. Two copies of the diodes, cascoded by nMOS whose gates sit on VS, carry the N2
 side's current into the pMOS diode E and the N1 side's into the high-impedance node X.
-The cascode gates on VS hold the copies' drains within about 30 mV of the diodes' at every
-corner, with no bias branch. A pMOS mirror at VDD (400 um2, 60 k in each source) turns E's
+The cascode gates on VS hold the copies' drains near the diodes' with no bias branch. The
+difference follows VSG of the pair less two nMOS VGS, so it moves with the skew between
+nMOS and pMOS: about 30 mV at tt, ss and ff, and up to 150 mV at sf and fs when cold (a
+check of single devices). The copies stay saturated there. A pMOS mirror at VDD (400 um2, 60 k in each source) turns E's
 current into the pull-up of X.
 
 The second stage is a pMOS common source from VDD (3.5 uA), gate X, output VG, with Cb
@@ -42,10 +44,19 @@ As planned: a quarter-size copy of M1 into an nMOS diode, MSB sinking I/4 from V
 The sense is as planned: a current comparison between a loop-current copy (1/13 of M1)
 and an nMOS with its gate on VREF, about 15% hysteresis, three inverters. The injector is
 an nMOS switch in series with 600 k of rppd from VG to the node Z, which is 0 while
-starting and VDD once released. Its current is about VG/600 k, 1.7 to 2.2 uA from the
-zero-current state and under 1 uA near the working point, at every corner and supply.
-The plan's injector, limited by its own channel with Vgs = VDD, overdrove the loop cold at
-1.32 V, and the reference cycled between 0.42 and 0.55 V.
+starting and VDD once released. Its current is about VG/600 k: 1.5 to 2.5 uA from the
+zero-current state over the rppd corners and temperature, and under 1 uA near the
+working point.
+
+The start-up also nudges the amplifier. A pMOS from VG to N1 (0.15u/10u) sends tens of nA
+into N1 while VREF is under about 0.32 V, which raises N1 by a few mV. In the
+resistor-only state the core gives the amplifier almost no signal, so the amplifier
+regulates N1 - N2 to its own offset and, when hot, held the loop there against the injector
+(74 us to start at ff, 125 C, 1.0 V). With the nudge the amplifier itself drives VG down
+until the core has gain. The nudge has its own sense, a copy of the first with a sense
+nMOS of four times the W/L, so it is off well before the injector's release: a nudge that
+stayed on until release raised the pair's peak forward bias to 0.33 V cold at 1.32 V. The
+start-up's ports are now VDD VSS VG VREF N1.
 
 ## Trim (mbr_core's trim segments and mbr_out)
 
