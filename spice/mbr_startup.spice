@@ -26,9 +26,9 @@ XM4P Z S3 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
 XM4N Z S3 VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
 
 * injector: switch MINJ and RINJ (600 k) from VG to Z
-* The current, about VG/600 k, stays under 2.2 uA from the zero-current state and under
-* 1 uA near the working point at every corner, so it never overdrives the loop. A MOS-limited
-* injector overdrove it cold, and the start-up cycled.
+* The current, about VG/600 k, stays under 2.5 uA from the zero-current state and under
+* 1.8 uA near the working point at every corner, so it never overdrives the loop. A
+* MOS-limited injector overdrove it cold, and the start-up cycled.
 * Released, MINJ's gate is at 0 and its source near VDD, above VG: a few pA into VG at 125 C.
 XMINJ VG S3 ri0 VSS sg13_lv_nmos w=0.3u l=1u ng=1
 XRINJ1 ri0 ri1 VSS rppd w=0.5u l=115u b=0

@@ -45,8 +45,8 @@ The sense is as planned: a current comparison between a loop-current copy (1/13 
 and an nMOS with its gate on VREF, about 15% hysteresis, three inverters. The injector is
 an nMOS switch in series with 600 k of rppd from VG to the node Z, which is 0 while
 starting and VDD once released. Its current is about VG/600 k: 1.5 to 2.5 uA from the
-zero-current state over the rppd corners and temperature, and under 1 uA near the
-working point.
+zero-current state over the rppd corners and temperature, and 0.8 to 1.8 uA near the
+working point, which the CS stage carries until release.
 
 The start-up also nudges the amplifier. A pMOS from VG to N1 (0.15u/10u) sends tens of nA
 into N1 while VREF is under about 0.32 V, which raises N1 by a few mV. In the
