@@ -17,7 +17,7 @@ Reference" (International Journal for Scientific Research & Development, vol. 2,
       A         B             VREF ─┬─ R3 ─ VSS     ┌── VS ── RSB ── VBP (pair well)
    Q1 8u  R2A1*  R1   R2B1*    10 pF┴         N1 ─► pair ─ nMOS diodes ─► mirrors ─► X
       │   N1     Q2 64u  N2                   N2 ─►       MSB sinks I/4 from VBP
-     VSS  R2A2  VSS   R2B2      start-up: senses VREF, pulls VG low until VREF is up
+     VSS  R2A2  VSS   R2B2      start-up: senses VREF, pulls VG low (and N1 up) until VREF is up
  mbr_core: M1-M3, Q1:Q2 = 8:64 unit npn13G2, R1, R2 halves, trim segments (*) and switches
  mbr_out: R3, TRIM[4:0] pulls and inverters -> TG[4:0]
 ```
@@ -31,9 +31,12 @@ Reference" (International Journal for Scientific Research & Development, vol. 2,
 
 Blocks, one subcircuit a file in spice/: mbr_core, mbr_amp, mbr_bulkbias, mbr_startup,
 mbr_out, and the top spice/madbulkref.spice with estimated wire loads. Benches are plain
-ngspice decks in benches/ (block benches in benches/blocks/); the tc bench is
-python/tc_bench.py with the trim picker python/mbr/picker.py; transient figures are
-measured by python/mbr/post.py.
+ngspice decks in benches/ (block benches in benches/blocks/). The tc bench is
+python/tc_bench.py with the trim picker python/mbr/picker.py. The AC benches (loop, psrr,
+supply share) run through python/ac_bench.py, which powers the reference up and takes its
+operating point from that state. Transient figures are measured by python/mbr/post.py.
+The design's changes since its first plan are in doc/plan_changes.md, the review table in
+doc/design_review.rst and the design failures met in doc/failures.md.
 
 ## Results
 
