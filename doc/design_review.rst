@@ -26,18 +26,18 @@ Unless a row says otherwise, figures are from ``signoff run signoff/madbulkref.t
        M3: 5 to 15 dB of PSRR at 10 kHz.
      - high
      - pMOS CS second stage at VDD with Cb and Rz, fed from a VDD-referenced load.
-     - Rows psrr (41.4 to 48.3 dB) and supply_share (0.14 to 0.27% of the ripple on VSG).
+     - Rows psrr (41.1 to 47.4 dB) and supply_share (0.14 to 0.27% of the ripple on VSG).
    * - DR-2
      - 30 dB of loop gain at 10 kHz needed 316 kHz of unity gain, where the N1/N2 pole, the
        VG pole and the zero left 25 to 45 degrees.
      - high
      - Unity gain at 95 to 143 kHz, Rz against the zero, 3.5 uA CS stage.
-     - Row phase_margin: 69.0 to 70.3 degrees at all twelve points; row loop_gain.
+     - Row phase_margin: 68.9 to 70.3 degrees at all twelve points; row loop_gain.
    * - DR-3
      - Sensing N1 could not tell working from stuck.
      - high
      - The start-up senses VREF.
-     - Rows startup_fast (11.7 to 33.1 us), startup_slow, vref_cold_high.
+     - Rows startup_fast (12.1 to 32.4 us), startup_slow, vref_cold_high.
    * - DR-4
      - Settling against "the final value" passed a stuck or ringing reference.
      - high
@@ -82,8 +82,8 @@ Unless a row says otherwise, figures are from ``signoff run signoff/madbulkref.t
      - R2/R1 = 10 was wrong for npn13G2.
      - high
      - R2 = 8.05 R1 at the trim's centre (Q1's current rises with temperature).
-     - Bench core: zero-TC ratio 7.79 to 7.92 at 1.0 V (design run); row tc_trimmed: 11.7
-       to 14.6 ppm/C.
+     - Row core_zero_tc_ratio: 7.79 to 7.96, inside the trim's 7.56 to 8.54; row
+       tc_trimmed: 11.7 to 14.8 ppm/C.
    * - DR-12
      - The trim did not reach +6%; no CI time budget.
      - medium
@@ -146,7 +146,7 @@ Unless a row says otherwise, figures are from ``signoff run signoff/madbulkref.t
      - Start-up took 42 us at ss, 125 C, 1.0 V.
      - high
      - The amplifier's slow SB node went; the start-up's nudge on N1 (item 23).
-     - Row startup_fast: 33.1 us worst (ss_cold, 125 C).
+     - Row startup_fast: 32.4 us worst (ss_cold, 125 C).
    * - RV-9
      - VREF rose at each LSB step at ff_hot.
      - high

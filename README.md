@@ -43,31 +43,42 @@ doc/design_review.rst and the design failures met in doc/failures.md.
 From `signoff run signoff/madbulkref.toml` on 2026-12-25 (copied from its spec/table.md),
 every figure on the schematic (no block is drawn yet, so nothing is extracted yet), at the
 corners tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.0 V, -40 C) and ff_hot (ff, bcs, 1.32 V,
-125 C). The verdict was SIGNOFF OPEN: every row that is missed or not measured is listed,
-with its best figure and reason, in signoff/pending. Release 0.1 is not cut.
+125 C), with the supplies and temperatures that each row adds. The verdict was SIGNOFF
+OPEN: every locked row but the model's agreement is met on the schematic, and the model
+and the later releases' parts are listed in signoff/pending. Release 0.1 is not cut, since
+a release asks for the model row too.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Vref, typical corner, 1.2 V, 27 C, code 16 | at least 0.594, at most 0.606 | 0.60076 | V | tt | 0.60076 | 0.60076 | met on the schematic |
-| Vref at each corner's supply and temperature, code 16 | at least 0.57, at most 0.63 | 0.61365 | V | ff_hot | 0.60076 | 0.61365 | met on the schematic |
-| Vref spread before trim, 27 C, 1.2 V, over mismatch: sigma/mean, 5% at 3 sigma | at most 0.016667 |  |  |  |  |  | not measured |
-| Supply current, typical corner, 1.2 V, 27 C | at most 40 | 15.635 | uA | tt | 15.635 | 15.635 | met on the schematic |
-| Box TC after trim, 1.2 V, -40 to 125 C | at most 50 |  | ppm/C |  |  |  | not measured |
-| Box TC after trim, 1.2 V, -40 to 125 C (stretch) | at most 25 |  | ppm/C |  |  |  | not measured (stretch) |
-| Vref change from 1.0 to 1.32 V | at most 3 |  | mV |  |  |  | not measured |
-| Vref at 0.95 V against its 1.2 V value (stretch) | at most 1 |  | % |  |  |  | not measured (stretch) |
-| PSRR at 10 kHz, 1.0 V, 10 pF load | at least 40 | 25.223 | dB | ff_hot vdd=1.0 | 25.223 | 35.474 | missed on the schematic |
-| Loop phase margin, 0 and 10 pF on VREF, both supply ends | at least 50 |  | deg |  |  |  | not measured |
-| Time from the end of a 10 us ramp to 1.0 V until Vref stays within 1% of its final value | at most 40 | 42.291 | us | ss_cold temp=125 vdd=1.0 | 10.553 | 42.291 | missed on the schematic |
-| Vref 200 us after the end of a 1 ms ramp to 1.0 V (never stuck) | at least 0.57, at most 0.63 | 0.60354 | V | ss_cold temp=125 vdd=1.0 | 0.59812 | 0.60354 | met on the schematic |
+| Vref, typical corner, 1.2 V, 27 C, code 16 | at least 0.594, at most 0.606 | 0.60069 | V | tt | 0.60069 | 0.60069 | met on the schematic |
+| Vref at each corner's supply and temperature, code 16 | at least 0.57, at most 0.63 | 0.59582 | V | ff_hot | 0.59582 | 0.60331 | met on the schematic |
+| Vref spread before trim, 27 C, 1.2 V, over mismatch: sigma/mean, 5% at 3 sigma | at most 0.016667 | 0.013056 |  | tt, sigma/mean of 50 samples | 0.013056 | 0.013056 | met on the schematic |
+| Supply current, typical corner, 1.2 V, 27 C | at most 40 | 16.151 | uA | tt | 16.151 | 16.151 | met on the schematic |
+| Box TC after trim, 1.2 V, -40 to 125 C | at most 50 | 14.835 | ppm/C | tt vdd=1.2 | 11.72 | 14.835 | met on the schematic |
+| Box TC after trim, 1.2 V, -40 to 125 C (stretch) | at most 25 | 14.835 | ppm/C | tt vdd=1.2 | 11.72 | 14.835 | met on the schematic (stretch) |
+| Vref change from 1.0 to 1.32 V | at most 3 | 1.1628 | mV | ss_cold temp=125 | 0.33517 | 1.1628 | met on the schematic |
+| Vref at 0.95 V against its 1.2 V value (stretch) | at most 1 | 0.24308 | % | ss_cold temp=125 | 0.099494 | 0.24308 | met on the schematic (stretch) |
+| PSRR at 10 kHz, 1.0 V, 10 pF load | at least 40 | 41.11 | dB | ff_hot vdd=1.0 | 41.11 | 47.373 | met on the schematic |
+| Loop phase margin, 0 and 10 pF on VREF, both supply ends | at least 50 | 68.946 | deg | ss_cold cload=0 vdd=1.32 | 68.946 | 70.269 | met on the schematic |
+| Time from the end of a 10 us ramp to 1.0 V until Vref stays within 1% of its final value | at most 40 | 32.423 | us | ss_cold temp=125 vdd=1.0 | 12.071 | 32.423 | met on the schematic |
+| Vref 200 us after the end of a 1 ms ramp to 1.0 V (never stuck) | at least 0.57, at most 0.63 | 0.59516 | V | ff_hot temp=125 vdd=1.0 | 0.59516 | 0.60347 | met on the schematic |
 | Model against transistors: worst \|Vref difference\| from -40 to 125 C, 1.2 V | at most 1.5 |  | mV |  |  |  | not measured |
-| Trim: the largest step of R2 between adjacent codes (the specification: steps under 0.4%) | at most 0.4 | 0.76518 | % | ff_hot | 0.41641 | 0.76518 | missed on the schematic |
-| Trim: the smallest step of R2 between adjacent codes is positive | at least 0 | 0.16287 | % | ff_hot | 0.16287 | 0.38207 | met on the schematic |
-| Trim: R2 at code 0 against its centre (the specification: the trim covers -6%) | at most -6 | -5.9117 | % | ss_cold | -6.0702 | -5.9117 | missed on the schematic |
-| Trim: R2 at code 31 against its centre (the specification: the trim covers +6%) | at least 6 | 5.8685 | % | ff_hot | 5.8685 | 6.0655 | missed on the schematic |
-| Trim: the code read with every TRIM pin open (the design review, DR-5) | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
-| Start-up: its current into VG after release, 1.0 V (architecture, section Budgets: at most 1 nA at ff_hot) | at most 1 | 0.0078944 | nA | ff_hot vdd=1.0 | 0.0012361 | 0.0078944 | met on the schematic |
-| Bulk bias: peak forward bias VS - VBP during a 10 us power-up to 1.0 V (the specification: at or below 0.3 V) | at most 300 | 265.67 | mV | ss_cold vdd=1.0 | 219.24 | 265.67 | met on the schematic |
+| Vref settled after a power-up to 1.2 and 1.32 V at -40 C, code 16 (the reference once cycled there) | at least 0.57, at most 0.63 | 0.60304 | V | ss_cold temp=-40 vdd=1.2 | 0.59829 | 0.60304 | met on the schematic |
+| Trim: the largest step of R2 between adjacent codes (the specification: steps under 0.4%) | at most 0.4 | 0.39518 | % | ss_cold | 0.39333 | 0.39518 | met on the schematic |
+| Trim: the smallest step of R2 between adjacent codes is positive | at least 0 | 0.36017 | % | ss_cold | 0.36017 | 0.3899 | met on the schematic |
+| Trim: R2 at code 0 against its centre (the specification: the trim covers -6%) | at most -6 | -6.0616 | % | ss_cold | -6.1022 | -6.0616 | met on the schematic |
+| Trim: R2 at code 31 against its centre (the specification: the trim covers +6%) | at least 6 | 6.0615 | % | ss_cold | 6.0615 | 6.1048 | met on the schematic |
+| Trim: the code read with every TRIM pin open | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
+| Trim: the least VREF fall between adjacent codes on the whole reference (VREF falls at every code step; nominal 1.2 mV) | at least 0.1 | 0.90576 | mV | ff_hot | 0.90576 | 1.4216 | met on the schematic |
+| Start-up: its current into VG after release, 1.0 V (architecture, section Budgets: at most 1 nA at ff_hot) | at most 1 | 0.022596 | nA | ff_hot vdd=1.0 | 0.0024906 | 0.022596 | met on the schematic |
+| Start-up: its current into N1 after release, 1.0 V (0.1 nA into N1 moves VREF by about 0.2 mV) | at most 0.1 | 0.012067 | nA | ff_hot vdd=1.0 | 6.9602e-06 | 0.012067 | met on the schematic |
+| Bulk bias: peak forward bias VS - VBP during a 10 us power-up to 1.0 and 1.32 V (the specification: at or below 0.3 V) | at most 300 | 280.89 | mV | tt vdd=1.32 | 220.12 | 280.89 | met on the schematic |
+| Loop gain at 10 Hz, broken at VG, from the power-up's state, 0 and 10 pF on VREF, both supply ends | at least 70 | 74.432 | dB | ff_hot cload=0 vdd=1.0 | 74.432 | 83.323 | met on the schematic |
+| Share of the supply ripple on VSG of M1 to M3 (VDD - VG against VDD), 10 kHz, 1.0 V, from the power-up's state | at most 2 | 0.27358 | % | ss_cold vdd=1.0 | 0.14495 | 0.27358 | met on the schematic |
+| Core: the R2/R1 that zeroes VREF's slope from -40 to 125 C lies within the trim's reach (8.05 R1 at the centre, plus and minus 6.05%) | at least 7.563, at most 8.537 | 7.7913 |  | ss_cold | 7.7913 | 7.9588 | met on the schematic |
+| Bulk bias: forward bias VS - VBP of the pair's wells after a power-up | at most 300 | 250.63 | mV | ss_cold | 220.2 | 250.63 | met on the schematic |
+| Bulk bias: VBP, the pair's well, above the substrate after a power-up | at least 0 | 0.15784 | V | ff_hot | 0.15784 | 0.39279 | met on the schematic |
+| Amplifier: input offset N1 - N2 at the settled operating point of the whole reference, sigma over mismatch (budget of the spread: 0.3 mV) | at most 0.3 | 0.2369 | mV | tt, sigma of 50 samples | 0.2369 | 0.2369 | met on the schematic |
 
 ## Commands
 
@@ -88,6 +99,6 @@ signoff/, whole, then the pending list); this is what .ci/run runs:
 
 ## Time
 
-The whole `signoff run` took 4 min 10 s on 8 cores (2026-12-25, this machine), with 50
-mismatch samples for the spread row and the planted start-up fault; .ci/run prints its own
-time at its end. Each transient uses a fixed largest step of 0.05 us.
+The whole `signoff run` took 6 min 2 s on 8 cores (2026-12-25, this machine), with 50
+mismatch samples each for the spread and offset rows and the planted start-up fault;
+.ci/run prints its own time at its end. Each transient uses a fixed largest step of 0.05 us.
