@@ -19,13 +19,9 @@ meas ac psrr_db find rej at=10k
 
 
 @pytest.fixture
-def setup(tmp_path):
-    for name in ("header.spice", "cells.spice", "top.spice"):
-        (tmp_path / name).write_text(f"* {name}\n")
-    (tmp_path / "run").mkdir()
-    env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-           "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "1.0", "SIGNOFF_CORNER": "ff_hot"}
-    return tc_bench.setup_from(env, tmp_path / "top.spice")
+def setup(bench_files):
+    env, top = bench_files
+    return tc_bench.setup_from({**env, "SIGNOFF_VDD": "1.0", "SIGNOFF_CORNER": "ff_hot"}, top)
 
 
 def powerup_trace(final, ripple=0.0, stop=100e-6):

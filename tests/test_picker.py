@@ -144,13 +144,8 @@ def test_two_readings_at_one_point_fail():
 
 
 @pytest.fixture
-def setup(tmp_path):
-    for name in ("header.spice", "cells.spice", "top.spice"):
-        (tmp_path / name).write_text(f"* {name}\n")
-    (tmp_path / "run").mkdir()
-    env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-           "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "tt"}
-    return env, tmp_path / "top.spice"
+def setup(bench_files):
+    return bench_files
 
 
 @pytest.mark.parametrize("code, bits", [(16, [0, 0, 0, 0, 1]), (0, [0] * 5), (1, [1, 0, 0, 0, 0]), (5, [1, 0, 1, 0, 0]),
