@@ -182,7 +182,7 @@ Unless a row says otherwise, figures are from ``signoff run signoff/madbulkref.t
    * - PR-5
      - The first nudge ran 65 to 230 nA at 1.32 V until release and raised the loop's target.
      - medium
-     - The nudge has its own sense and stops near VREF = 0.32 V (item 24).
+     - The nudge has its own sense and stops at VREF of 0.26 to 0.44 V, before the injector's release at 0.53 to 0.57 V (item 24).
      - Row startup_peak_vsb at both supply ends (281 mV worst, tt 1.32 V).
    * - PR-6
      - The release point (0.41 V at ff, -40 C) sits close to the cold resistor-only state

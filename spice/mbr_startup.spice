@@ -29,7 +29,8 @@ XM4N Z S3 VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
 * The current, about VG/600 k, stays under 2.5 uA from the zero-current state and under
 * 1.8 uA near the working point at every corner, so it never overdrives the loop. A
 * MOS-limited injector overdrove it cold, and the start-up cycled.
-* Released, MINJ's gate is at 0 and its source near VDD, above VG: a few pA into VG at 125 C.
+* Released, MINJ's gate is at 0 and its source near VDD, above VG. The whole start-up then
+* passes about 20 pA into VG at ff, 125 C (start-up block bench).
 XMINJ VG S3 ri0 VSS sg13_lv_nmos w=0.3u l=1u ng=1
 XRINJ1 ri0 ri1 VSS rppd w=0.5u l=115u b=0
 XRINJ2 ri1 ri2 VSS rppd w=0.5u l=115u b=0
@@ -42,17 +43,18 @@ XRINJ8 ri7 ri8 VSS rppd w=0.5u l=115u b=0
 XRINJ9 ri8 ri9 VSS rppd w=0.5u l=115u b=0
 XRINJ10 ri9 Z VSS rppd w=0.5u l=115u b=0
 
-* nudge sense: as S1, MSNB four times MSN in W/L (6 um2 of gate on VREF), trips near 0.32 V
+* nudge sense: as S1, MSNB four times MSN in W/L (6 um2 of gate on VREF)
 XMCAB S1B VG VDD VDD sg13_lv_pmos w=0.5u l=5u ng=1
 XMPMB S1B VREF VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1
 XMSNB S1B VREF VSS VSS sg13_lv_nmos w=0.6u l=10u ng=1
 XMBP S2B S1B VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1
 XMBN S2B S1B VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
 
-* input nudge: tens of nA from VG into N1 while VREF is under about 0.32 V
+* input nudge: from VG into N1 until the nudge sense trips
 * Without it the amplifier, which regulates N1 - N2 to its own offset, held the loop in
 * the resistor-only state against the injector when hot (ff, 125 C, 1.0 V: 74 us to start).
-* Raising N1 by a few mV makes the amplifier itself drive VG down. Its own sense drops it
-* well before the injector's release, so it adds nothing to the overshoot at release.
+* Raising N1 makes the amplifier itself drive VG down. Its own sense drops it at VREF of
+* 0.26 to 0.44 V in 10 us power-ups (tt, ss, ff at 1.0 and 1.32 V), before the injector's
+* release at 0.53 to 0.57 V, so it adds little to the overshoot at release.
 XMNUDGE N1 S2B VG VDD sg13_lv_pmos w=0.15u l=10u ng=1
 .ends mbr_startup

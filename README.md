@@ -101,4 +101,5 @@ signoff/, whole, then the pending list); this is what .ci/run runs:
 
 The whole `signoff run` took 6 min 2 s on 8 cores (2026-12-25, this machine), with 50
 mismatch samples each for the spread and offset rows and the planted start-up fault;
-.ci/run prints its own time at its end. Each transient uses a fixed largest step of 0.05 us.
+.ci/run prints its own time at its end. Each transient uses a fixed largest step of 0.05 us,
+but the trim-code bench uses 0.1 us, which gave the same steps at ff_hot in 0.6 of the time.

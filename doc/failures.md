@@ -166,7 +166,7 @@ scratch folder on the schematic, at the corner named; "signoff sim" means
    at ss_cold and tt with vdd 1.32 V: 334 mV with the nudge from VDD, 292 mV with it from
    VG, against 300 mV, because it stayed on until release and moved the loop's target up.
    The design review of the change worked the same case by hand. Fix: the nudge has its own
-   sense and stops near VREF = 0.32 V: 279 to 281 mV, and the row startup_peak_vsb now runs
+   sense and stops at VREF of 0.26 to 0.44 V (design runs): 279 to 281 mV, and the row startup_peak_vsb now runs
    at both supply ends.
 
 25. **The start-up block bench stopped on "timestep too small" at ss_cold, 1.32 V.** signoff

@@ -48,8 +48,9 @@ starting and VDD once released. Its current is about VG/600 k: 1.5 to 2.5 uA fro
 zero-current state over the rppd corners and temperature, and 0.8 to 1.8 uA near the
 working point, which the CS stage carries until release.
 
-The start-up also nudges the amplifier. A pMOS from VG to N1 (0.15u/10u) sends tens of nA
-into N1 while VREF is under about 0.32 V, which raises N1 by a few mV. In the
+The start-up also nudges the amplifier. A pMOS from VG to N1 (0.15u/10u) sends current into
+N1 until VREF reaches 0.26 to 0.44 V (design runs of 10 us power-ups at tt, ss and ff, 1.0
+and 1.32 V), which raises N1 by a few mV. In the
 resistor-only state the core gives the amplifier almost no signal, so the amplifier
 regulates N1 - N2 to its own offset and, when hot, held the loop there against the injector
 (74 us to start at ff, 125 C, 1.0 V). With the nudge the amplifier itself drives VG down
