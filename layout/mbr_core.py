@@ -1,0 +1,399 @@
+"""Layout of mbr_core: npn array, resistor array and trim, M1 to M3."""
+import os
+import sys
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+sys.path.insert(0, os.path.join(KIT, "libs.tech/klayout/python"))
+sys.path.insert(0, os.path.join(KIT, "libs.tech/klayout/python/pycell4klayout-api/source/python"))
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
+    "v3": (49, 0), "m4": (50, 0),
+}
+METALS = ["m1", "m2", "m3", "m4"]
+CUTS = ["v1", "v2", "v3"]
+METAL_OF = {"top": "m2", "bottom": "m4"}
+
+# grids of the three arrays (um)
+NPN_DX, NPN_DY = 6.3, 6.71      # the kit cell's substrate rings overlap and are shared
+RES_DX = 2.0
+RES_L = 117.0
+TRIM_L = 7.1
+TRIM_DY = TRIM_L + 1.16         # heads of 0.43 um and a 0.3 um gap between pieces
+PM_DY = 6.3
+TRACK = 0.8                     # channel track pitch on Metal3
+STUB_SPACE = 0.65               # least distance between two stubs of one side
+
+# common-centroid pattern of the resistor array, left half; the right half mirrors it
+# and the two centre places are R2A2 and R2B2
+RES_HALF = ["A1", "B1", "A2", "B1", "A1", "R1", "A1", "B1", "B2", "A1", "B1", "A2", "B2", "A1", "B1"]
+RES_ORDER = ["D", "D"] + RES_HALF + ["A2", "B2"] + RES_HALF[::-1] + ["D", "D"]
+
+# M1, M2 and M3 fingers, 5 um each, centroids on the middle of the stack
+PM_ORDER = ["D", "A", "B", "C", "C", "B", "A", "A", "B", "C", "C", "B", "A", "D"]
+PM_DRAIN = {"A": "A", "B": "B", "C": "VREF"}
+
+TRIM_BITS = [(0, 1, 4.0, 1), (1, 2, 10.0, 2), (2, 4, 10.0, 2), (3, 8, 10.0, 2), (4, 16, 8.0, 2)]
+PORTS = ["VDD", "VSS", "VG", "N1", "N2", "VREF", "TG0", "TG1", "TG2", "TG3", "TG4"]
+
+
+class Core:
+    def __init__(self):
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell("mbr_core")
+        self.lib = db.Library.library_by_name("SG13_dev")
+        self.layer = {k: self.ly.layer(*v) for k, v in LAYERS.items()}
+        self.pcells = {}
+        self.pins = []          # (net, x, y, side): side "top" comes down on Metal2, "bottom" up on Metal4
+        kit = db.Layout()
+        kit.read(os.path.join(KIT, "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
+        self.npn = self.ly.create_cell("npn13G2")
+        self.npn.copy_tree(kit.cell("npn13G2"))
+
+    # drawing primitives
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layer[layer]).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def hline(self, layer, x1, x2, y, w):
+        self.box(layer, x1, y - w / 2, x2, y + w / 2)
+
+    def vline(self, layer, x, y1, y2, w):
+        self.box(layer, x - w / 2, y1, x + w / 2, y2)
+
+    def via(self, x, y, lo, hi):
+        """Cuts from metal lo up to metal hi, with 0.4 um pads on every metal between."""
+        for i in range(METALS.index(lo), METALS.index(hi)):
+            self.box(CUTS[i], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            for m in (METALS[i], METALS[i + 1]):
+                self.box(m, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def place(self, cell, x, y, rot=0, mirror=False):
+        t = db.DCplxTrans(1.0, rot, mirror, x, y)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), t))
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            self.pcells[key] = self.ly.create_cell(name, "SG13_dev", params)
+        return self.pcells[key]
+
+    def pin(self, net, x, y, side):
+        self.pins.append((net, x, y, side))
+
+    def label(self, net, x, y):
+        self.top.shapes(self.ly.layer(30, 25)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+        self.top.shapes(self.ly.layer(30, 2)).insert(db.DBox(x - 0.2, y - 0.15, x + 0.2, y + 0.15))
+
+    # a channel of Metal3 tracks, one a net, under the stubs that come to it
+
+    def channel(self, pins, y0, ports=(), x_right=None):
+        """Stubs on Metal2 come down from above, on Metal4 up from below (Metal2 for a local
+        channel over the resistors); returns the channel's top edge."""
+        for i, (n1, x1, _, s1) in enumerate(pins):
+            for n2, x2, _, s2 in pins[i + 1:]:
+                if s1 == s2 and n1 != n2 and abs(x1 - x2) < STUB_SPACE - 1e-6:
+                    raise SystemExit(f"mbr_core.py: stubs of {n1} and {n2} too close at x = {x1:.2f}")
+        spans = {}
+        for net, x, _, _ in pins:
+            lo, hi = spans.get(net, (x, x))
+            spans[net] = (min(lo, x), max(hi, x))
+        for net in ports:
+            spans[net] = (spans[net][0], x_right)
+        ends, track = [], {}
+        for net in sorted(spans, key=lambda n: (spans[n][0], n)):
+            for i, end in enumerate(ends):
+                if spans[net][0] > end + 1.0:
+                    break
+            else:
+                ends.append(None)
+                i = len(ends) - 1
+            ends[i] = spans[net][1]
+            track[net] = y0 + (i + 1) * TRACK
+        for net, (x1, x2) in spans.items():
+            self.hline("m3", x1 - 0.2, x2 + 0.2, track[net], 0.4)
+        for net, x, y, side in pins:
+            layer = {"top": "m2", "bottom": "m4", "up": "m2"}[side]
+            self.vline(layer, x, min(y, track[net]), max(y, track[net]), 0.3)
+            self.via(x, track[net], "m2" if layer == "m2" else "m3", "m3" if layer == "m2" else "m4")
+        for net in ports:
+            self.label(net, x_right, track[net])
+        return y0 + (len(ends) + 1) * TRACK, track
+
+    # npn array
+
+    def npn_array(self, x0, y0):
+        """Q1's 8 units at the centre of Q2's 64, 9 by 8, in a ring of dummies."""
+        cols, rows = 11, 10
+        q1 = {(4, 4), (5, 4), (6, 4), (4, 5), (5, 5), (6, 5), (5, 3), (5, 6)}
+        left, right = x0 - 3.15, x0 + (cols - 1) * NPN_DX + 3.15
+        bottom, top = y0 - 3.13, y0 + (rows - 1) * NPN_DY + 3.58
+        rail = 0.6
+        xl, xr = left - 0.9, right + 0.9
+        for c in range(cols):
+            for r in range(rows):
+                x, y = x0 + c * NPN_DX, y0 + r * NPN_DY
+                self.place(self.npn, x, y)
+                if c in (0, cols - 1) or r in (0, rows - 1):
+                    # dummy: base and collector to the substrate ring
+                    self.box("m1", x + 0.6, y - 3.03, x + 0.9, y + 1.25)
+                    continue
+                net = "A" if (c, r) in q1 else "C"
+                self.box("m1", x + 0.6, y - 1.26, x + 0.9, y + 1.95)
+                self.via(x + 0.75, y + 1.72, "m1", "m2")
+                xs = x - 2.0 if net == "A" else x + 2.0
+                self.hline("m2", x + 0.75, xs, y + 1.72, 0.4)
+                self.via(xs, y + 1.72, "m2", "m3")
+
+        # collector-base lines up to the channel, one for each column and net
+        for c in range(1, cols - 1):
+            x = x0 + c * NPN_DX
+            for net, xs in (("A", x - 2.0), ("C", x + 2.0)):
+                units = [r for r in range(1, rows - 1) if ((c, r) in q1) == (net == "A")]
+                if not units:
+                    continue
+                ylow = y0 + min(units) * NPN_DY + 1.72
+                self.vline("m3", xs, ylow - 0.2, top + 1.0, 0.4)
+                self.via(xs, top + 1.0, "m3", "m4")
+                self.pin(net, xs, top + 1.0, "bottom")
+
+        # emitters: a Metal2 line along each row, to the rails
+        for r in range(rows):
+            y = y0 + r * NPN_DY
+            self.hline("m2", xl, xr, y - 0.01, 0.6)
+
+        # substrate ring: contacts along every horizontal band, Metal1 to the rails
+        bands = [y0 + r * NPN_DY - 2.88 for r in range(rows)] + [y0 + (rows - 1) * NPN_DY + 3.33]
+        for yb in bands:
+            n = int((right - left - 0.5) / 0.5)
+            for i in range(n):
+                xc = left + 0.25 + i * 0.5 + 0.08
+                self.box("cont", xc - 0.08, yb - 0.08, xc + 0.08, yb + 0.08)
+            self.hline("m1", xl - rail / 2, xr + rail / 2, yb, 0.3)
+            for xv in (xl, xr):
+                self.via(xv, yb, "m1", "m2")
+        for xv in (xl, xr):
+            self.vline("m2", xv, bottom - 0.5, top + 1.0, rail)
+        self.via(xl, top + 1.0, "m2", "m4")
+        self.pin("VSS", xl, top + 1.0, "bottom")
+        return right + 1.5, top + 1.0
+
+
+
+    # resistor array: R1 and the R2 halves interdigitated, dummies at both ends
+
+    def resistor_array(self, x0, y0, local_y0):
+        unit = self.pcell("rppd", w="1u", l="117u", b="0")
+        chains = {"A1": ("A", "ta"), "B1": ("B", "tb"), "R1": ("B", "C"), "A2": ("N1", "VSS"), "B2": ("N2", "VSS")}
+        places = {}
+        for i, group in enumerate(RES_ORDER):
+            places.setdefault(group, []).append(i)
+        ends = {}          # (column, "bottom" or "top") -> net
+        for group, (first, last) in chains.items():
+            cols = places[group]
+            side = "bottom"
+            net = first
+            for k, col in enumerate(cols):
+                ends[(col, side)] = net
+                side = "top" if side == "bottom" else "bottom"
+                net = last if k == len(cols) - 1 else f"r{group.lower()}_{k + 1}"
+                ends[(col, side)] = net
+        for col in places["D"]:
+            ends[(col, "bottom")] = ends[(col, "top")] = "VSS"
+
+        top_pins = []
+        for i in range(len(RES_ORDER)):
+            x = x0 + i * RES_DX
+            self.place(unit, x, y0)
+            self.via(x + 0.5, y0 - 0.28, "m1", "m2")
+            self.via(x + 0.5, y0 + RES_L + 0.28, "m1", "m2")
+            self.pin(ends[(i, "bottom")], x + 0.5, y0 - 0.28, "top")
+            top_pins.append((ends[(i, "top")], x + 0.5, y0 + RES_L + 0.28, "up"))
+        xv = x0 - 2.0
+        top_pins.append(("VSS", xv, y0 - 0.28, "up"))
+        self.pin("VSS", xv, y0 - 0.28, "top")
+        top, _ = self.channel(top_pins, local_y0)
+        return x0 + len(RES_ORDER) * RES_DX, top
+
+    # trim segments: columns of short pieces in series
+
+    def trim_columns(self, x0, y0, prefix, top_net, bottom_net):
+        """Bits 0 to 3 in two columns; bit 4 runs up a third column and down a fourth."""
+        piece = self.pcell("rppd", w="1u", l=f"{TRIM_L}u", b="0")
+        columns = [[(0, 1), (1, 2), (2, 4)], [(3, 8)], [(4, 8)], [(None, 8)]]
+        x = x0
+        tops = []
+        for segments in columns:
+            y, pins = y0, []
+            for bit, count in segments:
+                for k in range(count):
+                    self.place(piece, x, y)
+                    if k < count - 1:
+                        self.box("m1", x + 0.02, y + TRIM_L + 0.13, x + 0.98, y + TRIM_DY - 0.13)
+                    if k == 0:
+                        pins.append((f"{prefix}m{bit}" if bit is not None else top_net, y - 0.28))
+                    if k == count - 1 and bit is not None and bit < 4:
+                        pins.append((f"{prefix}b{bit}", y + TRIM_L + 0.28))
+                    y += TRIM_DY
+            tops.append((x, y - TRIM_DY + TRIM_L + 0.28))
+            for j, (name, yp) in enumerate(pins):
+                xp = x + 1.6 + j * STUB_SPACE
+                self.hline("m1", x + 0.5, xp + 0.2, yp, 0.3)
+                self.via(xp, yp, "m1", "m2")
+                self.pin(name, xp, yp, "top")
+            x += 1.6 + len(pins) * STUB_SPACE + 0.6
+
+        # bit 4's two columns joined at the top
+        (xa, ya), (xb, _) = tops[2], tops[3]
+        self.hline("m1", xa + 0.5, xb + 0.5, ya, 0.3)
+        return x
+
+    # MOS with its pins: source left of the device, drain on its strip, gate right
+
+    def mos(self, kind, w, l, ng, x, y, nets, side):
+        """nets = (drain, gate, source); returns the right edge."""
+        cell = self.pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
+        self.place(cell, x, y)
+        wf = w / ng
+        pitch = l + 0.38
+        strips = [x + 0.15 + k * pitch for k in range(ng + 1)]
+        drain, gate, source = nets
+
+        # sources: strips joined under the device, pin to the left
+        for xs in strips[0::2]:
+            self.box("m1", xs - 0.08, y - 0.55, xs + 0.08, y)
+        self.box("m1", x - 0.7, y - 0.55, strips[0::2][-1] + 0.08, y - 0.25)
+        self.via(x - 0.5, y - 0.4, "m1", METAL_OF[side])
+        self.pin(source, x - 0.5, y - 0.4, side)
+
+        # drain: on its strip, or below it on a narrow device
+        xd = strips[1]
+        yd = y + wf / 2 if wf >= 1.0 else y - 0.4
+        if wf < 1.0:
+            self.box("m1", xd - 0.08, y - 0.6, xd + 0.08, y)
+        self.via(xd, yd, "m1", METAL_OF[side])
+        self.pin(drain, xd, yd, side)
+
+        # gates: a poly bar over the device, one contact, a jog to the pin
+        g0 = x + 0.34
+        g1 = x + 0.34 + (ng - 1) * pitch + l
+        gc = (g0 + g1) / 2
+        self.box("poly", min(g0, gc - 0.2), y + wf + 0.1, max(g1, gc + 0.2), y + wf + 0.62)
+        self.box("cont", gc - 0.08, y + wf + 0.32, gc + 0.08, y + wf + 0.48)
+        xg = strips[-1] + 0.78
+        self.box("m1", gc - 0.18, y + wf + 0.22, xg + 0.2, y + wf + 0.58)
+        self.via(xg, y + wf + 0.4, "m1", METAL_OF[side])
+        self.pin(gate, xg, y + wf + 0.4, side)
+        return xg + 0.6
+
+    def tap(self, kind, x, y, length, net, side):
+        """A substrate (ptap1) or well (ntap1) tie, pin at its left end."""
+        if kind == "ptap1":
+            cell = self.pcell("ptap1", w=f"{length}u", l="0.78u")
+            self.place(cell, x, y)
+            self.via(x + 0.39, y + 0.39, "m1", METAL_OF[side])
+            self.pin(net, x + 0.39, y + 0.39, side)
+        else:
+            cell = self.pcell("ntap1", w="1u", l="1u")
+            self.place(cell, x, y)
+            if net:
+                self.via(x + 0.5, y + 0.5, "m1", METAL_OF[side])
+                self.pin(net, x + 0.5, y + 0.5, side)
+
+    # trim switches and inverters of one R2 half
+
+    def trim_switches(self, x0, y0, prefix, top_net, bottom_net, side):
+        """Switch pairs in a row with a substrate tie beside them, then the inverters."""
+        x = x0
+        for bit, _, w, ng in TRIM_BITS:
+            lower = bottom_net if bit == 0 else f"{prefix}b{bit - 1}"
+            upper = top_net if bit == 4 else f"{prefix}b{bit}"
+            x = self.mos("nmos", w, 0.13, ng, x + 0.9, y0, (f"{prefix}m{bit}", f"{prefix}tgb{bit}", lower), side)
+            x = self.mos("nmos", w, 0.13, ng, x + 0.9, y0, (upper, f"TG{bit}", lower), side)
+        xr = x
+        self.tap("ptap1", x0 - 1.0, y0 - 2.2, round(xr - x0 + 0.5, 2), "VSS", side)
+
+        # inverters: nMOS to the right of the switches, pMOS in one well beyond
+        x = xr + 0.9
+        for bit in range(5):
+            x = self.mos("nmos", 0.3, 0.5, 1, x + 0.9, y0, (f"{prefix}tgb{bit}", f"TG{bit}", "VSS"), side)
+        xw = x + 1.0
+        x = xw + 2.4
+        for bit in range(5):
+            x = self.mos("pmos", 0.3, 0.5, 1, x + 0.9, y0, (f"{prefix}tgb{bit}", f"TG{bit}", "VDD"), side)
+        self.tap("ntap1", xw + 0.9, y0 - 0.35, 1, "VDD", side)
+        self.box("nwell", xw, y0 - 1.2, x + 0.4, y0 + 1.6)
+        return x
+
+    # M1 to M3: single fingers stacked, dummies at both ends
+
+    def mirrors(self, x0, y0):
+        finger = self.pcell("pmos", w="5u", l="15u", ng="1")
+        rails = {"VG": x0 - 3.0, "VDD": x0 - 1.4, "A": x0 + 16.6, "B": x0 + 17.4, "VREF": x0 + 18.2}
+        for j, name in enumerate(PM_ORDER):
+            y = y0 + j * PM_DY
+            self.place(finger, x0, y)
+            self.tap("ntap1", x0 - 1.9, y + 2.0, 1, None, None)
+            self.hline("m1", x0 - 1.4, x0 + 0.23, y + 2.5, 0.3)
+            self.via(rails["VDD"], y + 2.5, "m1", "m2")
+
+            # gate: poly bar with contacts, Metal1 over them to a rail
+            self.box("poly", x0 + 0.34, y + 5.1, x0 + 15.34, y + 5.62)
+            for k in range(int(14.4 / 0.5)):
+                xc = x0 + 0.6 + k * 0.5
+                self.box("cont", xc - 0.08, y + 5.32, xc + 0.08, y + 5.48)
+            gate_rail = rails["VDD"] if name == "D" else rails["VG"]
+            self.box("m1", gate_rail - 0.2, y + 5.22, x0 + 15.34, y + 5.58)
+            self.via(gate_rail, y + 5.4, "m1", "m2")
+
+            if name == "D":
+                self.hline("m1", x0 + 0.07, x0 + 15.61, y + 2.5, 0.3)
+            else:
+                rail = rails[PM_DRAIN[name]]
+                self.hline("m1", x0 + 15.45, rail + 0.2, y + 2.5, 0.3)
+                self.via(rail, y + 2.5, "m1", "m2")
+        top = y0 + (len(PM_ORDER) - 1) * PM_DY + 6.2
+        for net, xr in rails.items():
+            self.vline("m2", xr, y0 + 2.0, top, 0.4)
+            self.via(xr, top, "m2", "m4")
+            self.pin(net, xr, top, "bottom")
+        self.box("nwell", x0 - 2.3, y0 - 0.5, x0 + 16.1, top - 0.4)
+        return x0 + 18.8, top
+
+
+def build(channel_y):
+    """Bottom row: npn array, one R2 half's trim switches, M1 to M3. Top row: resistor array,
+    the trim columns, the other half's switches. One channel between the rows."""
+    core = Core()
+    x, top_npn = core.npn_array(5.0, 5.0)
+    x = core.trim_switches(x + 2.0, top_npn - 4.0, "xta_", "ta", "N1", "bottom")
+    x_mirror, top_pm = core.mirrors(x + 5.0, 5.0)
+    bottom_top = core.top.dbbox().top
+
+    y_top = channel_y + 3.0
+    x, _ = core.resistor_array(5.0, y_top + 0.6, y_top + RES_L + 1.6)
+    x = core.trim_columns(x + 1.0, y_top + 0.6, "xta_", "ta", "N1")
+    x = core.trim_columns(x + 1.0, y_top + 0.6, "xtb_", "tb", "N2")
+    x_right = max(x + 2.0, x_mirror + 2.0)
+    core.trim_switches(x + 2.0, y_top + 2.5, "xtb_", "tb", "N2", "top")
+    x_right = max(core.top.dbbox().right + 1.0, x_right)
+    channel_top, _ = core.channel(core.pins, bottom_top + 1.0, PORTS, x_right)
+    return core, channel_top
+
+
+def main(out):
+    _, channel_top = build(0.0)
+    core, top = build(channel_top)
+    assert abs(top - channel_top) < 1e-6
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    core.ly.write(out)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/mbr_core.gds")
