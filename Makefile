@@ -3,7 +3,7 @@ CONFIG := signoff/madbulkref.toml
 BENCHES := vref line psrr loop startup slowramp tc
 PYTEST := python3 -m pytest -q tests
 
-.PHONY: sim test pytest signoff pending
+.PHONY: sim test pytest layout rules signoff pending
 
 # the whole reference at typical: every locked bench at the tt corner, figures printed
 sim:
@@ -11,10 +11,19 @@ sim:
 
 # the tests: the project's pytest tests, then the whole sign-off run, then the pending list
 # (printed after each run, whatever its verdict)
-test: pytest signoff
+test: pytest layout rules signoff
 
 pytest:
 	$(PYTEST)
+
+# the drawn core; build/ is never committed
+layout:
+	@mkdir -p build/gds
+	python3 layout/mbr_core.py build/gds/mbr_core.gds
+
+# LU.b and the wide-metal spacing measured on the drawn core, beside signoff's DRC
+rules: layout
+	python3 tools/kit_rules.py build/gds/mbr_core.gds mbr_core
 
 signoff:
 	@mkdir -p build

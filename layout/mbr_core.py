@@ -371,9 +371,10 @@ def build(channel_y):
     """Bottom row: npn array, one R2 half's trim switches, M1 to M3. Top row: resistor array,
     the trim columns, the other half's switches. One channel between the rows."""
     core = Core()
-    x, top_npn = core.npn_array(5.0, 5.0)
+    top_pm = 5.0 + (len(PM_ORDER) - 1) * PM_DY + 6.2
+    x, top_npn = core.npn_array(5.0, top_pm - 9 * NPN_DY - 4.58)
     x = core.trim_switches(x + 2.0, top_npn - 4.0, "xta_", "ta", "N1", "bottom")
-    x_mirror, top_pm = core.mirrors(x + 5.0, 5.0)
+    x_mirror, _ = core.mirrors(x + 5.0, 5.0)
     bottom_top = core.top.dbbox().top
 
     y_top = channel_y + 3.0

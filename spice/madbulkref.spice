@@ -6,11 +6,10 @@ Xbulk VDD VSS VG VS VBP mbr_bulkbias
 Xstart VDD VSS VG VREF N1 mbr_startup
 Xout VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TG0 TG1 TG2 TG3 TG4 mbr_out
 
-* estimated wire loads, until the blocks are drawn
-* About 0.1 fF/um of Metal2 over each net's expected run in a 0.03 mm2 macro.
+* estimated wire loads between the blocks, until the top level is drawn
+* About 0.1 fF/um of Metal2 over each net's expected run in a 0.03 mm2 macro. N1 and N2
+* run inside the drawn core, whose extraction carries them.
 Cw_vg VG VSS 30f
-Cw_n1 N1 VSS 15f
-Cw_n2 N2 VSS 15f
 Cw_vs VS VSS 10f
 Cw_vbp VBP VSS 10f
 Cw_vref VREF VSS 20f
