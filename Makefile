@@ -3,7 +3,7 @@ CONFIG := signoff/madbulkref.toml
 BENCHES := vref line psrr loop startup slowramp tc
 PYTEST := python3 -m pytest -q tests
 
-.PHONY: sim test pytest signoff pending
+.PHONY: sim test pytest signoff pending crossings
 
 # the whole reference at typical: every locked bench at the tt corner, figures printed
 sim:
@@ -26,3 +26,7 @@ signoff:
 
 pending:
 	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
+
+# each block's shortest bench once at each crossing of sweeps/crossings.toml (not in CI)
+crossings:
+	@python3 sweeps/crossings.py
