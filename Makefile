@@ -3,7 +3,7 @@ CONFIG := signoff/madbulkref.toml
 BENCHES := vref line psrr loop startup slowramp tc
 PYTEST := python3 -m pytest -q tests
 
-.PHONY: sim test pytest signoff pending
+.PHONY: sim test pytest signoff pending spread-split
 
 # the whole reference at typical: every locked bench at the tt corner, figures printed
 sim:
@@ -26,3 +26,8 @@ signoff:
 
 pending:
 	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
+
+# the vref bench's spread at tt split by the devices that draw it, 30 samples a group, two
+# simulations at a time (outside CI: its configuration is not in signoff/)
+spread-split:
+	python3 tools/spread_split.py --samples 30 --jobs 2
