@@ -3,7 +3,7 @@ CONFIG := signoff/madbulkref.toml
 BENCHES := vref line psrr loop startup slowramp tc
 PYTEST := python3 -m pytest -q tests
 
-.PHONY: sim test pytest layout rules signoff pending crossings
+.PHONY: sim test pytest layout rules signoff pending crossings spread-split
 
 # the whole reference at typical: every locked bench at the tt corner, figures printed
 sim:
@@ -39,3 +39,8 @@ pending:
 # each block's shortest bench once at each crossing of sweeps/crossings.toml (not in CI)
 crossings:
 	@python3 sweeps/crossings.py
+
+# the vref bench's spread at tt split by the devices that draw it, 30 samples a group, two
+# simulations at a time (outside CI: its configuration is not in signoff/)
+spread-split:
+	python3 tools/spread_split.py --samples 30 --jobs 2
