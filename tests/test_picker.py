@@ -385,3 +385,77 @@ def test_codes_argument():
     for text in ("16", "16,16", "16,32", "a,b", "1,2,3"):
         with pytest.raises(Exception):
             tc_bench.codes_argument(text)
+
+
+# ----------------------------------------------------------------------------- command line
+
+
+def write_csv(path, rows, header="temp_c,code,vref_v"):
+    path.write_text("\n".join([header] + [",".join(str(x) for x in row) for row in rows]) + "\n")
+    return path
+
+
+def core_rows(target, codes=(16, 0), temps=(27, 125)):
+    b = b_for(target)
+    return [(t, c, f"{float(truth(t, c, b)):.9f}") for t in temps for c in codes]
+
+
+@pytest.mark.parametrize("target", [9, 24])
+@pytest.mark.parametrize("order", [1, -1])
+def test_cli_picks_the_known_code(tmp_path, capsys, target, order):
+    rows = core_rows(target)[::order]
+    assert picker.main([str(write_csv(tmp_path / "r.csv", rows))]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(out["code"]) == target
+    assert float(out["predicted_tc_ppm"]) == pytest.approx(best_code(b_for(target))[1][target], abs=1e-3)
+
+
+def test_cli_unequal_readings_in_both_orders(tmp_path, capsys):
+    # the two codes swapped in the file give the same answer
+    rows = core_rows(24, codes=(0, 16))
+    swapped = [rows[1], rows[0], rows[3], rows[2]]
+    answers = []
+    for name, table in (("a.csv", rows), ("b.csv", swapped)):
+        assert picker.main([str(write_csv(tmp_path / name, table))]) == 0
+        answers.append(capsys.readouterr().out)
+    assert answers[0] == answers[1] and "code = 24" in answers[0]
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda rows: rows[:3], "3 readings"),
+    (lambda rows: rows + [rows[0]], "two readings at"),
+    (lambda rows: [(rows[0][0], rows[0][1], "0.6x")] + rows[1:], "not a number"),
+    (lambda rows: [(rows[0][0], rows[0][1])] + rows[1:], "2 fields"),
+    (lambda rows: [(rows[0][0], 32, rows[0][2])] + rows[1:], "code 32"),
+    (lambda rows: [(rows[0][0], rows[0][1], "1.2")] + rows[1:], "outside 0.3 to 0.9 V"),
+    (lambda rows: [(150, rows[0][1], rows[0][2])] + rows[1:], "outside -40 to 125 C"),
+    (lambda rows: [(rows[0][0], rows[0][1], "nan")] + rows[1:], "NaN"),
+])
+def test_cli_bad_readings_fail_with_a_message(tmp_path, capsys, spoil, message):
+    path = write_csv(tmp_path / "r.csv", spoil(core_rows(9)))
+    assert picker.main([str(path)]) == 2
+    captured = capsys.readouterr()
+    assert message in captured.err and captured.out == ""
+
+
+def test_cli_missing_file_and_header(tmp_path, capsys):
+    assert picker.main([str(tmp_path / "none.csv")]) == 2
+    assert "No such file" in capsys.readouterr().err
+    assert picker.main([str(write_csv(tmp_path / "h.csv", core_rows(9), header="t,c,v"))]) == 2
+    assert "header" in capsys.readouterr().err
+    (tmp_path / "e.csv").write_text("")
+    assert picker.main([str(tmp_path / "e.csv")]) == 2
+    assert "empty" in capsys.readouterr().err
+
+
+def test_cli_as_a_module(tmp_path):
+    import subprocess
+    import sys
+
+    path = write_csv(tmp_path / "r.csv", core_rows(9))
+    done = subprocess.run([sys.executable, "-m", "mbr.picker", str(path)], capture_output=True, text=True,
+                          cwd=str(picker.__file__).rsplit("/mbr/", 1)[0])
+    assert done.returncode == 0 and "code = 9" in done.stdout
+    done = subprocess.run([sys.executable, "-m", "mbr.picker", str(tmp_path / "none.csv")], capture_output=True,
+                          text=True, cwd=str(picker.__file__).rsplit("/mbr/", 1)[0])
+    assert done.returncode == 2 and "mbr.picker:" in done.stderr

@@ -141,3 +141,77 @@ def pick(readings, eta=ETA, vg0=VG0, current_exponent=CURRENT_EXPONENT, grid_c=G
     best = int(np.argmin(tc))
     b_at_0k = (b0 - (b1 - b0) * T0 / (T1 - T0)) / b0
     return Pick(best, float(tc[best]), np.asarray(grid_c, float), predicted, tc, float(a), float(veb0), float(b_at_0k))
+
+
+# ----------------------------------------------------------------------------- command line
+
+# A tester's reading outside these is a contact or range fault, not a part to trim.
+VREF_RANGE_V = (0.3, 0.9)
+TEMP_RANGE_C = (-40.0, 125.0)
+COLUMNS = ("temp_c", "code", "vref_v")
+
+
+def read_csv(path):
+    """(temp_c, code, volts) triples from a CSV with the header temp_c,code,vref_v."""
+    import csv
+
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise PickerError(f"{path}: {error.strerror}") from None
+    rows = [(number, row) for number, row in enumerate(rows, 1) if any(cell.strip() for cell in row)]
+    if not rows:
+        raise PickerError(f"{path}: empty, no header temp_c,code,vref_v")
+    number, header = rows[0]
+    if tuple(cell.strip() for cell in header) != COLUMNS:
+        raise PickerError(f"{path}, line {number}: the header must be temp_c,code,vref_v")
+
+    triples = []
+    for number, row in rows[1:]:
+        if len(row) != 3:
+            raise PickerError(f"{path}, line {number}: {len(row)} fields, not 3")
+        try:
+            temp, volts = float(row[0]), float(row[2])
+            code = int(row[1].strip())
+        except ValueError:
+            raise PickerError(f"{path}, line {number}: not a number in {','.join(row)!r}") from None
+        if not (math.isfinite(temp) and math.isfinite(volts)):
+            raise PickerError(f"{path}, line {number}: NaN or infinite reading")
+        if not TEMP_RANGE_C[0] <= temp <= TEMP_RANGE_C[1]:
+            raise PickerError(f"{path}, line {number}: {temp:g} C is outside -40 to 125 C")
+        if not VREF_RANGE_V[0] <= volts <= VREF_RANGE_V[1]:
+            raise PickerError(f"{path}, line {number}: {volts:g} V is outside {VREF_RANGE_V[0]:g} to "
+                              f"{VREF_RANGE_V[1]:g} V")
+        if not 0 <= code <= 31:
+            raise PickerError(f"{path}, line {number}: code {code} is not from 0 to 31")
+        triples.append((temp, code, volts))
+    return triples
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(
+        prog="python3 -m mbr.picker",
+        description="The trim code with the least predicted box TC from -40 to 125 C, from VREF "
+                    "read at two temperatures and two codes (CSV header: temp_c,code,vref_v).")
+    parser.add_argument("readings", help="CSV of the four readings")
+    parser.add_argument("--eta", type=float, default=ETA, help=f"temperature exponent of IS (default {ETA})")
+    args = parser.parse_args(argv)
+    try:
+        result = pick(read_csv(args.readings), eta=args.eta)
+    except PickerError as error:
+        print(f"mbr.picker: {error}", file=sys.stderr)
+        return 2
+    curve = result.curve(result.code)
+    print(f"code = {result.code}")
+    print(f"predicted_tc_ppm = {result.tc_ppm:.3f}")
+    print(f"predicted_vref_min_v = {curve.min():.5f}")
+    print(f"predicted_vref_max_v = {curve.max():.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -173,3 +173,15 @@ scratch folder on the schematic, at the corner named; "signoff sim" means
    sim subench, and the planted start-up fault at ss_cold, 1.0 V, which then counted as not
    caught. Cause: its largest step was 0.1 us, where the other transient benches use 0.05 us
    against the same npn stall. Fix: 0.05 us; the same case then runs through.
+
+26. **Two Metal3 pads of one net left a notch in the channel.** signoff run
+   signoff/mbr_core.toml, drc, on the first drawing of the core: four M3.b errors (space or
+   notch under 0.21 um). Cause: the channel's tracks were 0.3 um wide under 0.4 um via pads,
+   and two pins of one net 0.3 um apart left a 0.05 um step between their pads. Fix: the
+   tracks are as wide as the pads; DRC then found nothing.
+
+27. **The core-alone bench had no operating point at ff_hot.** signoff run
+   signoff/mbr_core.toml, row core_dvbe_over_vt: the DC sweep's first point (0.5 uA) failed
+   gmin and source stepping, and the transient fallback stalled for 9 minutes at an npn with
+   a NaN in its self-heating. Cause: the sweep started where the mirrors are nearly off.
+   Fix: the sweep runs down from 4 uA; the same deck then ran in 9 s and gave 2.167.
