@@ -88,3 +88,73 @@ Wiring capacitance of the main nets, from `signoff extract signoff/mbr_core.toml
 N1 and N2 run inside the core to its edge, so the estimated wire loads of 15 fF on them
 at the top level were removed. The loads on VG, VREF, VS and VBP stay until the top level is
 drawn, because those nets run between blocks.
+
+## Output stage
+
+The output stage (mbr_out) is drawn by layout/mbr_out.py in the same way as the core, from
+the kit's rppd, sg13_lv_nmos, sg13_lv_pmos, ptap1 and ntap1 PCells.
+`python3 layout/mbr_out.py build/gds/mbr_out.gds` writes the GDS, and layout/mbr_out.png
+is plotted from it as the core's is.
+
+![mbr_out](../layout/mbr_out.png)
+
+### Floorplan
+
+The block is a column 30 um wide. From the bottom it holds the nMOS devices, one routing
+channel, the pMOS devices in one n-well, and R3's array on top. Pins of the nMOS come up to
+the channel on Metal4 and pins of the pMOS and the array come down on Metal2, so the
+channel works as the core's does. The ports are labelled on Metal3 at the right end of
+their tracks.
+
+| Group | Contents | Notes |
+|---|---|---|
+| R3 array | 14 columns at a 2 um pitch: 2 dummies, R3's 9 units of 1 by 117 um, the 22.3 um piece, 2 dummies | the chain turns at the heads on Metal1, from VREF at the bottom of the first unit |
+| nMOS | the four pull-downs, TG4's sink and the bias diode (0.15 by 20 um) as six rows under one gate spine; the four inverter nMOS in a row below | a substrate tie runs under the whole group |
+| pMOS | the TRIM4 pull-up and the bias chain (ten 0.15 by 20 um rows, serpentine, one gate spine to VSS); the five inverter pMOS in a row below | well ties at both ends of the stacks and at the inverters' source rail |
+
+The short piece sits at the top of the column next to the last unit, over a filler
+dummy of 93.54 um, so every unit of R3 has poly of the same pitch on both sides. One
+Metal1 line over the filler takes the piece's lower head to VSS and shorts the filler.
+Every dummy has its heads on VSS, and LVS drops them as shorted devices. The two
+series stacks meet at VDD in the middle of the pMOS group, so their two VDD ends share one
+turn and one well tie.
+
+### Checks
+
+`signoff run signoff/mbr_out.toml` judges the drawn block. The row out_r3_units runs on
+the extracted block alone (benches/blocks/out_alone.sp). A diode-fed mirror of M1's size
+copies one current into VREF, with 10 pF on it, and another into a lone 1 by 117 um
+unit. R3/Ru stays the same at every corner while both resistances move, so a missing,
+extra or shorted unit moves it by a whole unit. The trim pins are left open, and the TG
+outputs carry the gates of both halves' switches and inverters in the core.
+
+| Figure (2026-12-25, extracted mbr_out) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| R3/Ru (row 9.1 to 9.3) | 9.1925 | 9.1924 | 9.1925 |
+| R3 (kohm) | 276.96 | 301.72 | 254.37 |
+| current into VREF (uA) | 2.02 | 1.25 | 2.75 |
+| code read with the trim pins open | 16 | 16 | 16 |
+
+DRC finds no error and LVS matches spice/mbr_out.spice. The block's area is 4629 um2.
+`python3 tools/kit_rules.py build/gds/mbr_out.gds mbr_out` measures the two rules as on the
+core: the farthest N+ point from a substrate tie is 7.3 um (margin 12.7 um), and the least
+space beside a wide line is 0.38 um on Metal1, 0.40 um on Metal3 and over 2.4 um on Metal2
+and Metal4.
+
+### Extraction
+
+Wiring capacitance of the ports, from `signoff extract signoff/mbr_out.toml mbr_out`
+(2026-12-25, capacitance only):
+
+| Net | Wiring capacitance (fF) |
+|---|---|
+| VREF | 8.1 |
+| TRIM0 to TRIM3 | 11.3 to 12.3 |
+| TRIM4 | 4.2 |
+| TG0 to TG4 | 5.4 to 8.3 |
+| VDD | 32 |
+
+About 2.5 fF of VREF's total is to the TG0 and TRIM0 tracks beside it in the channel,
+which are static. Magic gives each rppd body a floating net of its own, so the resistors'
+capacitance to the substrate (about 20 fF a 117 um unit) is not on R3's nodes in the
+extracted netlist. The core's extraction shows the same.
