@@ -3,7 +3,7 @@ CONFIG := signoff/madbulkref.toml
 BENCHES := vref line psrr loop startup slowramp tc
 PYTEST := python3 -m pytest -q tests
 
-.PHONY: sim test pytest layout rules signoff pending crossings spread-split
+.PHONY: sim test pytest layout extract rules layout-plots signoff pending crossings spread-split
 
 # the whole reference at typical: every locked bench at the tt corner, figures printed
 sim:
@@ -11,19 +11,32 @@ sim:
 
 # the tests: the project's pytest tests, then the whole sign-off run, then the pending list
 # (printed after each run, whatever its verdict)
-test: pytest layout rules signoff
+test: pytest layout extract rules signoff
 
 pytest:
 	$(PYTEST)
 
-# the drawn core; build/ is never committed
+# the drawn blocks, one script each in layout/; build/ is never committed
+LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
+
 layout:
 	@mkdir -p build/gds
-	python3 layout/mbr_core.py build/gds/mbr_core.gds
+	@for c in $(LAYOUTS); do echo "python3 layout/$$c.py build/gds/$$c.gds"; python3 layout/$$c.py build/gds/$$c.gds || exit 1; done
 
-# LU.b and the wide-metal spacing measured on the drawn core, beside signoff's DRC
+# each drawn block extracted by Magic (signoff extract), then without the floating rppd
+# bodies, which is the netlist that the configurations simulate
+extract: layout
+	@mkdir -p build/extracted/own
+	@for c in $(LAYOUTS); do signoff extract -D extracted= signoff/$$c.toml $$c || exit 1; \
+	  python3 tools/own_extraction.py build/extracted/$$c.spice build/extracted/own/$$c.spice || exit 1; done
+
+# LU.b and the wide-metal spacing measured on each drawn block, beside signoff's DRC
 rules: layout
-	python3 tools/kit_rules.py build/gds/mbr_core.gds mbr_core
+	@for c in $(LAYOUTS); do python3 tools/kit_rules.py build/gds/$$c.gds $$c || exit 1; done
+
+# the committed plots of the drawn blocks, from their GDS
+layout-plots: layout
+	@for c in $(LAYOUTS); do python3 tools/plot_layout.py build/gds/$$c.gds layout/$$c.png --size 800 || exit 1; done
 
 signoff:
 	@mkdir -p build
