@@ -88,3 +88,101 @@ Wiring capacitance of the main nets, from `signoff extract signoff/mbr_core.toml
 N1 and N2 run inside the core to its edge, so the estimated wire loads of 15 fF on them
 at the top level were removed. The loads on VG, VREF, VS and VBP stay until the top level is
 drawn, because those nets run between blocks.
+
+## Bulk-bias generator
+
+mbr_bulkbias is drawn by layout/mbr_bulkbias.py in the same way as the core
+(`python3 layout/mbr_bulkbias.py build/gds/mbr_bulkbias.gds`). It measures 65.4 by 123.5 um
+(8076 um2). RSB's array fills the left side. The tail and copy stack sits at its top right
+with the MSB pair below it, and one Metal3 channel above the whole block carries every net.
+Every pin comes up to the channel on Metal2, and the ports are labelled at the channel's
+right end.
+
+![mbr_bulkbias](../layout/mbr_bulkbias.png)
+
+| Group | Contents | Matching |
+|---|---|---|
+| RSB | 19 rppd units of 1 by 117 um at a 2 um pitch | 15 units in series, joined head to head on Metal1; 2 dummies at each end |
+| tail and copy | 8 pMOS fingers of 5 by 15 um stacked in one n-well | order D T T C T T T D (T for Mt, C for Mcp); sources and well on VDD |
+| MSB pair | 6 nMOS fingers of 2 by 20 um between two substrate ties | order D A B B A D (A for Mnd, B for Msb), so both devices share one centroid |
+
+Mnd and Msb are 4 um wide in the schematic and are drawn as two 2 um fingers each, which
+LVS merges. The narrower fingers raise the pair's gate voltage by about 10 mV in the
+extracted netlist (0.297 V against 0.287 V at tt). Both devices move together, so the
+forward bias moves by 0.5 mV. Each dummy resistor is shorted by the Metal2 stub that
+runs over its body to the channel and takes both of its heads, so LVS drops it.
+
+`signoff run signoff/mbr_bulkbias.toml` (2026-12-25) ends in SIGNOFF PASS. The kit's DRC
+deck finds no error and LVS matches spice/mbr_bulkbias.spice. The row
+bulkbias_forward_bias runs on the extracted block alone
+(benches/blocks/bulkbias_alone.sp). A copy of M1 in diode fed with 2 uA sets VG, and
+the load is the amplifier's pair with its degenerated nMOS diodes, with its gates at N1's
+level behind 120 k.
+
+| Corner | VS - VBP, extracted (mV) | Schematic (mV) | VBP (V) | Tail VSD (V) |
+|---|---|---|---|---|
+| tt | 227.4 | 227.9 | 0.308 | 0.664 |
+| ss_cold | 249.2 | 250.0 | 0.396 | 0.355 |
+| ff_hot | 196.9 | 197.2 | 0.175 | 0.948 |
+
+The row asks for 150 to 300 mV. Inside the whole reference, with the drawn core, this
+block and the start-up extracted, the bulkbias bench at tt gave 245.0 mV against 245.6 mV
+with this block as its schematic (`signoff sim` on a copy of the models configuration that
+gives both blocks their layout key).
+
+## Start-up
+
+mbr_startup is drawn by layout/mbr_startup.py
+(`python3 layout/mbr_startup.py build/gds/mbr_startup.gds`). It measures 160.0 by 31.5 um
+(5041 um2). The pMOS row sits above the channel and the nMOS row below it, and RINJ's ten
+0.5 by 115 um units lie across the block under the nMOS row. The pMOS stubs come down to
+the channel on Metal2, and the nMOS and RINJ stubs come up on Metal4. RINJ's units are
+joined end to end in a serpentine with both of its ends on the left, where their stubs
+pass beside the nMOS row. Nothing in this block is matched.
+
+![mbr_startup](../layout/mbr_startup.png)
+
+All eleven pMOS share one n-well on VDD, with a well tie between every two devices. MPM
+and MPMB each get one more tie above the middle of their 40 um gates, because the kit's
+LU.a rule wants every part of a P+ area within 20 um of a tie. The nMOS row has a
+substrate tie along its whole length.
+
+`signoff run signoff/mbr_startup.toml` (2026-12-25) ends in SIGNOFF PASS, with no DRC
+error and an LVS match. The row startup_released_leakage runs on the extracted block alone
+(benches/blocks/startup_alone.sp). VG comes from a copy of M1 in diode at 2 uA, VREF from a
+copy of M3 into 300 k and 10 pF, and N1 from its working level behind 120 k. After a
+power-up, the bench checks that VREF has settled at 0.6 V and reads the current between
+the released start-up and VG.
+
+| Corner | Leakage into VG, extracted (pA) | Schematic (pA) |
+|---|---|---|
+| tt | 5.4 | 5.4 |
+| ss_cold | 2.4 | 2.4 |
+| ff_hot | 18.0 | 17.4 |
+
+The row allows 1000 pA. The tt and ss_cold figures are near ngspice's current tolerance of
+1 pA and are good to about that. Inside the whole reference at tt, with this block
+extracted, the start-up bench released at 0.520 V and settled in 17.4 us at 1.0 V
+(0.514 V and 17.8 us with its schematic).
+
+## Checks and wiring of the two blocks
+
+Both blocks were measured with `python3 tools/kit_rules.py` (2026-12-25).
+
+| Figure | mbr_bulkbias | mbr_startup |
+|---|---|---|
+| LU.b, farthest N+ point from a substrate tie | 10.6 um | 2.0 um |
+| Metal1, least space beside a wide line | 0.91 um | 1.99 um |
+| Metal2, least space beside a wide line | 0.40 um | over 2.4 um |
+| Metal3, least space beside a wide line | 0.40 um | 0.40 um |
+
+Wiring capacitance of the ports, from `signoff extract` (2026-12-25, capacitance only):
+
+| Net | mbr_bulkbias (fF) | mbr_startup (fF) |
+|---|---|---|
+| VG | 71 | 47 |
+| VS | 33 | |
+| VBP | 21 | |
+| VREF | | 48 |
+| N1 | | 2 |
+| VDD | 62 | 77 |
