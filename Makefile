@@ -3,7 +3,7 @@ CONFIG := signoff/madbulkref.toml
 BENCHES := vref line psrr loop startup slowramp tc
 PYTEST := python3 -m pytest -q tests
 
-.PHONY: sim test pytest layout extract rules layout-plots signoff pending crossings spread-split
+.PHONY: sim test pytest model layout extract rules layout-plots signoff pending crossings spread-split
 
 # the whole reference at typical: every locked bench at the tt corner, figures printed
 sim:
@@ -11,10 +11,15 @@ sim:
 
 # the tests: the project's pytest tests, then the whole sign-off run, then the pending list
 # (printed after each run, whatever its verdict)
-test: pytest layout extract rules signoff
+test: pytest model layout extract rules signoff
 
 pytest:
 	$(PYTEST)
+
+# the Verilog-A model, compiled to OSDI for ngspice (build/ is never committed)
+model:
+	@mkdir -p build/model
+	openvaf model/madbulkref.va -o build/model/madbulkref.osdi
 
 # the drawn blocks, one script each in layout/; build/ is never committed
 LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
