@@ -3,7 +3,7 @@ CONFIG := signoff/madbulkref.toml
 BENCHES := vref line psrr loop startup slowramp tc
 PYTEST := python3 -m pytest -q tests
 
-.PHONY: sim test pytest model layout extract rules layout-plots signoff pending crossings spread-split
+.PHONY: sim test pytest model model-sweeps layout extract rules layout-plots signoff pending crossings spread-split
 
 # the whole reference at typical: every locked bench at the tt corner, figures printed
 sim:
@@ -20,6 +20,11 @@ pytest:
 model:
 	@mkdir -p build/model
 	openvaf model/madbulkref.va -o build/model/madbulkref.osdi
+
+# the model at all 32 codes against temperature and supply, from its parameters at tt (not in CI)
+model-sweeps: model
+	signoff sim $(CONFIG) model --corner tt
+	python3 python/model_sweeps.py
 
 # the drawn blocks, one script each in layout/; build/ is never committed
 LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/*.py))

@@ -120,7 +120,8 @@ Unless a row says otherwise, figures are from ``signoff run signoff/madbulkref.t
      - high
      - 400 um2 degenerated loads, cascoded copies.
      - Row amp_offset (0.237 mV sigma, 50 samples); the split of the vref bench by source
-       is not built (signoff/pending, spread_split).
+       (doc/spread.md, ``make spread-split``): the amplifier gives 3.83 mV of VREF's 8.16 mV
+       sigma, the npn units 5.71 mV.
    * - RV-4
      - Gate current of MOS resistors gated at VDD moved VREF 15 mV at 125 C.
      - high
@@ -188,9 +189,10 @@ Unless a row says otherwise, figures are from ``signoff run signoff/madbulkref.t
      - The release point (0.41 V at ff, -40 C) sits close to the cold resistor-only state
        (0.34 to 0.36 V, on an assumed core).
      - medium
-     - None yet: no run has released in that state.
-     - Row vref_cold_high; design runs at ff, -40 C, 1.0 and 1.32 V settle once; crossings
-       with bcs passives not run (signoff/pending, crossings).
+     - None: no run has released in that state.
+     - Row vref_cold_high; the crossing ff_bcs_cold_high (ff, bcs passives, -40 C, 1.32 V,
+       doc/crossings.md) settles once at 0.5983 V. Its start-up bench misses
+       startup_peak_vsb there (310 mV), listed in signoff/pending.
    * - PR-7
      - Near the working point at 1.32 V the injector carries 1.2 to 1.8 uA, not under 1 uA.
      - low

@@ -1,0 +1,53 @@
+# Behavioural model
+
+model/madbulkref.va is a Verilog-A model of the macro with its own pins (VDD, VSS, VREF,
+TRIM0 to TRIM4). `make model` compiles it with OpenVAF to build/model/madbulkref.osdi, which
+ngspice loads with `pre_osdi`. It uses continuous forms only, so the trim code, the supply
+detection and the start-up lag are written with tanh and one internal node.
+
+## Equations
+
+The core's current is written as the designed Banba relation, and the output is that current
+into R3 with the 10 pF bus on VREF:
+
+    VEB(T)  = vg0 - (vg0 - veb0) T/t0 - xti VT ln(T/t0)          (Tsividis)
+    dVBE(T) = VT (lnn0 + lnn1 (T - t0))                             (ln 8 for ideal units)
+    vos(T)  = vos0 + vos1 (T - t0)                                  (the amplifier at N1 - N2)
+    R2      = r2c + (code - 16) ru
+    VREF    = [ (r3/R2) VEB + (r3/r1) (dVBE - vos/alpha) ] (1 + kline (VDD - vdd0))
+
+The offset enters through alpha, N1's share of VA: with N1 - N2 = vos the loop holds VA
+above VB by vos/alpha, and that much less of dVBE falls across R1. The macro's output is
+a current source of VREF/r3 in parallel with r3, switched on by the supply's crossing of von
+through a first-order lag tau.
+
+## Parameters
+
+The model bench (python/model_bench.py, bench `model` in signoff/madbulkref.toml) runs the
+whole reference's transistors at the corner and fits the parameters from block readings:
+
+| Parameters | From |
+|---|---|
+| veb0, vg0, xti | VA (Q1's VEB at the loop's own current) at -32, 27 and 117 C, code 16, through three points |
+| lnn0, lnn1 | VA - VC at the same three points, least squares |
+| vos0, vos1, alpha | N1 - N2 and N1/VA at the same three points |
+| r3/r2c, r3/r1 | VREF against VA and dVBE less the offset's share at the same three points, least squares |
+| ru | VREF at codes 16 and 0 at 27 C |
+| kline | a supply step from 1.2 to 1.32 V after the 27 C power-up |
+| tau | the 27 C power-up's settling to 1% after the supply passes von (0.9 V, fixed) |
+| r3 | the drawn units of R3, for the output impedance alone |
+
+The fit temperatures lie off the 15 C grid of the curve that the model is compared with, and
+that curve is a separate run at the code that the picker chose from its own readings at 27
+and 125 C. The bench then simulates the compiled model at the same code and prints
+model.err_mv (the locked row model_agreement), model.vref_v (27 C, code 16) and
+model.tc_ppm (the model's box TC on a 5 C grid).
+
+The resistor ratios are fitted, not taken from the unit counts. The counts give R3/R2 and
+R3/R1 0.45% and 0.8% away from the fitted values (a run at tt on the extracted core), and
+that alone moved the model's curve by up to about 1.5 mV, the whole of the row.
+
+## Results
+
+`make model-sweeps` runs the model bench at tt and then the compiled model at all 32 codes,
+against temperature and against the supply. Its table is doc/model_sweeps.md.
