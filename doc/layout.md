@@ -88,3 +88,107 @@ Wiring capacitance of the main nets, from `signoff extract signoff/mbr_core.toml
 N1 and N2 run inside the core to its edge, so the estimated wire loads of 15 fF on them
 at the top level were removed. The loads on VG, VREF, VS and VBP stay until the top level is
 drawn, because those nets run between blocks.
+
+# Layout of the amplifier
+
+The amplifier (mbr_amp) is drawn by layout/mbr_amp.py in the same way as the core: the
+kit's PCells one at a time (sg13_lv_pmos, sg13_lv_nmos, rppd, cmim, ntap1, ptap1) and our
+own wiring. `python3 layout/mbr_amp.py build/gds/mbr_amp.gds` writes the GDS, and
+layout/mbr_amp.png is written from it by tools/plot_layout.py.
+
+![mbr_amp](../layout/mbr_amp.png)
+
+## Floorplan
+
+Every transistor is drawn as single fingers of 5 um width (ng=1) stacked at a 6.3 um pitch,
+which LVS merges back into the schematic's devices. Each stack has vertical Metal2 rails
+beside it, one a net, and each finger reaches its rails on Metal1: sources and drains at
+mid-height, the gate through a contacted poly bar above the finger. Every 5 um finger has its
+own well or substrate tie. The bottom row holds the stacks, the top row the resistor array,
+the two long pull-downs and Cb, and one channel of Metal3 tracks between the rows joins them,
+as in the core. The resistors' top ends meet in a local channel above the array.
+
+| Block | Contents | Matching |
+|---|---|---|
+| input pair | Mp1, Mp2: 16 fingers of 5 by 10 um in one n-well on VBP, an ntap on VBP beside every finger | order D A B B A A B B A A B B A A B B A D, common-centroid, dummies tied to VBP |
+| nMOS loads | Mn1 to Mn4: 32 fingers of 5 by 10 um in two stacks that share the drain rails | each stack A B C D D C B A twice (the right one D C B A A B C D twice), so every device has four fingers in each stack around its centre, and a dummy at each end of each stack |
+| pMOS mirror | Mp3, Mp4: 16 fingers of 5 by 10 um in a VDD well | order D P Q Q P (four times) D, common-centroid |
+| second stage | Mcs (8 fingers of 5 by 5 um), Mdc and Mhp in a VDD well, with Mc3, Mc4, Ms and Mhn beside it | Mc3 and Mc4 interleaved E F F E E F F E |
+| resistor array | 23 rppd units of 1 by 117 um at a 2 um pitch: Rn1 to Rn4 (3 each), Rp3, Rp4, Rs (2 each), Rz, 2 dummies at each end | Rn units in the order 1 2 3 4 3 4 2 1 4 1 2 3, so Rn1 and Rn4 share a centroid, as do Rn2 and Rn3, and Rp3 and Rp4 as P Q Q P |
+| pull-downs | Mdp (0.15 by 100 um) and Mhe (0.15 by 60 um) upright beside the array, a substrate tie strip along both | |
+| Cb | one cmim of 70 by 70 um | |
+
+The right load stack sits 1.5 um above the left one. Both stacks bring drain stubs and gate
+bars to the shared rails between them, and at equal heights those would meet on Metal1. The
+shift moves every load device's centroid alike, because each has half its fingers in each
+stack.
+
+The gate rails N1 and N2 run between two VS rails, so both see the same neighbours, and they
+leave at the bottom edge of the block, where they are labelled, instead of through the
+channel. The first drawing had N1 beside VS and N2 beside VBP, which put 30 fF from N1 to VS
+against 3 fF from N2. The other ports are labelled on Metal3 at the right end of the channel.
+
+Cb's top plate (VG) comes down on a TopMetal1 tab to a Metal5 pad below the plate and its
+bottom plate (cbz) on a Metal5 tab, and both go down to Metal2 there. Rz's top end reaches
+cbz through the local channel and a Metal2 line beside the array.
+
+Note that single fingers give each pair device 13.6 um2 of source junction against the
+9.1 um2 that the kit's wrapper takes for the schematic's ng=8 device. That junction is the
+forward-biased one. On the block bench at ff_hot, VBP on the extraction is within 0.03 mV
+of the schematic's.
+
+## Checks
+
+`signoff run signoff/mbr_amp.toml` (2026-12-25) passes: the kit's DRC deck finds no error,
+LVS matches 37 devices and 7 ports with spice/mbr_amp.spice, and the row amp_alone_gain
+holds on the extraction at the three corners. The area is 33,815 um2 (130.7 by 258.7 um).
+
+The row's bench, benches/blocks/amp_alone.sp, holds the amplifier alone. A copy of M1 in
+diode with 2 uA sets VB, the VG at which M1 to M3 carry the loop current, and gates the tail
+and the bulk-bias copy. N1 and N2 are fed from dividers of 365 k over 182 k driven by a VEB
+of 0.60 V at 27 C falling 1.6 mV/K, and VG drives three copies of M1 into 300 k. A DC
+feedback path with a pole near 0.2 pHz holds VG at VB, and the gain is read by an AC run at
+0.1 mHz, well below the amplifier's Miller pole near 3 Hz. An earlier bench swept the input in DC instead. On the extraction at tt it took
+5.5 minutes and printed 142 dB, because input steps of a few nanovolts lie below the
+resolution of the node voltages.
+
+| Figure (signoff sim signoff/mbr_amp.toml ampalone) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain, N1 - N2 to VG, extracted (dB) | 103.7 | 105.8 | 92.5 |
+| gain, schematic (dB) | 103.4 | 105.7 | 91.8 |
+| offset N1 - N2 at VG = VB, extracted (mV) | 0.040 | 0.031 | 0.071 |
+| tail current (uA) | 2.50 | 2.49 | 2.51 |
+
+N1 is the inverting input (the bench prints inverting = 1). The row asks for 80 dB. VG travels about
+0.3 V over the supply range, and 80 dB turns that into under 0.05 mV at the input, the line
+regulation's budget for the amplifier.
+
+| Figure (tools/kit_rules.py on the drawn amplifier, 2026-12-25) | Value | Margin |
+|---|---|---|
+| LU.b, farthest N+ point from a substrate tie | 12.1 um | 7.9 um |
+| Metal1, least space beside a wide line | 0.38 um | 0.16 um |
+| Metal2, least space beside a wide line | 0.40 um | 0.16 um |
+| Metal3, least space beside a wide line | 0.40 um | 0.16 um |
+| Metal4, least space beside a wide line | over 2.4 um | over 2.16 um |
+| Metal5, least space beside a wide line | 1.40 um | 1.16 um |
+
+Cb's bottom plate is the one line wider than 10 um, on Metal5, with nothing within 6 um
+along a run of 10 um.
+
+## Extraction
+
+Wiring capacitance of the main nets, from `signoff extract signoff/mbr_amp.toml mbr_amp`
+(2026-12-25, capacitance only):
+
+| Net | Wiring capacitance (fF) |
+|---|---|
+| VG | 106 |
+| N1 | 87 |
+| N2 | 87 |
+| VS | 149 |
+| VBP | 164 |
+| X | 121 |
+| E | 161 |
+| cbz | 71 |
+
+N1 and N2 split alike, with 49 and 48 fF to VBP, 16 fF each to VS and 18 fF between them.
