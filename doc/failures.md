@@ -185,3 +185,50 @@ scratch folder on the schematic, at the corner named; "signoff sim" means
    gmin and source stepping, and the transient fallback stalled for 9 minutes at an npn with
    a NaN in its self-heating. Cause: the sweep started where the mirrors are nearly off.
    Fix: the sweep runs down from 4 uA; the same deck then ran in 9 s and gave 2.167.
+
+28. **The loop bench found no operating point on the extracted core at tt, 1.32 V.** Whole
+   sign-off run, rows loop_gain and phase_margin: 2 of 12 runs gave no figure ("the operating
+   point is not the power-up's state"). The log showed a NaN in the npn self-heating and
+   failed gmin and source stepping. Cause: Magic's extraction keeps the 38 dummy npn13G2
+   units with every terminal on VSS, and the kit's card gives a unit so tied a NaN. Fix: the
+   project's own extraction (tools/own_extraction.py, `make extract`) drops devices with
+   every terminal on one net, which carry nothing; the same run then gave 81.4 dB in 15 s.
+
+29. **Every transient ran three times slower on the extracted core.** A vref power-up at tt
+   took 30 s against 8.4 s on the schematic. Cause: Magic puts each rppd body on a net of its
+   own, tied to ground by 1e15 ohm, which the solver handles badly (14 s with those nets
+   grounded, 10.7 s without them). The kit's rppd card already carries the body's
+   capacitance. Fix: the own extraction drops the floating bodies where it still keeps at
+   least half of Magic's capacitance (core, amplifier, start-up); the output stage and the
+   bulk bias, which are mostly resistor bodies, keep Magic's netlist.
+
+30. **The first model missed the transistors by 29 mV.** signoff sim model at tt: the model
+   sat 28 mV low and rose 4 mV over temperature where the transistors fell 1.3 mV. Causes:
+   the supply detection's tanh left the output at 96% at 1.2 V, because von was taken from
+   the power-up's late rise (1.17 V); and R3/R2 and R3/R1 were solved from the readings at
+   codes 16 and 0, a 2 by 2 system whose only difference is 6% in one term. Fix: von is
+   0.9 V with a narrower edge, and the ratios come from three temperatures at code 16;
+   the model then agreed within 0.15 mV at tt and 0.21 mV at ss_cold.
+
+31. **Output stage: pSD.b at the array's substrate tie.** signoff run
+   signoff/mbr_out.toml, drc: the pSD of the rppd heads ended 0.08 um short of the tie's pSD,
+   under the 0.31 um space. Fix: one pSD box fills the strip from the tie to the heads.
+
+32. **Start-up: LU.a on the 40 um pMOS gates.** signoff run signoff/mbr_startup.toml, drc:
+   with well ties only at their ends, the middle of MPM's and MPMB's P+ area was 20.4 um
+   from a tie. Fix: a 1 um ntap above the middle of every gate longer than 15 um.
+
+33. **Amplifier: the shared load rails shorted two drains.** signoff run
+   signoff/mbr_amp.toml, lvs: 21 nets against 23. The two load stacks brought their drain
+   stubs to the shared middle rails at the same heights. Fix: the right stack sits 1.5 um
+   higher; each device keeps half its fingers in each stack.
+
+34. **Amplifier: N1 and N2 saw unequal wiring capacitance.** signoff extract: N1 had 30 fF to
+   VS against N2's 3 fF, and N2 75 fF to VBP against N1's 49 fF. Fix: a second VS rail
+   outside N2, and N1 and N2 leave at the bottom edge; both then show 87 fF with the same
+   split.
+
+35. **Amplifier: the first block-alone gain bench printed 142 dB.** Its DC sweep of the input
+   moved in steps of a few nanovolts, under the solver's resolution, and took 5.5 minutes.
+   Fix: a DC feedback loop with a very slow pole holds VG at its working level and the gain
+   is read by AC at 0.1 mHz, in 0.4 to 1.6 s.
