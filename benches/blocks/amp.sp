@@ -16,8 +16,6 @@ Cl VREF 0 10p
 .option method=gear reltol=1e-4
 .control
 save v(VREF) v(xdut.n1) v(xdut.n2) v(xdut.vs) v(xdut.vbp) v(xdut.vg) v(xdut.xamp.x)
-save @n.xdut.xamp.xmp1.nsg13_lv_pmos[ids] @n.xdut.xamp.xmp2.nsg13_lv_pmos[ids]
-save @n.xdut.xamp.xmcs.nsg13_lv_pmos[ids]
 tran 0.1u 150u 0 0.05u
 
 * settled window: the last 20 us
@@ -44,14 +42,8 @@ meas tran vs_v avg v(xdut.vs) from=140u to=150u
 meas tran vbp_v avg v(xdut.vbp) from=140u to=150u
 meas tran vg_v avg v(xdut.vg) from=140u to=150u
 meas tran x_v avg v(xdut.xamp.x) from=140u to=150u
-meas tran ip1 avg @n.xdut.xamp.xmp1.nsg13_lv_pmos[ids] from=140u to=150u
-meas tran ip2 avg @n.xdut.xamp.xmp2.nsg13_lv_pmos[ids] from=140u to=150u
-meas tran ics avg @n.xdut.xamp.xmcs.nsg13_lv_pmos[ids] from=140u to=150u
 let offset_mv = (n1_v - n2_v)/1m
-let pair1_ua = abs(ip1)/1u
-let pair2_ua = abs(ip2)/1u
-let cs_ua = abs(ics)/1u
 let vsb_mv = (vs_v - vbp_v)/1m
-print offset_mv pair1_ua pair2_ua cs_ua vbp_v vsb_mv vg_v x_v
+print offset_mv vbp_v vsb_mv vg_v x_v
 .endc
 .end

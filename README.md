@@ -30,13 +30,19 @@ Reference" (International Journal for Scientific Research & Development, vol. 2,
 | TRIM0..TRIM4 | static trim code, TRIM0 the LSB; 16 is untrimmed; an open pin reads code 16 |
 
 Blocks, one subcircuit a file in spice/: mbr_core, mbr_amp, mbr_bulkbias, mbr_startup,
-mbr_out, and the top spice/madbulkref.spice with estimated wire loads. Benches are plain
-ngspice decks in benches/ (block benches in benches/blocks/). The tc bench is
-python/tc_bench.py with the trim picker python/mbr/picker.py. The AC benches (loop, psrr,
-supply share) run through python/ac_bench.py, which powers the reference up and takes its
-operating point from that state. Transient figures are measured by python/mbr/post.py.
-The design's changes since its first plan are in doc/plan_changes.md, the review table in
+mbr_out, and the top spice/madbulkref.spice with estimated wire loads between the blocks.
+Each block is drawn by a klayout.db script in layout/ (doc/layout.md), and every bench
+simulates the drawn blocks' extraction. Benches are plain ngspice decks in benches/ (block
+benches in benches/blocks/). The tc bench is python/tc_bench.py with the trim picker
+python/mbr/picker.py, which also runs on a tester's readings (`python3 -m mbr.picker
+readings.csv`, from python/). The AC benches (loop, psrr, supply share) run through
+python/ac_bench.py, which powers the reference up and takes its operating point from that
+state. Transient figures are measured by python/mbr/post.py. The Verilog-A model is
+model/madbulkref.va, with its bench python/model_bench.py (doc/model.md). The design's
+changes since its first plan are in doc/plan_changes.md, the review table in
 doc/design_review.rst and the design failures met in doc/failures.md.
+
+![mbr_core](layout/mbr_core.png)
 
 ## Results
 
@@ -82,20 +88,26 @@ a release asks for the model row too.
 
 ## Commands
 
-The project needs `signoff` (the sign-off command on this machine), ngspice 45, the IHP
-SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy and pytest, and make. Only a last
+The project needs `signoff` (the sign-off command on this machine, which runs KLayout, Magic
+and netgen for the layouts), ngspice 45, OpenVAF (`openvaf`), the IHP SG13G2 kit under
+$PDK_ROOT, Python 3 with numpy, scipy, pytest and the klayout module, and make. Only a last
 line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all that
 failed is listed in signoff/pending.
 
 Simulate the whole reference at typical and print its figures (one bench after another at
-the tt corner, on the schematic):
+the tt corner):
 
     make sim
 
-Pass the tests (the project's pytest tests, then `signoff run` on each configuration in
-signoff/, whole, then the pending list); this is what .ci/run runs:
+Pass the tests: the project's pytest tests, the model compiled, the layouts drawn and
+extracted, LU.b and the wide-metal spacing measured on each layout, then `signoff run` on
+each configuration in signoff/ and the pending list. This is what .ci/run runs:
 
     make test
+
+Longer records, outside CI: `make crossings` (doc/crossings.md), `make spread-split`
+(doc/spread.md), `make model-sweeps` (doc/model_sweeps.md), `make layout-plots` (the PNG
+files in layout/).
 
 ## Time
 
