@@ -27,7 +27,7 @@ model-sweeps: model
 	python3 python/model_sweeps.py
 
 # the drawn blocks, one script each in layout/; build/ is never committed
-LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
+LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/mbr_*.py))
 
 layout:
 	@mkdir -p build/gds

@@ -2,28 +2,14 @@
 import os
 import sys
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-sys.path.insert(0, os.path.join(KIT, "libs.tech/klayout/python"))
-sys.path.insert(0, os.path.join(KIT, "libs.tech/klayout/python/pycell4klayout-api/source/python"))
+from drawing import Block, STUB_SPACE, TRACK
 
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
-
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
-    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
-    "v3": (49, 0), "m4": (50, 0),
-}
-METALS = ["m1", "m2", "m3", "m4"]
-CUTS = ["v1", "v2", "v3"]
 
 # grids of the three groups (um)
 RES_DX = 2.0
 RES_L = 117.0
 PM_DY = 6.3
 NM_DY = 3.6
-TRACK = 0.8                     # channel track pitch on Metal3
-STUB_SPACE = 0.65               # least distance between two stubs
 
 # RSB's 15 units in series, two dummies at each end
 RES_ORDER = ["D", "D"] + ["R"] * 15 + ["D", "D"]
@@ -39,46 +25,9 @@ NM_DRAIN = {"A": "nd", "B": "VBP"}
 PORTS = ["VDD", "VSS", "VG", "VS", "VBP"]
 
 
-class BulkBias:
+class BulkBias(Block):
     def __init__(self):
-        self.ly = db.Layout()
-        self.ly.dbu = 0.001
-        self.top = self.ly.create_cell("mbr_bulkbias")
-        self.layer = {k: self.ly.layer(*v) for k, v in LAYERS.items()}
-        self.pcells = {}
-        self.pins = []          # (net, x, y): every stub comes up to the channel on Metal2
-
-    # drawing primitives
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.layer[layer]).insert(
-            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def hline(self, layer, x1, x2, y, w):
-        self.box(layer, x1, y - w / 2, x2, y + w / 2)
-
-    def vline(self, layer, x, y1, y2, w):
-        self.box(layer, x - w / 2, y1, x + w / 2, y2)
-
-    def via(self, x, y, lo, hi):
-        """Cuts from metal lo up to metal hi, with 0.4 um pads on every metal between."""
-        for i in range(METALS.index(lo), METALS.index(hi)):
-            self.box(CUTS[i], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-            for m in (METALS[i], METALS[i + 1]):
-                self.box(m, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-    def place(self, cell, x, y):
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-
-    def pcell(self, name, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.pcells:
-            self.pcells[key] = self.ly.create_cell(name, "SG13_dev", params)
-        return self.pcells[key]
-
-    def label(self, net, x, y):
-        self.top.shapes(self.ly.layer(30, 25)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
-        self.top.shapes(self.ly.layer(30, 2)).insert(db.DBox(x - 0.2, y - 0.15, x + 0.2, y + 0.15))
+        super().__init__("mbr_bulkbias")
 
     # a channel of Metal3 tracks above every group, one a net
 

@@ -1,6 +1,6 @@
 # Layout
 
-Each block is drawn by its own klayout.db script in layout/; `make layout` writes the GDS files to build/gds/, which are never committed, and `make layout-plots` the PNG files beside the scripts.
+Each block is drawn by its own klayout.db script in layout/, with the drawing primitives that they share in layout/drawing.py; `make layout` writes the GDS files to build/gds/, which are never committed, and `make layout-plots` the PNG files beside the scripts.
 
 ## Core
 
@@ -53,9 +53,9 @@ error, LVS matches the schematic spice/mbr_core.spice, and the row core_dvbe_ove
 on the extracted core alone (benches/blocks/core_alone.sp: a copy of M1 in diode sets VG,
 and dVBE/VT is read where N1 = N2). The same configuration holds the planted layout fault
 (tests/faults/core_layout_finger_order.patch: one finger of the stack typed B for A), which
-LVS must refuse. signoff/madbulkref.toml gives mbr_core its layout key, so every bench of
-the whole reference simulates the extracted core, with wiring capacitance and no wire
-resistance.
+LVS must refuse. signoff/madbulkref.toml gives every drawn block its layout key, so every
+bench of the whole reference simulates the extracted blocks, with wiring capacitance and no
+wire resistance.
 
 Two rules of the kit are measured by our own script as well, `make rules`
 (tools/kit_rules.py). The kit's DRC deck stays the check, but it is weaker than the rules as
@@ -92,6 +92,18 @@ Wiring capacitance of the main nets, from `signoff extract signoff/mbr_core.toml
 N1 and N2 run inside the core to its edge, so the estimated wire loads of 15 fF on them
 at the top level were removed. The loads on VG, VREF, VS and VBP stay until the top level is
 drawn, because those nets run between blocks.
+
+The netlist that the benches simulate is not Magic's as it is. `make extract` runs
+`signoff extract` for each drawn block and then tools/own_extraction.py, which drops two
+things from Magic's netlist. Magic puts each rppd body on a net of its own, tied to ground
+only by 1e15 ohm. The kit's rppd card already carries the body's capacitance to the
+substrate, and those nets made every transient three times slower, so they are dropped
+(a wire's capacitance to a body is kept, to VSS). Devices with every terminal on one net
+(the dummies) carry nothing, but a dummy npn13G2 so tied gives the kit's self-heating a NaN
+that stalled the loop bench's operating point, so they are dropped too. signoff accepts a
+project's own netlist only if it matches the schematic and keeps at least half of Magic's
+capacitance. The core keeps 55%, the amplifier 77% and the start-up 59%, so they use it; the
+output stage (26%) and the bulk bias (30%), which are mostly resistor bodies, use Magic's.
 
 ## Output stage
 
