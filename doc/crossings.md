@@ -118,3 +118,22 @@ psrr at that crossing (`--at vdd=1 --at temp=125`) gave 39.95 dB against the loc
 - The whole-reference benches line, loop, startup, slowramp and tc at the crossings, and psrr
   at any crossing but ss_wcs_hot_low and ff_bcs_hot_low.
 - Anything on a layout, which does not exist yet.
+
+## Rerun on the extracted blocks
+
+After every block was drawn, the five cases above that missed or could not run were run
+again on 25 December 2026, one `signoff sim sweeps/crossings.toml BENCH --corner NAME
+--samples 0 --at vdd=VDD --at temp=TEMP` each, with the extraction of every block (the
+configuration now gives each block its layout key).
+
+| Bench | Crossing | Figure | Row | Result |
+|---|---|---|---|---|
+| subench | sf_cold_high | peak_vsb_mv 325.1 | at most 300 mV | **miss** |
+| subench | ff_bcs_cold_high | peak_vsb_mv 311.6 | at most 300 mV | **miss** |
+| subench | ss_bcs_cold_low | peak_vsb_mv 248.0, leak_na 0.0029 | startup rows | met (the run went through) |
+| trim | ss_wcs_hot_low | max_step_pct 0.391, code 0 -6.05%, code 31 +6.05% | trim rows | met (the operating point converged) |
+| psrr | ss_wcs_hot_low | psrr_db 41.42 | at least 40 dB | met |
+
+The two forward-bias misses stand in signoff/pending. The other three no longer fail: the
+extracted amplifier raised PSRR by 1.5 to 2 dB here, and the start-up and trim benches ran
+through where the schematic runs had stopped.
