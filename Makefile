@@ -3,7 +3,7 @@ CONFIG := signoff/madbulkref.toml
 BENCHES := vref line psrr loop startup slowramp tc
 PYTEST := python3 -m pytest -q tests
 
-.PHONY: sim test pytest model model-sweeps layout extract rules layout-plots signoff pending crossings spread-split
+.PHONY: sim test pytest model model-sweeps layout extract rules layout-plots signoff pending crossings spread-split datasheet
 
 # the whole reference at typical: every locked bench at the tt corner, figures printed
 sim:
@@ -67,3 +67,11 @@ crossings:
 # simulations at a time (outside CI: its configuration is not in signoff/)
 spread-split:
 	python3 tools/spread_split.py --samples 30 --jobs 2
+
+# the datasheet's plots: 50 mismatch samples at tt, the benches that the plots need at the
+# three corners, then our own AC and supply decks on those runs' netlists (not in CI)
+# The vref run names tt alone, because signoff sim draws the samples at every corner given.
+datasheet: layout extract
+	signoff sim $(CONFIG) vref --corner tt -j 2 --out build/datasheet/spread
+	signoff sim $(CONFIG) tc startup psrr loop --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet/runs
+	python3 python/datasheet_plots.py --runs build/datasheet/runs/spec --spread build/datasheet/spread/spec --out doc/plots
