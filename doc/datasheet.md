@@ -48,8 +48,10 @@ is the worst of them. The 3 sigma column is over 50 fixed-seed mismatch samples 
 V, 27 C. The runs R1 to R6 are listed below the table.
 
 "Extracted" means that the run simulated mbr_core, mbr_startup, mbr_bulkbias and mbr_out
-from their layouts' extractions. mbr_amp is not drawn yet, so every such run has the
-amplifier as its schematic, and signoff prints these figures as "on the schematic".
+from their layouts' extractions. mbr_amp was drawn after these runs, so in every one of
+them the amplifier is its schematic, and signoff printed the figures as "on the
+schematic". The whole sign-off run with every block extracted, the amplifier too, is the
+table in the README.
 
 | Parameter | Conditions | Least | Typical | Greatest | 3 sigma | Unit | Run | View |
 |---|---|---|---|---|---|---|---|---|
@@ -155,8 +157,9 @@ would be 1 to 12 mV higher than simulated.
 
 ## Area
 
-signoff's LVS check prints CELL.area_um2 for each drawn block (R4). mbr_amp is not drawn,
-so the macro's area is not known yet.
+signoff's LVS check prints CELL.area_um2 for each drawn block (R4, and `signoff run
+signoff/mbr_amp.toml` for the amplifier). The top level is not drawn, so the blocks' sum
+leaves out the wiring between them.
 
 | Block | Area (um2) |
 |---|---|
@@ -164,14 +167,18 @@ so the macro's area is not known yet.
 | mbr_bulkbias | 8,076 |
 | mbr_startup | 5,041 |
 | mbr_out | 4,629 |
-| mbr_amp | not drawn |
-| drawn blocks together | 61,663 |
+| mbr_amp | 33,815 |
+| the five blocks together | 95,478 |
 
 ![mbr_core](../layout/mbr_core.png)
 
 ![mbr_bulkbias](../layout/mbr_bulkbias.png)
 
 ![mbr_startup](../layout/mbr_startup.png)
+
+![mbr_amp](../layout/mbr_amp.png)
+
+![mbr_out](../layout/mbr_out.png)
 
 ![mbr_out](../layout/mbr_out.png)
 
@@ -220,4 +227,5 @@ from the npn units' area errors ("Spread of VREF by source").
 ## Not run
 
 The amplifier's offset over mismatch, the crossings and the whole sign-off run were not
-run for this sheet. mbr_amp has no layout, so no figure here has the whole macro extracted.
+run for this sheet. Its runs had the amplifier as its schematic, so no figure here has the
+whole macro extracted; the README's table from the whole sign-off run has.
