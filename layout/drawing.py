@@ -1,13 +1,24 @@
 """Drawing primitives shared by the block scripts: boxes, vias, PCells, pins and a channel."""
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 sys.path.insert(0, os.path.join(KIT, "libs.tech/klayout/python"))
 sys.path.insert(0, os.path.join(KIT, "libs.tech/klayout/python/pycell4klayout-api/source/python"))
 
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+# folder, so two scripts started together would remove each other's: give each its own.
+_private = tempfile.mkdtemp(prefix="mbr_layout_")
+tempfile.tempdir = _private
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(_private, ignore_errors=True)
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
