@@ -46,45 +46,55 @@ doc/design_review.rst and the design failures met in doc/failures.md.
 
 ## Results
 
-From `signoff run signoff/madbulkref.toml` on 2026-12-25 (copied from its spec/table.md),
-every figure on the schematic (no block is drawn yet, so nothing is extracted yet), at the
-corners tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.0 V, -40 C) and ff_hot (ff, bcs, 1.32 V,
-125 C), with the supplies and temperatures that each row adds. The verdict was SIGNOFF
-OPEN: every locked row but the model's agreement is met on the schematic, and the model
-and the later releases' parts are listed in signoff/pending. Release 0.1 is not cut, since
-a release asks for the model row too.
+From `signoff run signoff/madbulkref.toml` in .ci/run on a clean clone of commit 1a9f898
+(2026-12-25), copied from its spec/table.md. Every figure is on the extracted blocks: the
+benches simulate the layouts of all five blocks (mbr_core, mbr_amp and mbr_startup on the
+project's own extraction, mbr_bulkbias and mbr_out on Magic's, doc/layout.md), with
+estimated wire loads between the blocks, since the top level is not drawn. The model rows
+are the Verilog-A model's figures against, or beside, those transistors. The corners are tt
+(1.2 V, 27 C), ss_cold (ss, wcs, 1.0 V, -40 C) and ff_hot (ff, bcs, 1.32 V, 125 C), with
+the supplies and temperatures that each row adds. Every row was met and both planted
+circuit faults and the layout fault were caught in later runs; signoff/pending lists what
+stands open (two forward-bias misses at crossings of process and temperature outside the
+sign-off corners, and the picker's eta test).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Vref, typical corner, 1.2 V, 27 C, code 16 | at least 0.594, at most 0.606 | 0.60069 | V | tt | 0.60069 | 0.60069 | met on the schematic |
-| Vref at each corner's supply and temperature, code 16 | at least 0.57, at most 0.63 | 0.59582 | V | ff_hot | 0.59582 | 0.60331 | met on the schematic |
-| Vref spread before trim, 27 C, 1.2 V, over mismatch: sigma/mean, 5% at 3 sigma | at most 0.016667 | 0.013056 |  | tt, sigma/mean of 50 samples | 0.013056 | 0.013056 | met on the schematic |
-| Supply current, typical corner, 1.2 V, 27 C | at most 40 | 16.151 | uA | tt | 16.151 | 16.151 | met on the schematic |
-| Box TC after trim, 1.2 V, -40 to 125 C | at most 50 | 14.835 | ppm/C | tt vdd=1.2 | 11.72 | 14.835 | met on the schematic |
-| Box TC after trim, 1.2 V, -40 to 125 C (stretch) | at most 25 | 14.835 | ppm/C | tt vdd=1.2 | 11.72 | 14.835 | met on the schematic (stretch) |
-| Vref change from 1.0 to 1.32 V | at most 3 | 1.1628 | mV | ss_cold temp=125 | 0.33517 | 1.1628 | met on the schematic |
-| Vref at 0.95 V against its 1.2 V value (stretch) | at most 1 | 0.24308 | % | ss_cold temp=125 | 0.099494 | 0.24308 | met on the schematic (stretch) |
-| PSRR at 10 kHz, 1.0 V, 10 pF load | at least 40 | 41.11 | dB | ff_hot vdd=1.0 | 41.11 | 47.373 | met on the schematic |
-| Loop phase margin, 0 and 10 pF on VREF, both supply ends | at least 50 | 68.946 | deg | ss_cold cload=0 vdd=1.32 | 68.946 | 70.269 | met on the schematic |
-| Time from the end of a 10 us ramp to 1.0 V until Vref stays within 1% of its final value | at most 40 | 32.423 | us | ss_cold temp=125 vdd=1.0 | 12.071 | 32.423 | met on the schematic |
-| Vref 200 us after the end of a 1 ms ramp to 1.0 V (never stuck) | at least 0.57, at most 0.63 | 0.59516 | V | ff_hot temp=125 vdd=1.0 | 0.59516 | 0.60347 | met on the schematic |
-| Model against transistors: worst \|Vref difference\| from -40 to 125 C, 1.2 V | at most 1.5 |  | mV |  |  |  | not measured |
-| Vref settled after a power-up to 1.2 and 1.32 V at -40 C, code 16 (the reference once cycled there) | at least 0.57, at most 0.63 | 0.60304 | V | ss_cold temp=-40 vdd=1.2 | 0.59829 | 0.60304 | met on the schematic |
-| Trim: the largest step of R2 between adjacent codes (the specification: steps under 0.4%) | at most 0.4 | 0.39518 | % | ss_cold | 0.39333 | 0.39518 | met on the schematic |
-| Trim: the smallest step of R2 between adjacent codes is positive | at least 0 | 0.36017 | % | ss_cold | 0.36017 | 0.3899 | met on the schematic |
-| Trim: R2 at code 0 against its centre (the specification: the trim covers -6%) | at most -6 | -6.0616 | % | ss_cold | -6.1022 | -6.0616 | met on the schematic |
-| Trim: R2 at code 31 against its centre (the specification: the trim covers +6%) | at least 6 | 6.0615 | % | ss_cold | 6.0615 | 6.1048 | met on the schematic |
-| Trim: the code read with every TRIM pin open | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
-| Trim: the least VREF fall between adjacent codes on the whole reference (VREF falls at every code step; nominal 1.2 mV) | at least 0.1 | 0.90576 | mV | ff_hot | 0.90576 | 1.4216 | met on the schematic |
-| Start-up: its current into VG after release, 1.0 V (architecture, section Budgets: at most 1 nA at ff_hot) | at most 1 | 0.022596 | nA | ff_hot vdd=1.0 | 0.0024906 | 0.022596 | met on the schematic |
-| Start-up: its current into N1 after release, 1.0 V (0.1 nA into N1 moves VREF by about 0.2 mV) | at most 0.1 | 0.012067 | nA | ff_hot vdd=1.0 | 6.9602e-06 | 0.012067 | met on the schematic |
-| Bulk bias: peak forward bias VS - VBP during a 10 us power-up to 1.0 and 1.32 V (the specification: at or below 0.3 V) | at most 300 | 280.89 | mV | tt vdd=1.32 | 220.12 | 280.89 | met on the schematic |
-| Loop gain at 10 Hz, broken at VG, from the power-up's state, 0 and 10 pF on VREF, both supply ends | at least 70 | 74.432 | dB | ff_hot cload=0 vdd=1.0 | 74.432 | 83.323 | met on the schematic |
-| Share of the supply ripple on VSG of M1 to M3 (VDD - VG against VDD), 10 kHz, 1.0 V, from the power-up's state | at most 2 | 0.27358 | % | ss_cold vdd=1.0 | 0.14495 | 0.27358 | met on the schematic |
-| Core: the R2/R1 that zeroes VREF's slope from -40 to 125 C lies within the trim's reach (8.05 R1 at the centre, plus and minus 6.05%) | at least 7.563, at most 8.537 | 7.7913 |  | ss_cold | 7.7913 | 7.9588 | met on the schematic |
-| Bulk bias: forward bias VS - VBP of the pair's wells after a power-up | at most 300 | 250.63 | mV | ss_cold | 220.2 | 250.63 | met on the schematic |
-| Bulk bias: VBP, the pair's well, above the substrate after a power-up | at least 0 | 0.15784 | V | ff_hot | 0.15784 | 0.39279 | met on the schematic |
-| Amplifier: input offset N1 - N2 at the settled operating point of the whole reference, sigma over mismatch (budget of the spread: 0.3 mV) | at most 0.3 | 0.2369 | mV | tt, sigma of 50 samples | 0.2369 | 0.2369 | met on the schematic |
+| Vref, typical corner, 1.2 V, 27 C, code 16 | at least 0.594, at most 0.606 | 0.60069 | V | tt | 0.60069 | 0.60069 | met |
+| Vref at each corner's supply and temperature, code 16 | at least 0.57, at most 0.63 | 0.59587 | V | ff_hot | 0.59587 | 0.60331 | met |
+| Vref spread before trim, 27 C, 1.2 V, over mismatch: sigma/mean, 5% at 3 sigma | at most 0.016667 | 0.01253 |  | tt, sigma/mean of 50 samples | 0.01253 | 0.01253 | met |
+| Supply current, typical corner, 1.2 V, 27 C | at most 40 | 16.154 | uA | tt | 16.154 | 16.154 | met |
+| Box TC after trim, 1.2 V, -40 to 125 C | at most 50 | 14.762 | ppm/C | tt vdd=1.2 | 11.7 | 14.762 | met |
+| Box TC after trim, 1.2 V, -40 to 125 C (stretch) | at most 25 | 14.762 | ppm/C | tt vdd=1.2 | 11.7 | 14.762 | met (stretch) |
+| Vref change from 1.0 to 1.32 V | at most 3 | 1.1635 | mV | ss_cold temp=125 | 0.33475 | 1.1635 | met |
+| Vref at 0.95 V against its 1.2 V value (stretch) | at most 1 | 0.24317 | % | ss_cold temp=125 | 0.099369 | 0.24317 | met (stretch) |
+| PSRR at 10 kHz, 1.0 V, 10 pF load | at least 40 | 42.366 | dB | ff_hot vdd=1.0 | 42.366 | 50.452 | met |
+| Loop phase margin, 0 and 10 pF on VREF, both supply ends | at least 50 | 67.206 | deg | ss_cold cload=10p vdd=1.32 | 67.206 | 68.812 | met |
+| Time from the end of a 10 us ramp to 1.0 V until Vref stays within 1% of its final value | at most 40 | 30.547 | us | ss_cold temp=125 vdd=1.0 | 12.14 | 30.547 | met |
+| Vref 200 us after the end of a 1 ms ramp to 1.0 V (never stuck) | at least 0.57, at most 0.63 | 0.59519 | V | ff_hot temp=125 vdd=1.0 | 0.59519 | 0.60347 | met |
+| Model against transistors: worst \|Vref difference\| from -40 to 125 C, 1.2 V | at most 1.5 | 0.2127 | mV | ss_cold vdd=1.2 | 0.13011 | 0.2127 | met |
+| Vref settled after a power-up to 1.2 and 1.32 V at -40 C, code 16 (the reference once cycled there) | at least 0.57, at most 0.63 | 0.60304 | V | ss_cold temp=-40 vdd=1.2 | 0.5983 | 0.60304 | met |
+| Trim: the largest step of R2 between adjacent codes (the specification: steps under 0.4%) | at most 0.4 | 0.39529 | % | ss_cold | 0.39333 | 0.39529 | met |
+| Trim: the smallest step of R2 between adjacent codes is positive | at least 0 | 0.36017 | % | ss_cold | 0.36017 | 0.3899 | met |
+| Trim: R2 at code 0 against its centre (the specification: the trim covers -6%) | at most -6 | -6.0604 | % | ss_cold | -6.1022 | -6.0604 | met |
+| Trim: R2 at code 31 against its centre (the specification: the trim covers +6%) | at least 6 | 6.0615 | % | ss_cold | 6.0615 | 6.1048 | met |
+| Trim: the code read with every TRIM pin open | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met |
+| Trim: the least VREF fall between adjacent codes on the whole reference (VREF falls at every code step; nominal 1.2 mV) | at least 0.1 | 0.7624 | mV | ff_hot | 0.7624 | 1.2947 | met |
+| Start-up: its current into VG after release, 1.0 V (architecture, section Budgets: at most 1 nA at ff_hot) | at most 1 | 0.022374 | nA | ff_hot vdd=1.0 | 0.0024732 | 0.022374 | met |
+| Start-up: its current into N1 after release, 1.0 V (0.1 nA into N1 moves VREF by about 0.2 mV) | at most 0.1 | 0.01194 | nA | ff_hot vdd=1.0 | 4.5889e-06 | 0.01194 | met |
+| Bulk bias: peak forward bias VS - VBP during a 10 us power-up to 1.0 and 1.32 V (the specification: at or below 0.3 V) | at most 300 | 286.85 | mV | ss_cold vdd=1.32 | 219.9 | 286.85 | met |
+| Loop gain at 10 Hz, broken at VG, from the power-up's state, 0 and 10 pF on VREF, both supply ends | at least 70 | 74.694 | dB | ff_hot cload=0 vdd=1.0 | 74.694 | 83.309 | met |
+| Share of the supply ripple on VSG of M1 to M3 (VDD - VG against VDD), 10 kHz, 1.0 V, from the power-up's state | at most 2 | 0.2722 | % | ss_cold vdd=1.0 | 0.13713 | 0.2722 | met |
+| Core: the R2/R1 that zeroes VREF's slope from -40 to 125 C lies within the trim's reach (8.05 R1 at the centre, plus and minus 6.05%) | at least 7.563, at most 8.537 | 7.7913 |  | ss_cold | 7.7913 | 7.9587 | met |
+| Bulk bias: forward bias VS - VBP of the pair's wells after a power-up | at most 300 | 249.85 | mV | ss_cold | 219.98 | 249.85 | met |
+| Bulk bias: VBP, the pair's well, above the substrate after a power-up | at least 0 | 0.15812 | V | ff_hot | 0.15812 | 0.39376 | met |
+| Amplifier: input offset N1 - N2 at the settled operating point of the whole reference, sigma over mismatch (budget of the spread: 0.3 mV) | at most 0.3 | 0.22018 | mV | tt, sigma of 50 samples | 0.22018 | 0.22018 | met |
+| Model: VREF at 27 C, code 16, 1.2 V, with its parameters from the block runs at the corner (the typical row's window) | at least 0.594, at most 0.606 | 0.60422 | V | ss_cold vdd=1.2 | 0.59822 | 0.60422 | met |
+| Model: box TC from -40 to 125 C at the picker's code, 1.2 V | at most 50 | 17.083 | ppm/C | tt vdd=1.2 | 12.998 | 17.083 | met |
+
+The drawn blocks' own configurations (signoff/mbr_*.toml) pass DRC with the kit's deck,
+match LVS and meet one row on each block alone; the datasheet (doc/datasheet.md) gives the
+blocks' areas and the main curves.
 
 ## Commands
 
@@ -111,7 +121,8 @@ files in layout/).
 
 ## Time
 
-The whole `signoff run` took 6 min 2 s on 8 cores (2026-12-25, this machine), with 50
-mismatch samples each for the spread and offset rows and the planted start-up fault;
-.ci/run prints its own time at its end. Each transient uses a fixed largest step of 0.05 us,
-but the trim-code bench uses 0.1 us, which gave the same steps at ff_hot in 0.6 of the time.
+.ci/run took 819 s on 8 cores (2026-12-25, this machine) up to the end of the whole
+`signoff run` of the reference, with 50 mismatch samples each for the spread and offset
+rows; the drawn blocks' configurations add about a minute, and .ci/run prints its own time
+at its end. Each transient uses a fixed largest step of 0.05 us, but the trim-code bench
+uses 0.1 us, which gave the same steps at ff_hot in 0.6 of the time.
