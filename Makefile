@@ -9,8 +9,9 @@ PYTEST := python3 -m pytest -q tests
 sim:
 	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
 
-# the tests: the project's pytest tests, then the whole sign-off run, then the pending list
-# (printed after each run, whatever its verdict)
+# the tests: the project's pytest tests, the model and the drawn blocks built, the kit's two
+# rules measured, then every sign-off configuration and the pending list (printed after each
+# run, whatever its verdict)
 test: pytest model layout extract rules signoff
 
 pytest:
