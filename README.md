@@ -46,17 +46,17 @@ doc/design_review.rst and the design failures met in doc/failures.md.
 
 ## Results
 
-From `signoff run signoff/madbulkref.toml` in .ci/run on a clean clone of commit 1a9f898
+From `signoff run signoff/madbulkref.toml` in .ci/run on a clean clone of commit d7b8c01
 (2026-12-25), copied from its spec/table.md. Every figure is on the extracted blocks: the
 benches simulate the layouts of all five blocks (mbr_core, mbr_amp and mbr_startup on the
 project's own extraction, mbr_bulkbias and mbr_out on Magic's, doc/layout.md), with
 estimated wire loads between the blocks, since the top level is not drawn. The model rows
 are the Verilog-A model's figures against, or beside, those transistors. The corners are tt
 (1.2 V, 27 C), ss_cold (ss, wcs, 1.0 V, -40 C) and ff_hot (ff, bcs, 1.32 V, 125 C), with
-the supplies and temperatures that each row adds. Every row was met and both planted
-circuit faults and the layout fault were caught in later runs; signoff/pending lists what
-stands open (two forward-bias misses at crossings of process and temperature outside the
-sign-off corners, and the picker's eta test).
+the supplies and temperatures that each row adds. The verdict was SIGNOFF PASS: every row
+was met, and both planted circuit faults were caught. signoff/pending lists what stands
+open outside the sign-off corners (two forward-bias misses at crossings of process and
+temperature) and the picker's eta test.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -91,9 +91,11 @@ sign-off corners, and the picker's eta test).
 | Amplifier: input offset N1 - N2 at the settled operating point of the whole reference, sigma over mismatch (budget of the spread: 0.3 mV) | at most 0.3 | 0.22018 | mV | tt, sigma of 50 samples | 0.22018 | 0.22018 | met |
 | Model: VREF at 27 C, code 16, 1.2 V, with its parameters from the block runs at the corner (the typical row's window) | at least 0.594, at most 0.606 | 0.60422 | V | ss_cold vdd=1.2 | 0.59822 | 0.60422 | met |
 | Model: box TC from -40 to 125 C at the picker's code, 1.2 V | at most 50 | 17.083 | ppm/C | tt vdd=1.2 | 12.998 | 17.083 | met |
+| Bulk bias: the pair's well current into VBP at 125 C (a tenth of MSB's 0.5 uA takes a tenth of the forward bias) | at most 50 | 21.121 | nA | tt temp=125 | 20.133 | 21.121 | met (stretch) |
 
-The drawn blocks' own configurations (signoff/mbr_*.toml) pass DRC with the kit's deck,
-match LVS and meet one row on each block alone; the datasheet (doc/datasheet.md) gives the
+The drawn blocks' own configurations (signoff/mbr_*.toml) ended in SIGNOFF PASS in the same
+run: the kit's DRC deck finds no error, LVS matches, one row on each block alone is met,
+and the core's planted layout fault is caught. The datasheet (doc/datasheet.md) gives the
 blocks' areas and the main curves.
 
 ## Commands
@@ -121,8 +123,8 @@ files in layout/).
 
 ## Time
 
-.ci/run took 819 s on 8 cores (2026-12-25, this machine) up to the end of the whole
-`signoff run` of the reference, with 50 mismatch samples each for the spread and offset
-rows; the drawn blocks' configurations add about a minute, and .ci/run prints its own time
-at its end. Each transient uses a fixed largest step of 0.05 us, but the trim-code bench
-uses 0.1 us, which gave the same steps at ff_hot in 0.6 of the time.
+.ci/run took 1089 s on 8 cores (2026-12-25, this machine), of which the whole `signoff run`
+of the reference took 631 s for its rows (with 50 mismatch samples each for the spread and
+offset rows) and 315 s for its two planted faults; .ci/run prints its own time at its end.
+Each transient uses a fixed largest step of 0.05 us, but the trim-code bench uses 0.1 us,
+which gave the same steps at ff_hot in 0.6 of the time.
