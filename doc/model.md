@@ -51,3 +51,8 @@ that alone moved the model's curve by up to about 1.5 mV, the whole of the row.
 
 `make model-sweeps` runs the model bench at tt and then the compiled model at all 32 codes,
 against temperature and against the supply. Its table is doc/model_sweeps.md.
+
+The line term is linear, from a step of 1.2 to 1.32 V at 27 C. The transistors move more
+near 1.0 V (the line row gives 0.33 to 1.16 mV from 1.0 to 1.32 V over the corners), so the
+table's line column, about 0.19 mV at every code, understates the change at the low end of
+the supply.
