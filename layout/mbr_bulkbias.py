@@ -2,7 +2,7 @@
 import os
 import sys
 
-from drawing import Block, STUB_SPACE, TRACK
+from drawing import Block
 
 
 # grids of the three groups (um)
@@ -29,37 +29,6 @@ class BulkBias(Block):
     def __init__(self):
         super().__init__("mbr_bulkbias")
 
-    # a channel of Metal3 tracks above every group, one a net
-
-    def channel(self, y0, x_right):
-        xs = sorted(x for _, x, _ in self.pins)
-        for a, b in zip(xs, xs[1:]):
-            if b - a < STUB_SPACE - 1e-6:
-                raise SystemExit(f"mbr_bulkbias.py: two stubs too close at x = {a:.2f}")
-        spans = {}
-        for net, x, _ in self.pins:
-            lo, hi = spans.get(net, (x, x))
-            spans[net] = (min(lo, x), max(hi, x))
-        for net in PORTS:
-            spans[net] = (spans[net][0], x_right)
-        ends, track = [], {}
-        for net in sorted(spans, key=lambda n: (spans[n][0], n)):
-            for i, end in enumerate(ends):
-                if spans[net][0] > end + 1.0:
-                    break
-            else:
-                ends.append(None)
-                i = len(ends) - 1
-            ends[i] = spans[net][1]
-            track[net] = y0 + (i + 1) * TRACK
-        for net, (x1, x2) in spans.items():
-            self.hline("m3", x1 - 0.2, x2 + 0.2, track[net], 0.4)
-        for net, x, y in self.pins:
-            self.vline("m2", x, y, track[net], 0.3)
-            self.via(x, track[net], "m2", "m3")
-        for net in PORTS:
-            self.label(net, x_right, track[net])
-
     # RSB: units in a serpentine, dummies tied to VSS over their own bodies
 
     def resistor_array(self, x0, y0):
@@ -74,15 +43,15 @@ class BulkBias(Block):
             if group == "D":
                 self.via(x + 0.5, bottom, "m1", "m2")
                 self.via(x + 0.5, top, "m1", "m2")
-                self.pins.append(("VSS", x + 0.5, bottom))
+                self.pins.append(("VSS", x + 0.5, bottom, "up"))
                 continue
             k += 1
             if k == 1:
                 self.via(x + 0.5, bottom, "m1", "m2")
-                self.pins.append(("VS", x + 0.5, bottom))
+                self.pins.append(("VS", x + 0.5, bottom, "up"))
             if k == 15:
                 self.via(x + 0.5, top, "m1", "m2")
-                self.pins.append(("VBP", x + 0.5, top))
+                self.pins.append(("VBP", x + 0.5, top, "up"))
                 continue
             y = top if k % 2 else bottom
             self.box("m1", x + 0.02, y - 0.15, x + RES_DX + 0.98, y + 0.15)
@@ -118,7 +87,7 @@ class BulkBias(Block):
         top = y0 + (len(PM_ORDER) - 1) * PM_DY + 6.2
         for net, xr in rails.items():
             self.vline("m2", xr, y0 + 2.0, top, 0.4)
-            self.pins.append((net, xr, top))
+            self.pins.append((net, xr, top, "up"))
         self.box("nwell", x0 - 2.3, y0 - 0.5, x0 + 16.1, top - 0.4)
         return top
 
@@ -155,7 +124,7 @@ class BulkBias(Block):
             self.via(rails["VSS"], yt + 0.39, "m1", "m2")
         for net, xr in rails.items():
             self.vline("m2", xr, y0 - 1.41, rail_top, 0.4)
-            self.pins.append((net, xr, rail_top))
+            self.pins.append((net, xr, rail_top, "up"))
         return x0 + 22.6
 
 
@@ -174,7 +143,7 @@ def build():
     # tail's VG rail and its drain rails right of the tail's.
     pair_height = (len(NM_ORDER) - 1) * NM_DY + 4.2
     x_right = bias.msb_pair(x_tail - 2.6, y_tail - 2.0 - pair_height, tail_top) + 1.0
-    bias.channel(tail_top + 0.4, x_right)
+    bias.channel(bias.pins, tail_top + 0.4, PORTS, x_right)
     return bias
 
 
