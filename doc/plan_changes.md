@@ -75,3 +75,28 @@ Every AC bench (loop, psrr, supply share) first powers the reference up in the s
 then holds VG at the power-up's final value through a 1e12 H inductor for its operating
 point, and prints figures only where the operating point's VREF is within 1 mV of the
 power-up's and the hold carries under 5 nA.
+
+## Start-up on an internal sense (release 0.4)
+
+The start-up of release 0.3 sensed VREF, the customer's node. VREF lags the loop current
+by R3 times the bus capacitance (2.8 us at 10 pF), so the injector stayed on while the loop
+current overshot by 42 to 50%, and the forward bias (I/4) RSB overshot with it. Its release
+level was also fixed while the working VREF moves with the trim code.
+
+The start-up now senses a copy of the loop current on its own resistor. MSC, a pMOS copy of
+M1 at half its width (gate VG, source VDD, 1 uA at the working point), feeds RSU, 600 k of
+rppd to VSS. The node SU sits at (I/2) RSU, about 0.6 V when working, and at 0 V with no
+loop current whatever the bus holds. RSU with the gates and wire on SU (about 0.2 pF) has a
+time constant near 0.1 us, so SU follows the loop current during power-up. SU takes VREF's
+place at the gates of the release comparator and of the nudge comparator, whose trip points
+stay at about 0.41 to 0.51 V and 0.26 to 0.44 V. Because SU scales with the loop current,
+the injector releases at 70 to 85% of the working current at every code and every bus
+capacitance. A supply dip that stops the loop takes SU to 0 and engages the injector again.
+The injector (a switch and 600 k of rppd from VG) and the nudge into N1 are unchanged.
+
+The sense costs 1 uA of supply (about 17 uA at tt, 1.2 V, against 40) and about 600 um2 of
+rppd. VREF no longer carries any start-up gate, so its 0.6 nA of gate current at ff_hot
+goes. Budget: peak VS - VBP at most 280 mV during a power-up at codes 0, 16 and 31, with
+1 and 10 us ramps, at 1.0 and 1.32 V, at every corner and crossing; start-up time within
+the locked 40 us at codes 0 and 31; after a dip from 1.32 to 0.5 V for 20 us, VREF back
+within 1% 40 us after the supply returns.
