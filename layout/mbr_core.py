@@ -1,4 +1,5 @@
 """Layout of mbr_core: npn array, resistor array and trim, M1 to M3."""
+import math
 import os
 import sys
 
@@ -9,8 +10,9 @@ from drawing import Block, KIT, METAL_OF, STUB_SPACE, db
 NPN_DX, NPN_DY = 6.3, 6.71      # the kit cell's substrate rings overlap and are shared
 RES_DX = 2.0
 RES_L = 117.0
-TRIM_L = 7.1
+TRIM_W, TRIM_L = 2.5, 17.95
 TRIM_DY = TRIM_L + 1.16         # heads of 0.43 um and a 0.3 um gap between pieces
+TRIM_PITCH = TRIM_W + 0.6 + 4 * STUB_SPACE + 0.6
 PM_DY = 6.3
 
 # common-centroid pattern of the resistor array, left half; the right half mirrors it
@@ -22,7 +24,10 @@ RES_ORDER = ["D", "D"] + RES_HALF + ["A2", "B2"] + RES_HALF[::-1] + ["D", "D"]
 PM_ORDER = ["D", "A", "B", "C", "C", "B", "A", "A", "B", "C", "C", "B", "A", "D"]
 PM_DRAIN = {"A": "A", "B": "B", "C": "VREF"}
 
-TRIM_BITS = [(0, 1, 4.0, 1), (1, 2, 10.0, 2), (2, 4, 10.0, 2), (3, 8, 10.0, 2), (4, 16, 8.0, 2)]
+# trim switch widths: bit 0's pair, then the tap tree's levels 1 to 4
+TRIM_WIDTHS = {0: 8.0, 1: 4.0, 2: 6.0, 3: 8.0, 4: 10.0}
+# nets that the channel above the trim reaches through the top row
+LINKS = ["tb", "N2", "VDD", "VSS"] + [f"TG{k}" for k in range(5)] + [f"tgb{k}" for k in range(5)]
 PORTS = ["VDD", "VSS", "VG", "N1", "N2", "VREF", "TG0", "TG1", "TG2", "TG3", "TG4"]
 
 
@@ -128,38 +133,61 @@ class Core(Block):
         top, _ = self.channel(top_pins, local_y0)
         return x0 + len(RES_ORDER) * RES_DX, top
 
-    # trim segments: columns of short pieces in series
+    # trim pieces: columns of six at one pitch, the halves' columns alternating
 
-    def trim_columns(self, x0, y0, prefix, top_net, bottom_net):
-        """Bits 0 to 3 in two columns; bit 4 runs up a third column and down a fourth."""
-        piece = self.pcell("rppd", w="1u", l=f"{TRIM_L}u", b="0")
-        columns = [[(0, 1), (1, 2), (2, 4)], [(3, 8)], [(4, 8)], [(None, 8)]]
-        x = x0
-        tops = []
-        for segments in columns:
-            y, pins = y0, []
-            for bit, count in segments:
-                for k in range(count):
-                    self.place(piece, x, y)
-                    if k < count - 1:
-                        self.box("m1", x + 0.02, y + TRIM_L + 0.13, x + 0.98, y + TRIM_DY - 0.13)
-                    if k == 0:
-                        pins.append((f"{prefix}m{bit}" if bit is not None else top_net, y - 0.28))
-                    if k == count - 1 and bit is not None and bit < 4:
-                        pins.append((f"{prefix}b{bit}", y + TRIM_L + 0.28))
-                    y += TRIM_DY
-            tops.append((x, y - TRIM_DY + TRIM_L + 0.28))
-            for j, (name, yp) in enumerate(pins):
-                xp = x + 1.6 + j * STUB_SPACE
-                self.hline("m1", x + 0.5, xp + 0.2, yp, 0.3)
-                self.via(xp, yp, "m1", "m2")
-                self.pin(name, xp, yp, "top")
-            x += 1.6 + len(pins) * STUB_SPACE + 0.6
+    def trim_column(self, x, y0, slots, side):
+        """slots: (bottom net, top net) of each piece from the bottom, None for a dummy.
+        A pin is drawn for every net that is not s-something, once a column."""
+        piece = self.pcell("rppd", w=f"{TRIM_W}u", l=f"{TRIM_L}u", b="0")
+        pins, dummies = [], []
+        for k, slot in enumerate(slots):
+            y = y0 + k * TRIM_DY
+            self.place(piece, x, y)
+            if slot is None:
+                dummies += [y - 0.28, y + TRIM_L + 0.28]
+                continue
+            below = slots[k - 1] if k > 0 else None
+            above = slots[k + 1] if k + 1 < len(slots) else None
+            if above is not None and above[0] == slot[1]:
+                self.box("m1", x + 0.02, y + TRIM_L + 0.13, x + TRIM_W - 0.02, y + TRIM_DY - 0.13)
+            for net, yp, joined in ((slot[0], y - 0.28, below is not None and below[1] == slot[0]),
+                                    (slot[1], y + TRIM_L + 0.28, False)):
+                if not joined and "_s" not in net and net not in [n for n, _ in pins]:
+                    pins.append((net, yp))
+        for j, (net, yp) in enumerate(pins):
+            xp = x + TRIM_W + 0.6 + j * STUB_SPACE
+            self.hline("m1", x + 0.5, xp + 0.2, yp, 0.3)
+            self.via(xp, yp, "m1", "m2")
+            self.pin(net, xp, yp, side)
 
-        # bit 4's two columns joined at the top
-        (xa, ya), (xb, _) = tops[2], tops[3]
-        self.hline("m1", xa + 0.5, xb + 0.5, ya, 0.3)
-        return x
+        # dummies: every head on one Metal2 line over the column, down to VSS
+        if dummies:
+            xc = x + TRIM_W / 2
+            for yh in dummies:
+                self.via(xc, yh, "m1", "m2")
+            self.vline("m2", xc, min(dummies), max(dummies), 0.4)
+            self.pin("VSS", xc, min(dummies), "top")
+
+    def trim_pieces(self, x0, y0, halves):
+        """halves: (prefix, top net, side) each; five string columns and the bit-0 column a
+        half, a dummy column at each end."""
+        per_half = []
+        for prefix, top_net, side in halves:
+            cols = []
+            for c in range(5):
+                nets = [f"{prefix}t{3 * c}"]
+                for j in range(3):
+                    nets += [f"{prefix}s{3 * c + j + 1}", f"{prefix}t{3 * c + j + 1}"]
+                cols.append(([(nets[k], nets[k + 1]) for k in range(6)], side))
+            cols.append(([(top_net, f"{prefix}m0")] + [None] * 5, side))
+            per_half.append(cols)
+        columns = [([None] * 6, "top")]
+        for pair in zip(*per_half):
+            columns += list(pair)
+        columns.append(([None] * 6, "top"))
+        for i, (slots, side) in enumerate(columns):
+            self.trim_column(x0 + i * TRIM_PITCH, y0, slots, side)
+        return x0 + len(columns) * TRIM_PITCH
 
     # MOS with its pins: source left of the device, drain on its strip, gate right
 
@@ -213,27 +241,55 @@ class Core(Block):
                 self.via(x + 0.5, y + 0.5, "m1", METAL_OF[side])
                 self.pin(net, x + 0.5, y + 0.5, side)
 
-    # trim switches and inverters of one R2 half
+    # trim switches: bit 0's pair and the tap tree in one row, in tree order
 
-    def trim_switches(self, x0, y0, prefix, top_net, bottom_net, side):
-        """Switch pairs in a row with a substrate tie beside them, then the inverters."""
+    @staticmethod
+    def fit(x, offsets, avoid):
+        """The first x from x on whose pins keep a stub's distance from every x in avoid."""
+        while any(abs(x + o - a) < STUB_SPACE for o in offsets for a in avoid):
+            x = round(x + 0.05, 3)
+        return x
+
+    def switch(self, w, x, y, nets, side, avoid, kind="nmos", l=0.13):
+        ng = max(1, math.ceil(w / 5 - 1e-9))
+        pitch = l + 0.38
+        x = self.fit(x, (-0.5, 0.15 + pitch, 0.15 + ng * pitch + 0.78), avoid)
+        return self.mos(kind, w, l, ng, x, y, nets, side)
+
+    def trim_switches(self, x0, y0, prefix, top_net, bottom_net, side, avoid=()):
+        """Bit 0's pair, then the 30 tree switches, each after the subtree below it."""
+        def node(k, i):
+            if k == 0:
+                return f"{prefix}t{i}"
+            return bottom_net if k == 4 else f"{prefix}u{k}_{i}"
+
+        def subtree(k, i):
+            if k == 0:
+                return []
+            return subtree(k - 1, 2 * i) + [(k, 2 * i)] + subtree(k - 1, 2 * i + 1) + [(k, 2 * i + 1)]
+
+        x0 = self.fit(x0, (-0.61,), avoid)
         x = x0
-        for bit, _, w, ng in TRIM_BITS:
-            lower = bottom_net if bit == 0 else f"{prefix}b{bit - 1}"
-            upper = top_net if bit == 4 else f"{prefix}b{bit}"
-            x = self.mos("nmos", w, 0.13, ng, x + 0.9, y0, (f"{prefix}m{bit}", f"{prefix}tgb{bit}", lower), side)
-            x = self.mos("nmos", w, 0.13, ng, x + 0.9, y0, (upper, f"TG{bit}", lower), side)
-        xr = x
-        self.tap("ptap1", x0 - 1.0, y0 - 2.2, round(xr - x0 + 0.5, 2), "VSS", side)
+        w = TRIM_WIDTHS[0]
+        x = self.switch(w, x + 0.9, y0, (f"{prefix}m0", "tgb0", f"{prefix}t0"), side, avoid)
+        x = self.switch(w, x + 0.9, y0, (top_net, "TG0", f"{prefix}t0"), side, avoid)
+        for k, j in subtree(4, 0):
+            gate = f"TG{k}" if j % 2 == 0 else f"tgb{k}"
+            x = self.switch(TRIM_WIDTHS[k], x + 0.9, y0, (node(k - 1, j), gate, node(k, j // 2)), side, avoid)
+        self.tap("ptap1", x0 - 1.0, y0 - 2.2, round(x - x0 + 0.5, 2), "VSS", side)
+        return x
 
-        # inverters: nMOS to the right of the switches, pMOS in one well beyond
-        x = xr + 0.9
+    def trim_inverters(self, x0, y0, side, avoid=()):
+        """TGBk = NOT TGk for both halves: nMOS beside the switches, pMOS in one well beyond."""
+        xt = self.fit(x0, (0.39,), avoid)
+        x = xt + 1.0
         for bit in range(5):
-            x = self.mos("nmos", 0.3, 0.5, 1, x + 0.9, y0, (f"{prefix}tgb{bit}", f"TG{bit}", "VSS"), side)
-        xw = x + 1.0
+            x = self.switch(0.3, x + 0.9, y0, (f"tgb{bit}", f"TG{bit}", "VSS"), side, avoid, "nmos", 0.5)
+        self.tap("ptap1", xt, y0 - 2.2, round(x - xt, 2), "VSS", side)
+        xw = self.fit(x + 1.0, (1.4,), avoid)
         x = xw + 2.4
         for bit in range(5):
-            x = self.mos("pmos", 0.3, 0.5, 1, x + 0.9, y0, (f"{prefix}tgb{bit}", f"TG{bit}", "VDD"), side)
+            x = self.switch(0.3, x + 0.9, y0, (f"tgb{bit}", f"TG{bit}", "VDD"), side, avoid, "pmos", 0.5)
         self.tap("ntap1", xw + 0.9, y0 - 0.35, 1, "VDD", side)
         self.box("nwell", xw, y0 - 1.2, x + 0.4, y0 + 1.6)
         return x
@@ -274,9 +330,11 @@ class Core(Block):
         return x0 + 18.8, top
 
 
-def build(channel_y):
-    """Bottom row: npn array, one R2 half's trim switches, M1 to M3. Top row: resistor array,
-    the trim columns, the other half's switches. One channel between the rows."""
+def build(channel_y, upper_height):
+    """Bottom row: npn array, the R2A half's trim switches, M1 to M3. Top row: resistor
+    array and the trim pieces. Upper row: the R2B half's switches and the inverters, on a
+    channel of their own over the top row. The main channel runs between the bottom and
+    top rows."""
     core = Core()
     top_pm = 5.0 + (len(PM_ORDER) - 1) * PM_DY + 6.2
     x, top_npn = core.npn_array(5.0, top_pm - 9 * NPN_DY - 4.58)
@@ -285,20 +343,40 @@ def build(channel_y):
     bottom_top = core.top.dbbox().top
 
     y_top = channel_y + 3.0
-    x, _ = core.resistor_array(5.0, y_top + 0.6, y_top + RES_L + 1.6)
-    x = core.trim_columns(x + 1.0, y_top + 0.6, "xta_", "ta", "N1")
-    x = core.trim_columns(x + 1.0, y_top + 0.6, "xtb_", "tb", "N2")
-    x_right = max(x + 2.0, x_mirror + 2.0)
-    core.trim_switches(x + 2.0, y_top + 2.5, "xtb_", "tb", "N2", "top")
-    x_right = max(core.top.dbbox().right + 1.0, x_right)
+    x, res_top = core.resistor_array(5.0, y_top + 0.6, y_top + RES_L + 1.6)
+    x = core.trim_pieces(x + 1.0, y_top + 0.6, [("xta_", "ta", "top"), ("xtb_", "tb", "up")])
+
+    # links between the two channels, one Metal2 line a net through the top row
+    y_link = y_top + RES_L / 2
+    for i, net in enumerate(LINKS):
+        xl = x + 1.0 + i * STUB_SPACE
+        core.box("m2", xl - 0.15, y_link - 0.5, xl + 0.15, y_link + 0.5)
+        core.pin(net, xl, y_link, "top")
+        core.pin(net, xl, y_link, "up")
+
+    # R2B's switches and the inverters over the upper channel
+    upper = [p for p in core.pins if p[3] == "up"]
+    core.pins = [p for p in core.pins if p[3] != "up"]
+    avoid = [p[1] for p in upper]
+    main = core.pins
+    core.pins = []
+    y_upper = res_top + 0.6
+    y_row = y_upper + upper_height + 2.5
+    xs = core.trim_switches(6.0, y_row, "xtb_", "tb", "N2", "top", avoid)
+    x_end = core.trim_inverters(xs + 0.9, y_row, "top", avoid)
+    upper += [(n, xp, yp, "up") for n, xp, yp, _ in core.pins]
+    upper_top, _ = core.channel(upper, y_upper)
+
+    core.pins = main
+    x_right = max(core.top.dbbox().right + 1.0, x_mirror + 2.0, x_end + 2.0)
     channel_top, _ = core.channel(core.pins, bottom_top + 1.0, PORTS, x_right)
-    return core, channel_top
+    return core, channel_top, upper_top - y_upper
 
 
 def main(out):
-    _, channel_top = build(0.0)
-    core, top = build(channel_top)
-    assert abs(top - channel_top) < 1e-6
+    _, channel_top, upper_height = build(0.0, 0.0)
+    core, top, upper = build(channel_top, upper_height)
+    assert abs(top - channel_top) < 1e-6 and abs(upper - upper_height) < 1e-6
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     core.ly.write(out)
 

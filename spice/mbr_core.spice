@@ -1,77 +1,93 @@
 * mbr_core: Banba current-mode core with the R2 trim segments
 * mbr_core_trim: trim segments of one R2 half, generated (edit the generator) by
-* python3 tools/gen_trim.py --widths 4,10,10,10,8 --ru 7.1 spice/mbr_core.spice
-* Each bit has two equal switches with their sources on the bit's lower node: XSI puts
-* the segment in circuit (bit 1), XSB bypasses it (bit 0). One of the two is always on,
-* so R2 = fixed + sum of r + code Ru whatever r is, and the gate current of the on
-* switches enters the chain at the same node at every code.
-* Switch widths are not binary. A switch's on-resistance moves with its source, which
-* the segments below lift by up to 31 Ru I, so the switches above wide segments are wide;
-* the LSB's source never moves. Bit 4's pair is narrower: off, across 16 Ru, it leaks
-* 0.03% of the segment's current at ff_hot. l=0.13u has the least gate current for its
-* on-resistance. Ru, 0.393% of R2 at the centre, is a short piece of the R2 unit's rppd.
-.subckt mbr_core_trim TOP BOT VDD VSS TG0 TG1 TG2 TG3 TG4
+* python3 tools/gen_trim.py --widths 8,4,6,8,10 --ru 17.95 --ru-width 2.5 spice/mbr_core.spice
+* Bits 1 to 4 pick one of 16 taps of a string of 30 Ru through a tree of switches, so
+* every step of the code moves R2 by one or two pieces and no carry swaps more than
+* three. The tree's output is BOT, so the on path's sources stay at N1 whatever the
+* code and its resistance does not move with the code. Bit 0's pair sits at TOP, above
+* the string: below the tree it lifted the tree's sources by Ru I and made alternate
+* steps 4% apart at ss_cold. XSI0 puts its piece in, XSB0 bypasses it, and one of the
+* two is always on. Each tree level has one switch on in every pair at every code, so
+* the gate current that the on switches send into the chain does not change with the
+* code. The leaves are narrow to keep that gate current low when hot. Ru is a 2.5 um
+* wide piece of the R2 unit's rppd, 0.39% of R2 at the centre, wide for its mismatch.
+* TGBk = NOT TGk comes from mbr_core's inverters, which both halves share.
+.subckt mbr_core_trim TOP BOT VSS TG0 TG1 TG2 TG3 TG4 TGB0 TGB1 TGB2 TGB3 TGB4
 
 * bit 0, 1 Ru
-XIP0 TGB0 TG0 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XIN0 TGB0 TG0 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XSI0 m0 TGB0 BOT VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XSB0 b0 TG0 BOT VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XR0_01 m0 b0 VSS rppd w=1u l=7.1u b=0
+XSI0 m0 TGB0 t0 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XSB0 TOP TG0 t0 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XR0_01 TOP m0 VSS rppd w=2.5u l=17.95u b=0
 
-* bit 1, 2 Ru
-XIP1 TGB1 TG1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XIN1 TGB1 TG1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XSI1 m1 TGB1 b0 VSS sg13_lv_nmos w=10u l=0.13u ng=2
-XSB1 b1 TG1 b0 VSS sg13_lv_nmos w=10u l=0.13u ng=2
-XR1_01 m1 s1_1 VSS rppd w=1u l=7.1u b=0
-XR1_02 s1_1 b1 VSS rppd w=1u l=7.1u b=0
+* string, 30 Ru, a tap every 2 Ru
+XR1_01 t0 s1 VSS rppd w=2.5u l=17.95u b=0
+XR1_02 s1 t1 VSS rppd w=2.5u l=17.95u b=0
+XR1_03 t1 s2 VSS rppd w=2.5u l=17.95u b=0
+XR1_04 s2 t2 VSS rppd w=2.5u l=17.95u b=0
+XR1_05 t2 s3 VSS rppd w=2.5u l=17.95u b=0
+XR1_06 s3 t3 VSS rppd w=2.5u l=17.95u b=0
+XR1_07 t3 s4 VSS rppd w=2.5u l=17.95u b=0
+XR1_08 s4 t4 VSS rppd w=2.5u l=17.95u b=0
+XR1_09 t4 s5 VSS rppd w=2.5u l=17.95u b=0
+XR1_10 s5 t5 VSS rppd w=2.5u l=17.95u b=0
+XR1_11 t5 s6 VSS rppd w=2.5u l=17.95u b=0
+XR1_12 s6 t6 VSS rppd w=2.5u l=17.95u b=0
+XR1_13 t6 s7 VSS rppd w=2.5u l=17.95u b=0
+XR1_14 s7 t7 VSS rppd w=2.5u l=17.95u b=0
+XR1_15 t7 s8 VSS rppd w=2.5u l=17.95u b=0
+XR1_16 s8 t8 VSS rppd w=2.5u l=17.95u b=0
+XR1_17 t8 s9 VSS rppd w=2.5u l=17.95u b=0
+XR1_18 s9 t9 VSS rppd w=2.5u l=17.95u b=0
+XR1_19 t9 s10 VSS rppd w=2.5u l=17.95u b=0
+XR1_20 s10 t10 VSS rppd w=2.5u l=17.95u b=0
+XR1_21 t10 s11 VSS rppd w=2.5u l=17.95u b=0
+XR1_22 s11 t11 VSS rppd w=2.5u l=17.95u b=0
+XR1_23 t11 s12 VSS rppd w=2.5u l=17.95u b=0
+XR1_24 s12 t12 VSS rppd w=2.5u l=17.95u b=0
+XR1_25 t12 s13 VSS rppd w=2.5u l=17.95u b=0
+XR1_26 s13 t13 VSS rppd w=2.5u l=17.95u b=0
+XR1_27 t13 s14 VSS rppd w=2.5u l=17.95u b=0
+XR1_28 s14 t14 VSS rppd w=2.5u l=17.95u b=0
+XR1_29 t14 s15 VSS rppd w=2.5u l=17.95u b=0
+XR1_30 s15 t15 VSS rppd w=2.5u l=17.95u b=0
 
-* bit 2, 4 Ru
-XIP2 TGB2 TG2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XIN2 TGB2 TG2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XSI2 m2 TGB2 b1 VSS sg13_lv_nmos w=10u l=0.13u ng=2
-XSB2 b2 TG2 b1 VSS sg13_lv_nmos w=10u l=0.13u ng=2
-XR2_01 m2 s2_1 VSS rppd w=1u l=7.1u b=0
-XR2_02 s2_1 s2_2 VSS rppd w=1u l=7.1u b=0
-XR2_03 s2_2 s2_3 VSS rppd w=1u l=7.1u b=0
-XR2_04 s2_3 b2 VSS rppd w=1u l=7.1u b=0
+* tap tree, bit 1
+XST1_00 t0 TG1 u1_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XST1_01 t1 TGB1 u1_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XST1_02 t2 TG1 u1_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XST1_03 t3 TGB1 u1_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XST1_04 t4 TG1 u1_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XST1_05 t5 TGB1 u1_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XST1_06 t6 TG1 u1_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XST1_07 t7 TGB1 u1_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XST1_08 t8 TG1 u1_4 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XST1_09 t9 TGB1 u1_4 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XST1_10 t10 TG1 u1_5 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XST1_11 t11 TGB1 u1_5 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XST1_12 t12 TG1 u1_6 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XST1_13 t13 TGB1 u1_6 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XST1_14 t14 TG1 u1_7 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XST1_15 t15 TGB1 u1_7 VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
-* bit 3, 8 Ru
-XIP3 TGB3 TG3 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XIN3 TGB3 TG3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XSI3 m3 TGB3 b2 VSS sg13_lv_nmos w=10u l=0.13u ng=2
-XSB3 b3 TG3 b2 VSS sg13_lv_nmos w=10u l=0.13u ng=2
-XR3_01 m3 s3_1 VSS rppd w=1u l=7.1u b=0
-XR3_02 s3_1 s3_2 VSS rppd w=1u l=7.1u b=0
-XR3_03 s3_2 s3_3 VSS rppd w=1u l=7.1u b=0
-XR3_04 s3_3 s3_4 VSS rppd w=1u l=7.1u b=0
-XR3_05 s3_4 s3_5 VSS rppd w=1u l=7.1u b=0
-XR3_06 s3_5 s3_6 VSS rppd w=1u l=7.1u b=0
-XR3_07 s3_6 s3_7 VSS rppd w=1u l=7.1u b=0
-XR3_08 s3_7 b3 VSS rppd w=1u l=7.1u b=0
+* tap tree, bit 2
+XST2_00 u1_0 TG2 u2_0 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST2_01 u1_1 TGB2 u2_0 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST2_02 u1_2 TG2 u2_1 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST2_03 u1_3 TGB2 u2_1 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST2_04 u1_4 TG2 u2_2 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST2_05 u1_5 TGB2 u2_2 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST2_06 u1_6 TG2 u2_3 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST2_07 u1_7 TGB2 u2_3 VSS sg13_lv_nmos w=6u l=0.13u ng=2
 
-* bit 4, 16 Ru
-XIP4 TGB4 TG4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XIN4 TGB4 TG4 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XSI4 m4 TGB4 b3 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XSB4 TOP TG4 b3 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XR4_01 m4 s4_1 VSS rppd w=1u l=7.1u b=0
-XR4_02 s4_1 s4_2 VSS rppd w=1u l=7.1u b=0
-XR4_03 s4_2 s4_3 VSS rppd w=1u l=7.1u b=0
-XR4_04 s4_3 s4_4 VSS rppd w=1u l=7.1u b=0
-XR4_05 s4_4 s4_5 VSS rppd w=1u l=7.1u b=0
-XR4_06 s4_5 s4_6 VSS rppd w=1u l=7.1u b=0
-XR4_07 s4_6 s4_7 VSS rppd w=1u l=7.1u b=0
-XR4_08 s4_7 s4_8 VSS rppd w=1u l=7.1u b=0
-XR4_09 s4_8 s4_9 VSS rppd w=1u l=7.1u b=0
-XR4_10 s4_9 s4_10 VSS rppd w=1u l=7.1u b=0
-XR4_11 s4_10 s4_11 VSS rppd w=1u l=7.1u b=0
-XR4_12 s4_11 s4_12 VSS rppd w=1u l=7.1u b=0
-XR4_13 s4_12 s4_13 VSS rppd w=1u l=7.1u b=0
-XR4_14 s4_13 s4_14 VSS rppd w=1u l=7.1u b=0
-XR4_15 s4_14 s4_15 VSS rppd w=1u l=7.1u b=0
-XR4_16 s4_15 TOP VSS rppd w=1u l=7.1u b=0
+* tap tree, bit 3
+XST3_00 u2_0 TG3 u3_0 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XST3_01 u2_1 TGB3 u3_0 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XST3_02 u2_2 TG3 u3_1 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XST3_03 u2_3 TGB3 u3_1 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+
+* tap tree, bit 4
+XST4_00 u3_0 TG4 BOT VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XST4_01 u3_1 TGB4 BOT VSS sg13_lv_nmos w=10u l=0.13u ng=2
 .ends mbr_core_trim
 
 .subckt mbr_core VDD VSS VG N1 N2 VREF TG0 TG1 TG2 TG3 TG4
@@ -185,7 +201,19 @@ XR2A2_3 r2a2_2 r2a2_3 VSS rppd w=1u l=117u b=0
 XR2A2_4 r2a2_3 r2a2_4 VSS rppd w=1u l=117u b=0
 XR2A2_5 r2a2_4 VSS VSS rppd w=1u l=117u b=0
 
-XTA ta N1 VDD VSS TG0 TG1 TG2 TG3 TG4 mbr_core_trim
+* trim gate inverters, TGBk = NOT TGk, shared by both halves
+XIP0 TGB0 TG0 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XIN0 TGB0 TG0 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XIP1 TGB1 TG1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XIN1 TGB1 TG1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XIP2 TGB2 TG2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XIN2 TGB2 TG2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XIP3 TGB3 TG3 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XIN3 TGB3 TG3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XIP4 TGB4 TG4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XIN4 TGB4 TG4 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+
+XTA ta N1 VSS TG0 TG1 TG2 TG3 TG4 TGB0 TGB1 TGB2 TGB3 TGB4 mbr_core_trim
 
 * R2B, the same divider
 XR2B1_1 B r2b1_1 VSS rppd w=1u l=117u b=0
@@ -199,7 +227,7 @@ XR2B1_8 r2b1_7 r2b1_8 VSS rppd w=1u l=117u b=0
 XR2B1_9 r2b1_8 r2b1_9 VSS rppd w=1u l=117u b=0
 XR2B1_10 r2b1_9 tb VSS rppd w=1u l=117u b=0
 
-XTB tb N2 VDD VSS TG0 TG1 TG2 TG3 TG4 mbr_core_trim
+XTB tb N2 VSS TG0 TG1 TG2 TG3 TG4 TGB0 TGB1 TGB2 TGB3 TGB4 mbr_core_trim
 
 XR2B2_1 N2 r2b2_1 VSS rppd w=1u l=117u b=0
 XR2B2_2 r2b2_1 r2b2_2 VSS rppd w=1u l=117u b=0

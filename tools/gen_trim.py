@@ -5,28 +5,50 @@ import math
 import re
 import sys
 
-BITS = (4, 3, 2, 1, 0)
+LEVELS = 4          # tree levels, bits 1 to 4
+TAPS = 2 ** LEVELS  # taps of the string, two pieces apart
 
 
-def device_lines(widths, lru, msb_top):
-    """Segments, switches and gate inverters of one R2 half, BOT up to TOP."""
-    order = tuple(reversed(BITS)) if msb_top else BITS
-    nodes = ["BOT"] + [f"b{k}" for k in order[:-1]] + ["TOP"]
+def fingers(w):
+    return max(1, math.ceil(w / 5 - 1e-9))
+
+
+def switch(name, drain, gate, source, w):
+    return f"{name} {drain} {gate} {source} VSS sg13_lv_nmos w={w:g}u l=0.13u ng={fingers(w)}"
+
+
+def piece(name, a, b, wru, lru):
+    return f"{name} {a} {b} VSS rppd w={wru:g}u l={lru:g}u b=0"
+
+
+def device_lines(widths, wru, lru):
+    """The least bit's pair, the tapped string and the tap tree of one R2 half."""
     lines = []
-    for i, k in enumerate(order):
-        n = 2 ** k
-        lo, hi = nodes[i], nodes[i + 1]
+    # least bit: a 1 Ru piece in or bypassed, one of the two switches always on
+    lines += ["", "* bit 0, 1 Ru"]
+    lines.append(switch("XSI0", "m0", "TGB0", "t0", widths[0]))
+    lines.append(switch("XSB0", "TOP", "TG0", "t0", widths[0]))
+    lines.append(piece("XR0_01", "TOP", "m0", wru, lru))
+
+    # string down from bit 0's pair: two pieces between taps, t15 at the far end
+    lines += ["", f"* string, {2 * (TAPS - 1)} Ru, a tap every 2 Ru"]
+    taps = [f"t{j}" for j in range(TAPS)]
+    n = 0
+    for j in range(TAPS - 1):
+        for a, b in ((taps[j], f"s{j + 1}"), (f"s{j + 1}", taps[j + 1])):
+            n += 1
+            lines.append(piece(f"XR1_{n:02d}", a, b, wru, lru))
+
+    # tree: level k picks one of two nodes by bit k, TGk on for 0 and TGBk on for 1
+    nodes = taps
+    for k in range(1, LEVELS + 1):
         w = widths[k]
-        ng = max(1, math.ceil(w / 5 - 1e-9))
-        lines.append("")
-        lines.append(f"* bit {k}, {n} Ru")
-        lines.append(f"XIP{k} TGB{k} TG{k} VDD VDD sg13_lv_pmos w=0.3u l=0.5u")
-        lines.append(f"XIN{k} TGB{k} TG{k} VSS VSS sg13_lv_nmos w=0.3u l=0.5u")
-        lines.append(f"XSI{k} m{k} TGB{k} {lo} VSS sg13_lv_nmos w={w:g}u l=0.13u ng={ng}")
-        lines.append(f"XSB{k} {hi} TG{k} {lo} VSS sg13_lv_nmos w={w:g}u l=0.13u ng={ng}")
-        seg = [f"m{k}"] + [f"s{k}_{j}" for j in range(1, n)] + [hi]
-        for j in range(n):
-            lines.append(f"XR{k}_{j + 1:02d} {seg[j]} {seg[j + 1]} VSS rppd w=1u l={lru:g}u b=0")
+        lines += ["", f"* tap tree, bit {k}"]
+        upper = [f"u{k}_{i}" for i in range(len(nodes) // 2)] if k < LEVELS else ["BOT"]
+        for i, node in enumerate(nodes):
+            gate = f"TG{k}" if i % 2 == 0 else f"TGB{k}"
+            lines.append(switch(f"XST{k}_{i:02d}", node, gate, upper[i // 2], w))
+        nodes = upper
     return lines
 
 
@@ -34,36 +56,36 @@ def block(args, command):
     head = [
         "* mbr_core_trim: trim segments of one R2 half, generated (edit the generator) by",
         f"* {command}",
-        "* Each bit has two equal switches with their sources on the bit's lower node: XSI puts",
-        "* the segment in circuit (bit 1), XSB bypasses it (bit 0). One of the two is always on,",
-        "* so R2 = fixed + sum of r + code Ru whatever r is, and the gate current of the on",
-        "* switches enters the chain at the same node at every code.",
-        "* Switch widths are not binary. A switch's on-resistance moves with its source, which",
-        "* the segments below lift by up to 31 Ru I, so the switches above wide segments are wide;",
-        "* the LSB's source never moves. Bit 4's pair is narrower: off, across 16 Ru, it leaks",
-        "* 0.03% of the segment's current at ff_hot. l=0.13u has the least gate current for its",
-        "* on-resistance. Ru, 0.393% of R2 at the centre, is a short piece of the R2 unit's rppd.",
-        ".subckt mbr_core_trim TOP BOT VDD VSS TG0 TG1 TG2 TG3 TG4",
+        "* Bits 1 to 4 pick one of 16 taps of a string of 30 Ru through a tree of switches, so",
+        "* every step of the code moves R2 by one or two pieces and no carry swaps more than",
+        "* three. The tree's output is BOT, so the on path's sources stay at N1 whatever the",
+        "* code and its resistance does not move with the code. Bit 0's pair sits at TOP, above",
+        "* the string: below the tree it lifted the tree's sources by Ru I and made alternate",
+        "* steps 4% apart at ss_cold. XSI0 puts its piece in, XSB0 bypasses it, and one of the",
+        "* two is always on. Each tree level has one switch on in every pair at every code, so",
+        "* the gate current that the on switches send into the chain does not change with the",
+        "* code. The leaves are narrow to keep that gate current low when hot. Ru is a 2.5 um",
+        "* wide piece of the R2 unit's rppd, 0.39% of R2 at the centre, wide for its mismatch.",
+        "* TGBk = NOT TGk comes from mbr_core's inverters, which both halves share.",
+        ".subckt mbr_core_trim TOP BOT VSS TG0 TG1 TG2 TG3 TG4 TGB0 TGB1 TGB2 TGB3 TGB4",
     ]
-    body = device_lines(args.widths, args.ru, not args.msb_bottom)
+    body = device_lines(args.widths, args.ru_width, args.ru)
     return head + body + [".ends mbr_core_trim"]
 
 
 def main():
     p = argparse.ArgumentParser(description=__doc__)
     p.add_argument("file", help="SPICE file that holds mbr_core_trim (spice/mbr_core.spice)")
-    p.add_argument("--widths", default="4,10,10,10,8",
-                   help="switch widths of bits 0 to 4, um, comma separated")
-    p.add_argument("--ru", type=float, default=7.1, help="Ru length, um (rppd w=1u)")
-    p.add_argument("--msb-bottom", action="store_true", help="16 Ru segment at BOT, not at TOP")
+    p.add_argument("--widths", default="8,4,6,8,10",
+                   help="switch widths of bit 0's pair and of the tree's levels 1 to 4, um")
+    p.add_argument("--ru", type=float, default=17.95, help="Ru length, um")
+    p.add_argument("--ru-width", type=float, default=2.5, help="Ru width, um")
     args = p.parse_args()
     given = args.widths
     args.widths = [float(w) for w in given.split(",")]
     if len(args.widths) != 5:
-        sys.exit("gen_trim: --widths takes five widths, bits 0 to 4")
-    opts = [f"--widths {given}", f"--ru {args.ru:g}"]
-    if args.msb_bottom:
-        opts.append("--msb-bottom")
+        sys.exit("gen_trim: --widths takes five widths, bit 0 and levels 1 to 4")
+    opts = [f"--widths {given}", f"--ru {args.ru:g}", f"--ru-width {args.ru_width:g}"]
     command = "python3 tools/gen_trim.py " + " ".join(opts) + " spice/mbr_core.spice"
     text = open(args.file).read()
     pattern = re.compile(r"^\* mbr_core_trim:.*?^\.ends mbr_core_trim\n", re.S | re.M)

@@ -1,0 +1,56 @@
+* trimcore: R2 of both core halves against trim code, read through the core at {vdd}
+* A copy of M1 in diode sets VG, so M1 and M2 feed A and B without the amplifier. The
+* chain takes no other current between A and N1, so V(A)/V(N1) is R2A/R2A2, and R2A2
+* does not move with the code: the steps of that ratio are the steps of R2A.
+Vdd VDD 0 {vdd}
+Xdut VDD 0 VG N1 N2 VREF TG0 TG1 TG2 TG3 TG4 mbr_core
+XMd VG VG VDD VDD sg13_lv_pmos w=20u l=15u ng=4
+Ib VG 0 DC 2u
+Rload VREF 0 300k
+
+* TGk = NOT bit k of the code, rail to rail, as mbr_out drives them
+Vcode code 0 0
+Bg0 TG0 0 V = {vdd}*(1 - floor((v(code)+0.5)/1)  + 2*floor((v(code)+0.5)/2))
+Bg1 TG1 0 V = {vdd}*(1 - floor((v(code)+0.5)/2)  + 2*floor((v(code)+0.5)/4))
+Bg2 TG2 0 V = {vdd}*(1 - floor((v(code)+0.5)/4)  + 2*floor((v(code)+0.5)/8))
+Bg3 TG3 0 V = {vdd}*(1 - floor((v(code)+0.5)/8)  + 2*floor((v(code)+0.5)/16))
+Bg4 TG4 0 V = {vdd}*(1 - floor((v(code)+0.5)/16) + 2*floor((v(code)+0.5)/32))
+
+.control
+set num_threads=1
+* A step is 0.4% of R2 and the row's margin a hundredth of that: the sign-off reltol of
+* 1e-4 leaves the ratios' own error at a quarter of the margin.
+option reltol=1e-6 vntol=1e-9 itl1=1000 itl2=1000
+save v(xdut.a) v(xdut.b) v(N1) v(N2)
+dc vcode 0 31 1
+if length(v(N1)) < 32
+  echo "trimcore: the code sweep did not finish"
+  quit 1
+end
+
+* R2 of each half over its R2A2 or R2B2, steps against the centre of that half
+let ra = v(xdut.a)/v(N1)
+let rb = v(xdut.b)/v(N2)
+let rac = (ra[15] + ra[16])/2
+let rbc = (rb[15] + rb[16])/2
+let sta = 100*(ra[1,31] - ra[0,30])/rac
+let stb = 100*(rb[1,31] - rb[0,30])/rbc
+let max_step_a_pct = vecmax(sta)
+let max_step_b_pct = vecmax(stb)
+let max_step_pct = max_step_a_pct
+if max_step_b_pct > max_step_pct
+  let max_step_pct = max_step_b_pct
+end
+let min_step_pct = vecmin(sta)
+if vecmin(stb) < min_step_pct
+  let min_step_pct = vecmin(stb)
+end
+let r2a_code0_pct = 100*(ra[0]/rac - 1)
+let r2a_code31_pct = 100*(ra[31]/rac - 1)
+let r2b_code0_pct = 100*(rb[0]/rbc - 1)
+let r2b_code31_pct = 100*(rb[31]/rbc - 1)
+let n1_code16_v = v(N1)[16]
+print max_step_pct min_step_pct max_step_a_pct max_step_b_pct
+print r2a_code0_pct r2a_code31_pct r2b_code0_pct r2b_code31_pct n1_code16_v
+.endc
+.end
