@@ -8,29 +8,49 @@ XMd VG VG VDD VDD sg13_lv_pmos w=20u l=15u ng=4
 Ib VG 0 DC 2u
 Rload VREF 0 300k
 
-* TGk = NOT bit k of the code, rail to rail, as mbr_out drives them
-Vcode code 0 0
-Bg0 TG0 0 V = {vdd}*(1 - floor((v(code)+0.5)/1)  + 2*floor((v(code)+0.5)/2))
-Bg1 TG1 0 V = {vdd}*(1 - floor((v(code)+0.5)/2)  + 2*floor((v(code)+0.5)/4))
-Bg2 TG2 0 V = {vdd}*(1 - floor((v(code)+0.5)/4)  + 2*floor((v(code)+0.5)/8))
-Bg3 TG3 0 V = {vdd}*(1 - floor((v(code)+0.5)/8)  + 2*floor((v(code)+0.5)/16))
-Bg4 TG4 0 V = {vdd}*(1 - floor((v(code)+0.5)/16) + 2*floor((v(code)+0.5)/32))
+* TGk = NOT bit k of the code, rail to rail, as mbr_out drives them. The sweep runs the
+* codes in Gray order, one bit a point: with several bits at once every point needed
+* gmin stepping on the drawn core and a run took half a minute.
+Vstep step 0 0
+Bb0 b0 0 V = floor((v(step)+0.5)/1)  - 2*floor((v(step)+0.5)/2)
+Bb1 b1 0 V = floor((v(step)+0.5)/2)  - 2*floor((v(step)+0.5)/4)
+Bb2 b2 0 V = floor((v(step)+0.5)/4)  - 2*floor((v(step)+0.5)/8)
+Bb3 b3 0 V = floor((v(step)+0.5)/8)  - 2*floor((v(step)+0.5)/16)
+Bb4 b4 0 V = floor((v(step)+0.5)/16) - 2*floor((v(step)+0.5)/32)
+Bg0 TG0 0 V = {vdd}*(1 - abs(v(b0) - v(b1)))
+Bg1 TG1 0 V = {vdd}*(1 - abs(v(b1) - v(b2)))
+Bg2 TG2 0 V = {vdd}*(1 - abs(v(b2) - v(b3)))
+Bg3 TG3 0 V = {vdd}*(1 - abs(v(b3) - v(b4)))
+Bg4 TG4 0 V = {vdd}*(1 - v(b4))
 
 .control
 set num_threads=1
 * A step is 0.4% of R2 and the row's margin a hundredth of that: the sign-off reltol of
 * 1e-4 leaves the ratios' own error at a quarter of the margin.
-option reltol=1e-6 vntol=1e-9 itl1=1000 itl2=1000
-save v(xdut.a) v(xdut.b) v(N1) v(N2)
-dc vcode 0 31 1
+option reltol=1e-6 vntol=1e-9
+save v(VDD) v(xdut.a) v(xdut.b) v(N1) v(N2) v(TG0) v(TG1) v(TG2) v(TG3) v(TG4)
+dc vstep 0 31 1
 if length(v(N1)) < 32
   echo "trimcore: the code sweep did not finish"
   quit 1
 end
 
-* R2 of each half over its R2A2 or R2B2, steps against the centre of that half
-let ra = v(xdut.a)/v(N1)
-let rb = v(xdut.b)/v(N2)
+* R2 of each half over its R2A2 or R2B2, put in code order, steps against the centre
+let half = v(VDD)[0]/2
+let codes = 16*(v(TG4) lt half) + 8*(v(TG3) lt half) + 4*(v(TG2) lt half) + 2*(v(TG1) lt half) + (v(TG0) lt half)
+let ra = vector(32)
+let rb = vector(32)
+let i = 0
+while i < 32
+  let k = codes[i]
+  let ra[k] = v(xdut.a)[i]/v(N1)[i]
+  let rb[k] = v(xdut.b)[i]/v(N2)[i]
+  let i = i + 1
+end
+if vecmin(ra) <= 0 or vecmin(rb) <= 0
+  echo "trimcore: a code was not reached"
+  quit 1
+end
 let rac = (ra[15] + ra[16])/2
 let rbc = (rb[15] + rb[16])/2
 let sta = 100*(ra[1,31] - ra[0,30])/rac
