@@ -10,7 +10,7 @@ from drawing import Block, KIT, METAL_OF, STUB_SPACE, db
 NPN_DX, NPN_DY = 6.3, 6.71      # the kit cell's substrate rings overlap and are shared
 RES_DX = 2.0
 RES_L = 117.0
-TRIM_W, TRIM_L = 2.5, 17.95
+TRIM_W, TRIM_L, TRIM_L0 = 2.5, 17.95, 18.02
 TRIM_DY = TRIM_L + 1.16         # heads of 0.43 um and a 0.3 um gap between pieces
 TRIM_PITCH = TRIM_W + 0.6 + 4 * STUB_SPACE + 0.6
 PM_DY = 6.3
@@ -25,7 +25,7 @@ PM_ORDER = ["D", "A", "B", "C", "C", "B", "A", "A", "B", "C", "C", "B", "A", "D"
 PM_DRAIN = {"A": "A", "B": "B", "C": "VREF"}
 
 # trim switch widths: bit 0's pair, then the tap tree's levels 1 to 4
-TRIM_WIDTHS = {0: 8.0, 1: 4.0, 2: 6.0, 3: 8.0, 4: 10.0}
+TRIM_WIDTHS = {0: 10.0, 1: 6.0, 2: 8.0, 3: 10.0, 4: 10.0}
 # nets that the channel above the trim reaches through the top row
 LINKS = ["tb", "N2", "VDD", "VSS"] + [f"TG{k}" for k in range(5)] + [f"tgb{k}" for k in range(5)]
 PORTS = ["VDD", "VSS", "VG", "N1", "N2", "VREF", "TG0", "TG1", "TG2", "TG3", "TG4"]
@@ -136,22 +136,22 @@ class Core(Block):
     # trim pieces: columns of six at one pitch, the halves' columns alternating
 
     def trim_column(self, x, y0, slots, side):
-        """slots: (bottom net, top net) of each piece from the bottom, None for a dummy.
-        A pin is drawn for every net that is not s-something, once a column."""
-        piece = self.pcell("rppd", w=f"{TRIM_W}u", l=f"{TRIM_L}u", b="0")
+        """slots: (bottom net, top net, length) of each piece from the bottom, None for a
+        dummy. A pin is drawn for every net that is not s-something, once a column."""
         pins, dummies = [], []
         for k, slot in enumerate(slots):
             y = y0 + k * TRIM_DY
-            self.place(piece, x, y)
+            length = TRIM_L if slot is None else slot[2]
+            self.place(self.pcell("rppd", w=f"{TRIM_W}u", l=f"{length}u", b="0"), x, y)
             if slot is None:
-                dummies += [y - 0.28, y + TRIM_L + 0.28]
+                dummies += [y - 0.28, y + length + 0.28]
                 continue
             below = slots[k - 1] if k > 0 else None
             above = slots[k + 1] if k + 1 < len(slots) else None
             if above is not None and above[0] == slot[1]:
-                self.box("m1", x + 0.02, y + TRIM_L + 0.13, x + TRIM_W - 0.02, y + TRIM_DY - 0.13)
+                self.box("m1", x + 0.02, y + length + 0.13, x + TRIM_W - 0.02, y + TRIM_DY - 0.13)
             for net, yp, joined in ((slot[0], y - 0.28, below is not None and below[1] == slot[0]),
-                                    (slot[1], y + TRIM_L + 0.28, False)):
+                                    (slot[1], y + length + 0.28, False)):
                 if not joined and "_s" not in net and net not in [n for n, _ in pins]:
                     pins.append((net, yp))
         for j, (net, yp) in enumerate(pins):
@@ -178,8 +178,8 @@ class Core(Block):
                 nets = [f"{prefix}t{3 * c}"]
                 for j in range(3):
                     nets += [f"{prefix}s{3 * c + j + 1}", f"{prefix}t{3 * c + j + 1}"]
-                cols.append(([(nets[k], nets[k + 1]) for k in range(6)], side))
-            cols.append(([(top_net, f"{prefix}m0")] + [None] * 5, side))
+                cols.append(([(nets[k], nets[k + 1], TRIM_L) for k in range(6)], side))
+            cols.append(([(top_net, f"{prefix}m0", TRIM_L0)] + [None] * 5, side))
             per_half.append(cols)
         columns = [([None] * 6, "top")]
         for pair in zip(*per_half):
@@ -280,7 +280,8 @@ class Core(Block):
         return x
 
     def trim_inverters(self, x0, y0, side, avoid=()):
-        """TGBk = NOT TGk for both halves: nMOS beside the switches, pMOS in one well beyond."""
+        """TGBk = NOT TGk for both halves: nMOS beside the switches, pMOS in one well beyond,
+        with a well tie at each end of it."""
         xt = self.fit(x0, (0.39,), avoid)
         x = xt + 1.0
         for bit in range(5):
@@ -290,9 +291,11 @@ class Core(Block):
         x = xw + 2.4
         for bit in range(5):
             x = self.switch(0.3, x + 0.9, y0, (f"tgb{bit}", f"TG{bit}", "VDD"), side, avoid, "pmos", 0.5)
+        xn = self.fit(x + 0.5, (0.5,), avoid)
         self.tap("ntap1", xw + 0.9, y0 - 0.35, 1, "VDD", side)
-        self.box("nwell", xw, y0 - 1.2, x + 0.4, y0 + 1.6)
-        return x
+        self.tap("ntap1", xn, y0 - 0.35, 1, "VDD", side)
+        self.box("nwell", xw, y0 - 1.2, xn + 1.4, y0 + 1.6)
+        return xn + 1.0
 
     # M1 to M3: single fingers stacked, dummies at both ends
 

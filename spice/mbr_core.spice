@@ -1,6 +1,6 @@
 * mbr_core: Banba current-mode core with the R2 trim segments
 * mbr_core_trim: trim segments of one R2 half, generated (edit the generator) by
-* python3 tools/gen_trim.py --widths 8,4,6,8,10 --ru 17.95 --ru-width 2.5 spice/mbr_core.spice
+* python3 tools/gen_trim.py --widths 10,6,8,10,10 --ru 17.95 --ru-width 2.5 --ru-lsb 18.02 spice/mbr_core.spice
 * Bits 1 to 4 pick one of 16 taps of a string of 30 Ru through a tree of switches, so
 * every step of the code moves R2 by one or two pieces and no carry swaps more than
 * three. The tree's output is BOT, so the on path's sources stay at N1 whatever the
@@ -11,13 +11,16 @@
 * the gate current that the on switches send into the chain does not change with the
 * code. The leaves are narrow to keep that gate current low when hot. Ru is a 2.5 um
 * wide piece of the R2 unit's rppd, 0.39% of R2 at the centre, wide for its mismatch.
+* Bit 0's piece is 0.4% longer: the on switches' gate current falls where the tree
+* hangs them on higher taps, which adds about 1% of a step to the steps that take that
+* piece out at the tree's carries, and the longer piece moves that back.
 * TGBk = NOT TGk comes from mbr_core's inverters, which both halves share.
 .subckt mbr_core_trim TOP BOT VSS TG0 TG1 TG2 TG3 TG4 TGB0 TGB1 TGB2 TGB3 TGB4
 
 * bit 0, 1 Ru
-XSI0 m0 TGB0 t0 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XSB0 TOP TG0 t0 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XR0_01 TOP m0 VSS rppd w=2.5u l=17.95u b=0
+XSI0 m0 TGB0 t0 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XSB0 TOP TG0 t0 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XR0_01 TOP m0 VSS rppd w=2.5u l=18.02u b=0
 
 * string, 30 Ru, a tap every 2 Ru
 XR1_01 t0 s1 VSS rppd w=2.5u l=17.95u b=0
@@ -52,38 +55,38 @@ XR1_29 t14 s15 VSS rppd w=2.5u l=17.95u b=0
 XR1_30 s15 t15 VSS rppd w=2.5u l=17.95u b=0
 
 * tap tree, bit 1
-XST1_00 t0 TG1 u1_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XST1_01 t1 TGB1 u1_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XST1_02 t2 TG1 u1_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XST1_03 t3 TGB1 u1_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XST1_04 t4 TG1 u1_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XST1_05 t5 TGB1 u1_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XST1_06 t6 TG1 u1_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XST1_07 t7 TGB1 u1_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XST1_08 t8 TG1 u1_4 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XST1_09 t9 TGB1 u1_4 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XST1_10 t10 TG1 u1_5 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XST1_11 t11 TGB1 u1_5 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XST1_12 t12 TG1 u1_6 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XST1_13 t13 TGB1 u1_6 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XST1_14 t14 TG1 u1_7 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XST1_15 t15 TGB1 u1_7 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XST1_00 t0 TG1 u1_0 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_01 t1 TGB1 u1_0 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_02 t2 TG1 u1_1 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_03 t3 TGB1 u1_1 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_04 t4 TG1 u1_2 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_05 t5 TGB1 u1_2 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_06 t6 TG1 u1_3 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_07 t7 TGB1 u1_3 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_08 t8 TG1 u1_4 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_09 t9 TGB1 u1_4 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_10 t10 TG1 u1_5 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_11 t11 TGB1 u1_5 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_12 t12 TG1 u1_6 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_13 t13 TGB1 u1_6 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_14 t14 TG1 u1_7 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_15 t15 TGB1 u1_7 VSS sg13_lv_nmos w=6u l=0.13u ng=2
 
 * tap tree, bit 2
-XST2_00 u1_0 TG2 u2_0 VSS sg13_lv_nmos w=6u l=0.13u ng=2
-XST2_01 u1_1 TGB2 u2_0 VSS sg13_lv_nmos w=6u l=0.13u ng=2
-XST2_02 u1_2 TG2 u2_1 VSS sg13_lv_nmos w=6u l=0.13u ng=2
-XST2_03 u1_3 TGB2 u2_1 VSS sg13_lv_nmos w=6u l=0.13u ng=2
-XST2_04 u1_4 TG2 u2_2 VSS sg13_lv_nmos w=6u l=0.13u ng=2
-XST2_05 u1_5 TGB2 u2_2 VSS sg13_lv_nmos w=6u l=0.13u ng=2
-XST2_06 u1_6 TG2 u2_3 VSS sg13_lv_nmos w=6u l=0.13u ng=2
-XST2_07 u1_7 TGB2 u2_3 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST2_00 u1_0 TG2 u2_0 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XST2_01 u1_1 TGB2 u2_0 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XST2_02 u1_2 TG2 u2_1 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XST2_03 u1_3 TGB2 u2_1 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XST2_04 u1_4 TG2 u2_2 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XST2_05 u1_5 TGB2 u2_2 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XST2_06 u1_6 TG2 u2_3 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XST2_07 u1_7 TGB2 u2_3 VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 * tap tree, bit 3
-XST3_00 u2_0 TG3 u3_0 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XST3_01 u2_1 TGB3 u3_0 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XST3_02 u2_2 TG3 u3_1 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XST3_03 u2_3 TGB3 u3_1 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XST3_00 u2_0 TG3 u3_0 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XST3_01 u2_1 TGB3 u3_0 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XST3_02 u2_2 TG3 u3_1 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XST3_03 u2_3 TGB3 u3_1 VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * tap tree, bit 4
 XST4_00 u3_0 TG4 BOT VSS sg13_lv_nmos w=10u l=0.13u ng=2

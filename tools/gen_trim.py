@@ -21,14 +21,14 @@ def piece(name, a, b, wru, lru):
     return f"{name} {a} {b} VSS rppd w={wru:g}u l={lru:g}u b=0"
 
 
-def device_lines(widths, wru, lru):
+def device_lines(widths, wru, lru, lsb):
     """The least bit's pair, the tapped string and the tap tree of one R2 half."""
     lines = []
     # least bit: a 1 Ru piece in or bypassed, one of the two switches always on
     lines += ["", "* bit 0, 1 Ru"]
     lines.append(switch("XSI0", "m0", "TGB0", "t0", widths[0]))
     lines.append(switch("XSB0", "TOP", "TG0", "t0", widths[0]))
-    lines.append(piece("XR0_01", "TOP", "m0", wru, lru))
+    lines.append(piece("XR0_01", "TOP", "m0", wru, lsb))
 
     # string down from bit 0's pair: two pieces between taps, t15 at the far end
     lines += ["", f"* string, {2 * (TAPS - 1)} Ru, a tap every 2 Ru"]
@@ -66,26 +66,31 @@ def block(args, command):
         "* the gate current that the on switches send into the chain does not change with the",
         "* code. The leaves are narrow to keep that gate current low when hot. Ru is a 2.5 um",
         "* wide piece of the R2 unit's rppd, 0.39% of R2 at the centre, wide for its mismatch.",
+        "* Bit 0's piece is 0.4% longer: the on switches' gate current falls where the tree",
+        "* hangs them on higher taps, which adds about 1% of a step to the steps that take that",
+        "* piece out at the tree's carries, and the longer piece moves that back.",
         "* TGBk = NOT TGk comes from mbr_core's inverters, which both halves share.",
         ".subckt mbr_core_trim TOP BOT VSS TG0 TG1 TG2 TG3 TG4 TGB0 TGB1 TGB2 TGB3 TGB4",
     ]
-    body = device_lines(args.widths, args.ru_width, args.ru)
+    body = device_lines(args.widths, args.ru_width, args.ru, args.ru_lsb)
     return head + body + [".ends mbr_core_trim"]
 
 
 def main():
     p = argparse.ArgumentParser(description=__doc__)
     p.add_argument("file", help="SPICE file that holds mbr_core_trim (spice/mbr_core.spice)")
-    p.add_argument("--widths", default="8,4,6,8,10",
+    p.add_argument("--widths", default="10,6,8,10,10",
                    help="switch widths of bit 0's pair and of the tree's levels 1 to 4, um")
     p.add_argument("--ru", type=float, default=17.95, help="Ru length, um")
     p.add_argument("--ru-width", type=float, default=2.5, help="Ru width, um")
+    p.add_argument("--ru-lsb", type=float, default=18.02, help="bit 0's piece length, um")
     args = p.parse_args()
     given = args.widths
     args.widths = [float(w) for w in given.split(",")]
     if len(args.widths) != 5:
         sys.exit("gen_trim: --widths takes five widths, bit 0 and levels 1 to 4")
-    opts = [f"--widths {given}", f"--ru {args.ru:g}", f"--ru-width {args.ru_width:g}"]
+    opts = [f"--widths {given}", f"--ru {args.ru:g}", f"--ru-width {args.ru_width:g}",
+            f"--ru-lsb {args.ru_lsb:g}"]
     command = "python3 tools/gen_trim.py " + " ".join(opts) + " spice/mbr_core.spice"
     text = open(args.file).read()
     pattern = re.compile(r"^\* mbr_core_trim:.*?^\.ends mbr_core_trim\n", re.S | re.M)
