@@ -27,7 +27,7 @@ PM_DRAIN = {"A": "A", "B": "B", "C": "VREF"}
 # trim switch widths: bit 0's pair, then the tap tree's levels 1 to 4
 TRIM_WIDTHS = {0: 10.0, 1: 6.0, 2: 8.0, 3: 10.0, 4: 10.0}
 # nets that the channel above the trim reaches through the top row
-LINKS = ["tb", "N2", "VDD", "VSS"] + [f"TG{k}" for k in range(5)] + [f"tgb{k}" for k in range(5)]
+LINKS = ["tb", "N2", "VDD", "VSS"] + [f"{g}{k}" for g in ("TG", "tgb", "tgd") for k in range(5)]
 PORTS = ["VDD", "VSS", "VG", "N1", "N2", "VREF", "TG0", "TG1", "TG2", "TG3", "TG4"]
 
 
@@ -272,25 +272,26 @@ class Core(Block):
         x = x0
         w = TRIM_WIDTHS[0]
         x = self.switch(w, x + 0.9, y0, (f"{prefix}m0", "tgb0", f"{prefix}t0"), side, avoid)
-        x = self.switch(w, x + 0.9, y0, (top_net, "TG0", f"{prefix}t0"), side, avoid)
+        x = self.switch(w, x + 0.9, y0, (top_net, "tgd0", f"{prefix}t0"), side, avoid)
         for k, j in subtree(4, 0):
-            gate = f"TG{k}" if j % 2 == 0 else f"tgb{k}"
+            gate = f"tgd{k}" if j % 2 == 0 else f"tgb{k}"
             x = self.switch(TRIM_WIDTHS[k], x + 0.9, y0, (node(k - 1, j), gate, node(k, j // 2)), side, avoid)
         self.tap("ptap1", x0 - 1.0, y0 - 2.2, round(x - x0 + 0.5, 2), "VSS", side)
         return x
 
     def trim_inverters(self, x0, y0, side, avoid=()):
-        """TGBk = NOT TGk for both halves: nMOS beside the switches, pMOS in one well beyond,
-        with a well tie at each end of it."""
+        """tgbk = NOT TGk and tgdk = NOT tgbk for both halves: nMOS beside the switches, pMOS
+        in one well beyond, with a well tie at each end of it."""
+        stages = [(f"tgb{bit}", f"TG{bit}") for bit in range(5)] + [(f"tgd{bit}", f"tgb{bit}") for bit in range(5)]
         xt = self.fit(x0, (0.39,), avoid)
         x = xt + 1.0
-        for bit in range(5):
-            x = self.switch(0.3, x + 0.9, y0, (f"tgb{bit}", f"TG{bit}", "VSS"), side, avoid, "nmos", 0.5)
+        for out, gate in stages:
+            x = self.switch(0.5, x + 0.9, y0, (out, gate, "VSS"), side, avoid, "nmos", 0.13)
         self.tap("ptap1", xt, y0 - 2.2, round(x - xt, 2), "VSS", side)
         xw = self.fit(x + 1.0, (1.4,), avoid)
         x = xw + 2.4
-        for bit in range(5):
-            x = self.switch(0.3, x + 0.9, y0, (f"tgb{bit}", f"TG{bit}", "VDD"), side, avoid, "pmos", 0.5)
+        for out, gate in stages:
+            x = self.switch(1.0, x + 0.9, y0, (out, gate, "VDD"), side, avoid, "pmos", 0.13)
         xn = self.fit(x + 0.5, (0.5,), avoid)
         self.tap("ntap1", xw + 0.9, y0 - 0.35, 1, "VDD", side)
         self.tap("ntap1", xn, y0 - 0.35, 1, "VDD", side)

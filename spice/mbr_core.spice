@@ -14,12 +14,13 @@
 * Bit 0's piece is 0.4% longer: the on switches' gate current falls where the tree
 * hangs them on higher taps, which adds about 1% of a step to the steps that take that
 * piece out at the tree's carries, and the longer piece moves that back.
-* TGBk = NOT TGk comes from mbr_core's inverters, which both halves share.
-.subckt mbr_core_trim TOP BOT VSS TG0 TG1 TG2 TG3 TG4 TGB0 TGB1 TGB2 TGB3 TGB4
+* TGBk = NOT TGk and TGDk = NOT TGBk come from mbr_core's inverters, which both
+* halves share, so that both switches of a pair see sharp edges.
+.subckt mbr_core_trim TOP BOT VSS TGD0 TGD1 TGD2 TGD3 TGD4 TGB0 TGB1 TGB2 TGB3 TGB4
 
 * bit 0, 1 Ru
 XSI0 m0 TGB0 t0 VSS sg13_lv_nmos w=10u l=0.13u ng=2
-XSB0 TOP TG0 t0 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XSB0 TOP TGD0 t0 VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XR0_01 TOP m0 VSS rppd w=2.5u l=18.02u b=0
 
 * string, 30 Ru, a tap every 2 Ru
@@ -55,41 +56,41 @@ XR1_29 t14 s15 VSS rppd w=2.5u l=17.95u b=0
 XR1_30 s15 t15 VSS rppd w=2.5u l=17.95u b=0
 
 * tap tree, bit 1
-XST1_00 t0 TG1 u1_0 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_00 t0 TGD1 u1_0 VSS sg13_lv_nmos w=6u l=0.13u ng=2
 XST1_01 t1 TGB1 u1_0 VSS sg13_lv_nmos w=6u l=0.13u ng=2
-XST1_02 t2 TG1 u1_1 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_02 t2 TGD1 u1_1 VSS sg13_lv_nmos w=6u l=0.13u ng=2
 XST1_03 t3 TGB1 u1_1 VSS sg13_lv_nmos w=6u l=0.13u ng=2
-XST1_04 t4 TG1 u1_2 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_04 t4 TGD1 u1_2 VSS sg13_lv_nmos w=6u l=0.13u ng=2
 XST1_05 t5 TGB1 u1_2 VSS sg13_lv_nmos w=6u l=0.13u ng=2
-XST1_06 t6 TG1 u1_3 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_06 t6 TGD1 u1_3 VSS sg13_lv_nmos w=6u l=0.13u ng=2
 XST1_07 t7 TGB1 u1_3 VSS sg13_lv_nmos w=6u l=0.13u ng=2
-XST1_08 t8 TG1 u1_4 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_08 t8 TGD1 u1_4 VSS sg13_lv_nmos w=6u l=0.13u ng=2
 XST1_09 t9 TGB1 u1_4 VSS sg13_lv_nmos w=6u l=0.13u ng=2
-XST1_10 t10 TG1 u1_5 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_10 t10 TGD1 u1_5 VSS sg13_lv_nmos w=6u l=0.13u ng=2
 XST1_11 t11 TGB1 u1_5 VSS sg13_lv_nmos w=6u l=0.13u ng=2
-XST1_12 t12 TG1 u1_6 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_12 t12 TGD1 u1_6 VSS sg13_lv_nmos w=6u l=0.13u ng=2
 XST1_13 t13 TGB1 u1_6 VSS sg13_lv_nmos w=6u l=0.13u ng=2
-XST1_14 t14 TG1 u1_7 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XST1_14 t14 TGD1 u1_7 VSS sg13_lv_nmos w=6u l=0.13u ng=2
 XST1_15 t15 TGB1 u1_7 VSS sg13_lv_nmos w=6u l=0.13u ng=2
 
 * tap tree, bit 2
-XST2_00 u1_0 TG2 u2_0 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XST2_00 u1_0 TGD2 u2_0 VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XST2_01 u1_1 TGB2 u2_0 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XST2_02 u1_2 TG2 u2_1 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XST2_02 u1_2 TGD2 u2_1 VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XST2_03 u1_3 TGB2 u2_1 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XST2_04 u1_4 TG2 u2_2 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XST2_04 u1_4 TGD2 u2_2 VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XST2_05 u1_5 TGB2 u2_2 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XST2_06 u1_6 TG2 u2_3 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XST2_06 u1_6 TGD2 u2_3 VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XST2_07 u1_7 TGB2 u2_3 VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 * tap tree, bit 3
-XST3_00 u2_0 TG3 u3_0 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XST3_00 u2_0 TGD3 u3_0 VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XST3_01 u2_1 TGB3 u3_0 VSS sg13_lv_nmos w=10u l=0.13u ng=2
-XST3_02 u2_2 TG3 u3_1 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XST3_02 u2_2 TGD3 u3_1 VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XST3_03 u2_3 TGB3 u3_1 VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * tap tree, bit 4
-XST4_00 u3_0 TG4 BOT VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XST4_00 u3_0 TGD4 BOT VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XST4_01 u3_1 TGB4 BOT VSS sg13_lv_nmos w=10u l=0.13u ng=2
 .ends mbr_core_trim
 
@@ -204,19 +205,32 @@ XR2A2_3 r2a2_2 r2a2_3 VSS rppd w=1u l=117u b=0
 XR2A2_4 r2a2_3 r2a2_4 VSS rppd w=1u l=117u b=0
 XR2A2_5 r2a2_4 VSS VSS rppd w=1u l=117u b=0
 
-* trim gate inverters, TGBk = NOT TGk, shared by both halves
-XIP0 TGB0 TG0 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XIN0 TGB0 TG0 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XIP1 TGB1 TG1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XIN1 TGB1 TG1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XIP2 TGB2 TG2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XIN2 TGB2 TG2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XIP3 TGB3 TG3 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XIN3 TGB3 TG3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XIP4 TGB4 TG4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XIN4 TGB4 TG4 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+* trim gate inverters, TGBk = NOT TGk and TGDk = NOT TGBk, shared by both halves
+* TG4 falls over about 3 us at ss_cold. With TG4 on one switch of the root pair and TGB4
+* on the other, both were off for a microsecond, N1 hung on R2A2 alone and VREF dipped
+* 25 mV: the tree's gates take TGB and TGD, whose edges take nanoseconds.
+XIP0 TGB0 TG0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XIN0 TGB0 TG0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDP0 TGD0 TGB0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDN0 TGD0 TGB0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIP1 TGB1 TG1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XIN1 TGB1 TG1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDP1 TGD1 TGB1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDN1 TGD1 TGB1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIP2 TGB2 TG2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XIN2 TGB2 TG2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDP2 TGD2 TGB2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDN2 TGD2 TGB2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIP3 TGB3 TG3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XIN3 TGB3 TG3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDP3 TGD3 TGB3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDN3 TGD3 TGB3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIP4 TGB4 TG4 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XIN4 TGB4 TG4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDP4 TGD4 TGB4 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDN4 TGD4 TGB4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-XTA ta N1 VSS TG0 TG1 TG2 TG3 TG4 TGB0 TGB1 TGB2 TGB3 TGB4 mbr_core_trim
+XTA ta N1 VSS TGD0 TGD1 TGD2 TGD3 TGD4 TGB0 TGB1 TGB2 TGB3 TGB4 mbr_core_trim
 
 * R2B, the same divider
 XR2B1_1 B r2b1_1 VSS rppd w=1u l=117u b=0
@@ -230,7 +244,7 @@ XR2B1_8 r2b1_7 r2b1_8 VSS rppd w=1u l=117u b=0
 XR2B1_9 r2b1_8 r2b1_9 VSS rppd w=1u l=117u b=0
 XR2B1_10 r2b1_9 tb VSS rppd w=1u l=117u b=0
 
-XTB tb N2 VSS TG0 TG1 TG2 TG3 TG4 TGB0 TGB1 TGB2 TGB3 TGB4 mbr_core_trim
+XTB tb N2 VSS TGD0 TGD1 TGD2 TGD3 TGD4 TGB0 TGB1 TGB2 TGB3 TGB4 mbr_core_trim
 
 XR2B2_1 N2 r2b2_1 VSS rppd w=1u l=117u b=0
 XR2B2_2 r2b2_1 r2b2_2 VSS rppd w=1u l=117u b=0

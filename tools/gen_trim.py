@@ -27,7 +27,7 @@ def device_lines(widths, wru, lru, lsb):
     # least bit: a 1 Ru piece in or bypassed, one of the two switches always on
     lines += ["", "* bit 0, 1 Ru"]
     lines.append(switch("XSI0", "m0", "TGB0", "t0", widths[0]))
-    lines.append(switch("XSB0", "TOP", "TG0", "t0", widths[0]))
+    lines.append(switch("XSB0", "TOP", "TGD0", "t0", widths[0]))
     lines.append(piece("XR0_01", "TOP", "m0", wru, lsb))
 
     # string down from bit 0's pair: two pieces between taps, t15 at the far end
@@ -39,14 +39,14 @@ def device_lines(widths, wru, lru, lsb):
             n += 1
             lines.append(piece(f"XR1_{n:02d}", a, b, wru, lru))
 
-    # tree: level k picks one of two nodes by bit k, TGk on for 0 and TGBk on for 1
+    # tree: level k picks one of two nodes by bit k, TGDk on for 0 and TGBk on for 1
     nodes = taps
     for k in range(1, LEVELS + 1):
         w = widths[k]
         lines += ["", f"* tap tree, bit {k}"]
         upper = [f"u{k}_{i}" for i in range(len(nodes) // 2)] if k < LEVELS else ["BOT"]
         for i, node in enumerate(nodes):
-            gate = f"TG{k}" if i % 2 == 0 else f"TGB{k}"
+            gate = f"TGD{k}" if i % 2 == 0 else f"TGB{k}"
             lines.append(switch(f"XST{k}_{i:02d}", node, gate, upper[i // 2], w))
         nodes = upper
     return lines
@@ -69,8 +69,9 @@ def block(args, command):
         "* Bit 0's piece is 0.4% longer: the on switches' gate current falls where the tree",
         "* hangs them on higher taps, which adds about 1% of a step to the steps that take that",
         "* piece out at the tree's carries, and the longer piece moves that back.",
-        "* TGBk = NOT TGk comes from mbr_core's inverters, which both halves share.",
-        ".subckt mbr_core_trim TOP BOT VSS TG0 TG1 TG2 TG3 TG4 TGB0 TGB1 TGB2 TGB3 TGB4",
+        "* TGBk = NOT TGk and TGDk = NOT TGBk come from mbr_core's inverters, which both",
+        "* halves share, so that both switches of a pair see sharp edges.",
+        ".subckt mbr_core_trim TOP BOT VSS TGD0 TGD1 TGD2 TGD3 TGD4 TGB0 TGB1 TGB2 TGB3 TGB4",
     ]
     body = device_lines(args.widths, args.ru_width, args.ru, args.ru_lsb)
     return head + body + [".ends mbr_core_trim"]

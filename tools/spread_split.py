@@ -16,7 +16,7 @@ CONFIG = "sweeps/spread.toml"
 GROUPS = {
     "core_npn": {"mbr_core": r"XQ[12]_\d+"},
     "core_resistors": {"mbr_core": r"XR(1|2A1|2A2|2B1|2B2)_\d+", "mbr_core_trim": r"XR\d_\d+"},
-    "mirrors_trim": {"mbr_core": r"X(M[1-3]|IP\d|IN\d)", "mbr_core_trim": r"X(SI\d|SB\d|ST\d_\d+)"},
+    "mirrors_trim": {"mbr_core": r"X(M[1-3]|IP\d|IN\d|DP\d|DN\d)", "mbr_core_trim": r"X(SI\d|SB\d|ST\d_\d+)"},
     "amplifier": {"mbr_amp": r"X\w+"},
     "bulk_bias": {"mbr_bulkbias": r"X\w+"},
     "output": {"mbr_out": r"X\w+"},

@@ -9,17 +9,27 @@
 .include ../../spice/mbr_core.spice
 
 * the core's trim gate inverters, one set for the two driven halves and one for the open pair
-.subckt trim_inverters VDD VSS TG0 TG1 TG2 TG3 TG4 TGB0 TGB1 TGB2 TGB3 TGB4
-XIP0 TGB0 TG0 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XIN0 TGB0 TG0 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XIP1 TGB1 TG1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XIN1 TGB1 TG1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XIP2 TGB2 TG2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XIN2 TGB2 TG2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XIP3 TGB3 TG3 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XIN3 TGB3 TG3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XIP4 TGB4 TG4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XIN4 TGB4 TG4 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+.subckt trim_inverters VDD VSS TG0 TG1 TG2 TG3 TG4 TGB0 TGB1 TGB2 TGB3 TGB4 TGD0 TGD1 TGD2 TGD3 TGD4
+XIP0 TGB0 TG0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XIN0 TGB0 TG0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDP0 TGD0 TGB0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDN0 TGD0 TGB0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIP1 TGB1 TG1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XIN1 TGB1 TG1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDP1 TGD1 TGB1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDN1 TGD1 TGB1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIP2 TGB2 TG2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XIN2 TGB2 TG2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDP2 TGD2 TGB2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDN2 TGD2 TGB2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIP3 TGB3 TG3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XIN3 TGB3 TG3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDP3 TGD3 TGB3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDN3 TGD3 TGB3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIP4 TGB4 TG4 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XIN4 TGB4 TG4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDP4 TGD4 TGB4 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDN4 TGD4 TGB4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends trim_inverters
 Vdd vdd 0 {vdd}
 Vmo vdd vddo 0
@@ -55,8 +65,8 @@ XA07 a7 a8 0 rppd w=1u l=117u b=0
 XA08 a8 a9 0 rppd w=1u l=117u b=0
 XA09 a9 a10 0 rppd w=1u l=117u b=0
 XA10 a10 ta 0 rppd w=1u l=117u b=0
-Xinv vdd 0 tg0 tg1 tg2 tg3 tg4 tgb0 tgb1 tgb2 tgb3 tgb4 trim_inverters
-Xta ta n1 0 tg0 tg1 tg2 tg3 tg4 tgb0 tgb1 tgb2 tgb3 tgb4 mbr_core_trim
+Xinv vdd 0 tg0 tg1 tg2 tg3 tg4 tgb0 tgb1 tgb2 tgb3 tgb4 tgd0 tgd1 tgd2 tgd3 tgd4 trim_inverters
+Xta ta n1 0 tgd0 tgd1 tgd2 tgd3 tgd4 tgb0 tgb1 tgb2 tgb3 tgb4 mbr_core_trim
 XA12 n1 a13 0 rppd w=1u l=117u b=0
 XA13 a13 a14 0 rppd w=1u l=117u b=0
 XA14 a14 a15 0 rppd w=1u l=117u b=0
@@ -75,7 +85,7 @@ XB07 b7 b8 0 rppd w=1u l=117u b=0
 XB08 b8 b9 0 rppd w=1u l=117u b=0
 XB09 b9 b10 0 rppd w=1u l=117u b=0
 XB10 b10 tb 0 rppd w=1u l=117u b=0
-Xtb tb n2 0 tg0 tg1 tg2 tg3 tg4 tgb0 tgb1 tgb2 tgb3 tgb4 mbr_core_trim
+Xtb tb n2 0 tgd0 tgd1 tgd2 tgd3 tgd4 tgb0 tgb1 tgb2 tgb3 tgb4 mbr_core_trim
 XB12 n2 b13 0 rppd w=1u l=117u b=0
 XB13 b13 b14 0 rppd w=1u l=117u b=0
 XB14 b14 b15 0 rppd w=1u l=117u b=0
@@ -101,8 +111,8 @@ XOA07 oa7 oa8 0 rppd w=1u l=117u b=0
 XOA08 oa8 oa9 0 rppd w=1u l=117u b=0
 XOA09 oa9 oa10 0 rppd w=1u l=117u b=0
 XOA10 oa10 ota 0 rppd w=1u l=117u b=0
-Xoinv vdd 0 otg0 otg1 otg2 otg3 otg4 otgb0 otgb1 otgb2 otgb3 otgb4 trim_inverters
-Xota ota on1 0 otg0 otg1 otg2 otg3 otg4 otgb0 otgb1 otgb2 otgb3 otgb4 mbr_core_trim
+Xoinv vdd 0 otg0 otg1 otg2 otg3 otg4 otgb0 otgb1 otgb2 otgb3 otgb4 otgd0 otgd1 otgd2 otgd3 otgd4 trim_inverters
+Xota ota on1 0 otgd0 otgd1 otgd2 otgd3 otgd4 otgb0 otgb1 otgb2 otgb3 otgb4 mbr_core_trim
 XOA12 on1 oa13 0 rppd w=1u l=117u b=0
 XOA13 oa13 oa14 0 rppd w=1u l=117u b=0
 XOA14 oa14 oa15 0 rppd w=1u l=117u b=0
@@ -119,7 +129,7 @@ XOB07 ob7 ob8 0 rppd w=1u l=117u b=0
 XOB08 ob8 ob9 0 rppd w=1u l=117u b=0
 XOB09 ob9 ob10 0 rppd w=1u l=117u b=0
 XOB10 ob10 otb 0 rppd w=1u l=117u b=0
-Xotb otb on2 0 otg0 otg1 otg2 otg3 otg4 otgb0 otgb1 otgb2 otgb3 otgb4 mbr_core_trim
+Xotb otb on2 0 otgd0 otgd1 otgd2 otgd3 otgd4 otgb0 otgb1 otgb2 otgb3 otgb4 mbr_core_trim
 XOB12 on2 ob13 0 rppd w=1u l=117u b=0
 XOB13 ob13 ob14 0 rppd w=1u l=117u b=0
 XOB14 ob14 ob15 0 rppd w=1u l=117u b=0
