@@ -27,7 +27,7 @@ Bg4 TG4 0 V = {vdd}*(1 - v(b4))
 set num_threads=1
 * A step is 0.4% of R2 and the row's margin a hundredth of that: the sign-off reltol of
 * 1e-4 leaves the ratios' own error at a quarter of the margin.
-option reltol=1e-6 vntol=1e-9
+option reltol=1e-6 vntol=1e-9 itl2=200
 save v(VDD) v(xdut.a) v(xdut.b) v(N1) v(N2) v(TG0) v(TG1) v(TG2) v(TG3) v(TG4)
 dc vstep 0 31 1
 if length(v(N1)) < 32
