@@ -3,7 +3,7 @@ CONFIG := signoff/madbulkref.toml
 BENCHES := vref line psrr loop startup slowramp tc
 PYTEST := python3 -m pytest -q tests
 
-.PHONY: sim test pytest model model-sweeps layout extract rules layout-plots signoff pending crossings spread-split datasheet
+.PHONY: sim test pytest model model-sweeps layout extract well-diode rules layout-plots signoff pending crossings spread-split datasheet
 
 # the whole reference at typical: every locked bench at the tt corner, figures printed
 sim:
@@ -35,11 +35,18 @@ layout:
 	@for c in $(LAYOUTS); do echo "python3 layout/$$c.py build/gds/$$c.gds"; python3 layout/$$c.py build/gds/$$c.gds || exit 1; done
 
 # each drawn block extracted by Magic (signoff extract), then without the floating rppd
-# bodies, which is the netlist that the configurations simulate
+# bodies, which is the netlist that the configurations simulate; the well diode of the
+# pair, in the netlists that join the blocks, is checked against the drawing
+WELL_NETLISTS := spice/madbulkref.spice benches/loop.sp benches/blocks/bulkcurrent.sp
 extract: layout
 	@mkdir -p build/extracted/own
 	@for c in $(LAYOUTS); do signoff extract -D extracted= signoff/$$c.toml $$c || exit 1; \
 	  python3 tools/own_extraction.py build/extracted/$$c.spice build/extracted/own/$$c.spice || exit 1; done
+	python3 tools/well_diode.py build/gds/mbr_amp.gds VBP $(WELL_NETLISTS)
+
+# the pair's well diode set to the drawn well in the netlists that join the blocks
+well-diode: layout
+	python3 tools/well_diode.py build/gds/mbr_amp.gds VBP $(WELL_NETLISTS) --write
 
 # LU.b and the wide-metal spacing measured on each drawn block, beside signoff's DRC
 rules: layout

@@ -17,6 +17,7 @@ Cw_n2 N2 0 15f
 Cw_vs VS 0 10f
 Cw_vbp VBP 0 10f
 Cw_vref VREF 0 20f
+XDwell_VBP VBP 0 ddnwpsub ab=1.535e-09 pb=0.0002544
 Cl VREF 0 {cload}
 
 * trim pins at code 16

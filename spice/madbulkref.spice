@@ -13,4 +13,9 @@ Cw_vg VG VSS 30f
 Cw_vs VS VSS 10f
 Cw_vbp VBP VSS 10f
 Cw_vref VREF VSS 20f
+
+* the pair's n-well to the substrate
+* Neither the MOS model nor the extraction has this junction. Its area and edge are the
+* drawn well's, which make extract checks against the amplifier's GDS.
+XDwell_VBP VBP VSS ddnwpsub ab=1.535e-09 pb=0.0002544
 .ends madbulkref

@@ -16,6 +16,7 @@ Cw_vg VG 0 30f
 Cw_vs VS 0 10f
 Cw_vbp VBP 0 10f
 Cw_vref VREF 0 20f
+XDwell_VBP VBP 0 ddnwpsub ab=1.535e-09 pb=0.0002544
 Cl VREF 0 10p
 
 * trim pins at code 16

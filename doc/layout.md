@@ -373,3 +373,19 @@ Wiring capacitance of the ports, from `signoff extract` (2026-12-25, capacitance
 | cbz | 71 |
 
 N1 and N2 split alike, with 49 and 48 fF to VBP, 16 fF each to VS and 18 fF between them.
+
+## The pair's well diode
+
+The pair's n-well sits on VBP, behind RSB's 452 k, and is the only well not on VDD. The
+PSP model has no well terminal and the extraction gives wells no junction, so the netlists
+that join the blocks carry the kit's well diode ddnwpsub from VBP to VSS as XDwell_VBP: in
+the top (spice/madbulkref.spice) and in the two benches that join the blocks themselves
+(benches/loop.sp and benches/blocks/bulkcurrent.sp). The diode is not in mbr_amp's own
+netlist because signoff's netlist reader takes no ddnwpsub in a listed cell.
+
+Its area and edge are the drawn well's. tools/well_diode.py follows the VBP label of the
+amplifier's GDS through Metal3 down to the ntaps and takes the n-well that they tie, and
+`make extract` fails where a netlist's XDwell_VBP differs from it by more than 1%;
+`make well-diode` writes the drawing's figures into the three files. For the amplifier as
+drawn in release 0.3 the well is one polygon of 1535 um2 with 254 um of edge, about 0.2 pF
+at VBP's 0.2 to 0.4 V.
