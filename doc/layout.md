@@ -387,5 +387,6 @@ Its area and edge are the drawn well's. tools/well_diode.py follows the VBP labe
 amplifier's GDS through Metal3 down to the ntaps and takes the n-well that they tie, and
 `make extract` fails where a netlist's XDwell_VBP differs from it by more than 1%;
 `make well-diode` writes the drawing's figures into the three files. For the amplifier as
-drawn in release 0.3 the well is one polygon of 1535 um2 with 254 um of edge, about 0.2 pF
+drawn in release 0.3 the well is one polygon of 1535 um2 with 254 um of edge: 0.11 pF of
+bottom and 0.12 pF of sidewall at zero bias from the kit's card, somewhat less
 at VBP's 0.2 to 0.4 V.
