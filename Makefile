@@ -5,9 +5,10 @@ PYTEST := python3 -m pytest -q tests
 
 .PHONY: sim test pytest model model-sweeps layout extract well-diode rules layout-plots signoff pending crossings spread-split datasheet
 
-# the whole reference at typical: every locked bench at the tt corner, figures printed
-sim:
-	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
+# the whole reference at typical: the drawn blocks built and extracted, then every locked
+# bench at the tt corner without the mismatch samples, figures printed
+sim: extract
+	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt --samples 0 --out build/sim || exit 1; done
 
 # the tests: the project's pytest tests, the model and the drawn blocks built, the kit's two
 # rules measured, then every sign-off configuration and the pending list (printed after each
