@@ -18,9 +18,9 @@ LONG_END = 20.59                    # centre of the far contact
 ROW_DY = 1.0
 
 # nMOS stack from the bottom: drain net of each row, the last row the bias diode
-N_ROWS = ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "TG4", "vbn"]
+N_ROWS = ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "vbn"]
 N_SPINE = 12.0
-N_PIN_X = 24.0
+N_PIN_X = 28.4
 
 # pMOS stack from the bottom: the TRIM4 pull-up upwards from its pin, then the bias chain
 # from VDD; each row is (left net, right net) and the two chains meet at VDD
@@ -35,7 +35,7 @@ DRAIN_PAST_GATE = {"nmos": 0.22, "pmos": 0.19}
 INV_N_X0, INV_N_DX = 0.0, 5.6
 INV_P_X0, INV_P_DX = 6.0, 2.6
 PORTS = ["VDD", "VSS", "VREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TG0", "TG1", "TG2", "TG3", "TG4"]
-X_RIGHT = 27.6
+X_RIGHT = 31.4
 
 
 class Out(Block):
@@ -116,13 +116,13 @@ class Out(Block):
         rail = y0 + 0.6
         self.pin("VSS", -0.2, y0 + 0.39, "bottom")
 
-        # inverters of bits 0 to 3
+        # inverters of bits 0 to 4
         y_inv = y0 + 1.2
-        for bit in range(4):
+        for bit in range(5):
             x = INV_N_X0 + bit * INV_N_DX
             self.narrow("nmos", 4.0, x, y_inv, f"TG{bit}", f"TRIM{bit}", rail)
 
-        # pull-downs, TG4's sink and the bias diode: sources on a bar at the left
+        # pull-downs and the bias diode: sources on a bar at the left
         long_n = self.pcell("nmos", w="0.15u", l=f"{LONG_L}u", ng="1")
         y_rows = [y_inv + 1.6 + k * ROW_DY for k in range(len(N_ROWS))]
         for k, (y, net) in enumerate(zip(y_rows, N_ROWS)):
@@ -131,7 +131,7 @@ class Out(Block):
                 xp = N_PIN_X + k * STUB_SPACE
                 self.box("m1", LONG_END - 0.08, y + 0.02, xp, y + 0.28)
                 self.pin(net, xp, y + 0.15, "bottom")
-        self.box("m1", -0.5, rail, 0.23, y_rows[-1] + 0.28)
+        self.box("m1", -0.5, y0 + 0.19, 0.23, y_rows[-1] + 0.28)
 
         # bias diode: gate spine to the last row's drain
         contact_y = y_rows[-1] + 0.75

@@ -40,7 +40,8 @@ XPU4d pu4_3 VSS pu4_4 VDD sg13_lv_pmos w=0.15u l=20u
 XPU4e pu4_4 VSS VDD VDD sg13_lv_pmos w=0.15u l=20u
 
 * inverters, TGk = NOT TRIMk
-* nMOS 0.15u/4u limits the crowbar near mid-rail
+* The same CMOS stage on every pin, so that a level from another domain 0.25 V inside the
+* rails reads right at every corner. nMOS 0.15u/4u limits the crowbar near mid-rail.
 XIP0 TG0 TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=1u
 XIN0 TG0 TRIM0 VSS VSS sg13_lv_nmos w=0.15u l=4u
 XIP1 TG1 TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=1u
@@ -49,10 +50,6 @@ XIP2 TG2 TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=1u
 XIN2 TG2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=4u
 XIP3 TG3 TRIM3 VDD VDD sg13_lv_pmos w=0.3u l=1u
 XIN3 TG3 TRIM3 VSS VSS sg13_lv_nmos w=0.15u l=4u
-
-* TRIM4 stage
-* An open TRIM4 sits near VDD on its Mohm pull-up, so it carries no nMOS gate: the pMOS
-* switches TG4 high against a mirrored sink, and its off gate leaks little.
 XIP4 TG4 TRIM4 VDD VDD sg13_lv_pmos w=0.3u l=1u
-XSK4 TG4 vbn VSS VSS sg13_lv_nmos w=0.15u l=20u
+XIN4 TG4 TRIM4 VSS VSS sg13_lv_nmos w=0.15u l=4u
 .ends mbr_out

@@ -116,7 +116,7 @@ is plotted from it as the core's is.
 
 ### Floorplan
 
-The block is a column 30 um wide. From the bottom it holds the nMOS devices, one routing
+The block is a column 34 um wide. From the bottom it holds the nMOS devices, one routing
 channel, the pMOS devices in one n-well, and R3's array on top. Pins of the nMOS come up to
 the channel on Metal4 and pins of the pMOS and the array come down on Metal2, so the
 channel works as the core's does. The ports are labelled on Metal3 at the right end of
@@ -125,7 +125,7 @@ their tracks.
 | Group | Contents | Notes |
 |---|---|---|
 | R3 array | 14 columns at a 2 um pitch: 2 dummies, R3's 9 units of 1 by 117 um, the 22.3 um piece, 2 dummies | the chain turns at the heads on Metal1, from VREF at the bottom of the first unit |
-| nMOS | the four pull-downs, TG4's sink and the bias diode (0.15 by 20 um) as six rows under one gate spine; the four inverter nMOS in a row below | a substrate tie runs under the whole group |
+| nMOS | the four pull-downs and the bias diode (0.15 by 20 um) as five rows under one gate spine; the five inverter nMOS (0.15 by 4 um) in a row below | a substrate tie runs under the whole group |
 | pMOS | the TRIM4 pull-up and the bias chain (ten 0.15 by 20 um rows, serpentine, one gate spine to VSS); the five inverter pMOS in a row below | well ties at both ends of the stacks and at the inverters' source rail |
 
 The short piece sits at the top of the column next to the last unit, over a filler
@@ -151,9 +151,12 @@ outputs carry the gates of both halves' switches and inverters in the core.
 | current into VREF (uA) | 2.02 | 1.25 | 2.75 |
 | code read with the trim pins open | 16 | 16 | 16 |
 
-DRC finds no error and LVS matches spice/mbr_out.spice. The block's area is 4629 um2.
-`python3 tools/kit_rules.py build/gds/mbr_out.gds mbr_out` measures the two rules as on the
-core: the farthest N+ point from a substrate tie is 7.3 um (margin 12.7 um), and the least
+DRC finds no error and LVS matches spice/mbr_out.spice. Every TRIM pin has the same CMOS
+inverter since release 0.4, so the nMOS row holds five inverters and the pins of the long
+rows moved 4.4 um to the right: the block's area went from 4629 to 5181 um2 (signoff run
+signoff/mbr_out.toml). `python3 tools/kit_rules.py build/gds/mbr_out.gds mbr_out` measures
+the two rules as on the core: the farthest N+ point from a substrate tie is 6.3 um (margin
+13.7 um), and the least
 space beside a wide line is 0.38 um on Metal1, 0.40 um on Metal3 and over 2.4 um on Metal2
 and Metal4.
 
