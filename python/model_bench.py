@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tc_bench  # noqa: E402
 from tc_bench import BenchError, checked_powerup, run_ngspice, setup_from, simulate  # noqa: E402
 from mbr.measures import MeasureError, check_window, read_table  # noqa: E402
-from mbr.picker import KELVIN, PickerError, box_tc_ppm, pick, thermal_voltage  # noqa: E402
+from mbr.picker import CODES, KELVIN, PickerError, box_tc_ppm, pick, thermal_voltage  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "madbulkref.osdi"
@@ -248,6 +248,51 @@ def model_deck(params, setup, code, temps):
     return "\n".join(lines) + "\n"
 
 
+def codes_deck(params, setup, temps):
+    """Every code at once: 32 model instances, each with its own pins, on one supply."""
+    v = f"{setup.vdd:g}"
+    lines = ["* madbulkref model bench, the compiled model at every code", params.model_line(),
+             f"VSUP vdd 0 DC {v}"]
+    for code in CODES:
+        for bit, value in enumerate(tc_bench.trim_bits(code)):
+            lines.append(f"RTB{code}_{bit} t{code}_{bit} {'vdd' if value else '0'} 10k")
+        pins = " ".join(f"t{code}_{bit}" for bit in range(5))
+        lines += [f"NMODEL{code} vdd 0 vref{code} {pins} mbr", f"CLOAD{code} vref{code} 0 10p"]
+    lines += ["", ".control", f"pre_osdi {OSDI}", "set num_threads=1"]
+    vrefs = " ".join(f"v(vref{code})" for code in CODES)
+    for temp in temps:
+        lines += [f"option temp={temp:g}", "op", f"print {vrefs} > codes_{'m' if temp < 0 else ''}{abs(temp):g}c.txt",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def model_codes(setup, params, temps, runner):
+    """VREF of the model at every code and temperature, shape (32, temps)."""
+    files = [f"codes_{'m' if temp < 0 else ''}{abs(temp):g}c.txt" for temp in temps]
+    simulate(setup, "model_codes.sp", codes_deck(params, setup, temps), files, runner)
+    table = np.empty((len(CODES), len(temps)))
+    for column, (temp, file) in enumerate(zip(temps, files)):
+        try:
+            text = (setup.folder / file).read_text()
+        except OSError:
+            raise BenchError(f"the model at every code, {temp:g} C, wrote no {file}") from None
+        for code in CODES:
+            found = [line.split("=")[1] for line in text.splitlines()
+                     if line.strip().startswith(f"v(vref{code})") and "=" in line]
+            if len(found) != 1:
+                raise BenchError(f"the model at {temp:g} C: no single v(vref{code}) in {file}")
+            table[code, column] = float(found[0])
+    return table
+
+
+def tc_excess(temps, table, code):
+    """The box TC at code less the least over every code (ppm/C), and the code of that least."""
+    tcs = [box_tc_ppm(temps, curve) for curve in table]
+    best = int(np.argmin(tcs))
+    return tcs[code] - tcs[best], best
+
+
 def model_curve(setup, params, code, temps, runner):
     files = [f"model_{'m' if temp < 0 else ''}{abs(temp):g}c.txt" for temp in temps]
     simulate(setup, "model_curve.sp", model_deck(params, setup, code, temps), files, runner)
@@ -285,12 +330,15 @@ def run(setup, runner=run_ngspice, out=sys.stdout):
     model = model_curve(setup, params, code, temps, runner)
     grid = model_curve(setup, params, code, SWEEP_GRID, runner)
     typical = model_curve(setup, params, 16, (T0_C,), runner)
+    excess, best = tc_excess(SWEEP_GRID, model_codes(setup, params, SWEEP_GRID, runner), code)
     for temp, m, t in zip(temps, model, transistors):
         print(f"model_bench: {temp:g} C, code {code}: model {m:.6f} V, transistors {t:.6f} V", file=out)
+    print(f"model_bench: the model's least box TC is at code {best}", file=out)
     return {"code": code,
             "err_mv": float(np.max(np.abs(model - transistors)) * 1e3),
             "vref_v": float(typical[0]),
-            "tc_ppm": box_tc_ppm(SWEEP_GRID, grid)}
+            "tc_ppm": box_tc_ppm(SWEEP_GRID, grid),
+            "tc_excess_ppm": float(excess)}
 
 
 def main(argv=None, env=None, runner=run_ngspice, out=None):
@@ -303,7 +351,7 @@ def main(argv=None, env=None, runner=run_ngspice, out=None):
         print(f"model_bench: failed: {error}", file=sys.stderr)
         return 1
     print(f"code = {figures['code']}", file=out)
-    for name in ("err_mv", "vref_v", "tc_ppm"):
+    for name in ("err_mv", "vref_v", "tc_ppm", "tc_excess_ppm"):
         print(f"{name} = {figures[name]:.6g}", file=out)
     return 0
 

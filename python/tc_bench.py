@@ -185,12 +185,11 @@ def codes_argument(text):
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="tc_bench.py", description="madbulkref's tc bench at one corner")
     parser.add_argument("--codes", type=codes_argument, default=[16, 0], help="the two reading codes (16,0)")
-    parser.add_argument("--eta", type=float, help="the picker's eta (its default unless given)")
     parser.add_argument("--top", default=str(TOP), help="the top subcircuit's file")
     return parser.parse_args(argv)
 
 
-def run(setup, codes, runner=run_ngspice, eta=None, out=sys.stdout):
+def run(setup, codes, runner=run_ngspice, out=sys.stdout):
     """The whole bench. Returns (code, tc_ppm); raises BenchError."""
     text, files = readings_deck(setup, codes)
     simulate(setup, "tc_readings.sp", text, files.values(), runner)
@@ -199,7 +198,7 @@ def run(setup, codes, runner=run_ngspice, eta=None, out=sys.stdout):
         readings[temp, code] = checked_powerup(setup.folder / file, f"the power-up at {temp:g} C, code {code}")
         print(f"tc_bench: reading at {temp:g} C, code {code}: VREF {readings[temp, code]:.6f} V", file=out)
     try:
-        picked = pick(readings) if eta is None else pick(readings, eta=eta)
+        picked = pick(readings)
     except PickerError as error:
         raise BenchError(f"the picker: {error}") from None
     print(f"tc_bench: the picker predicts {picked.tc_ppm:.2f} ppm/C at code {picked.code}", file=out)
@@ -222,7 +221,7 @@ def main(argv=None, env=None, runner=run_ngspice, out=None):
     args = arguments(argv)
     try:
         setup = setup_from(os.environ if env is None else env, top=args.top)
-        code, tc = run(setup, args.codes, runner, args.eta, out)
+        code, tc = run(setup, args.codes, runner, out=out)
     except BenchError as error:
         print(f"tc_bench: failed: {error}", file=sys.stderr)
         return 1

@@ -107,3 +107,24 @@ def test_probes_at_refuses(tmp_path, spoil):
 def test_main_fails_without_signoff_variables(capsys):
     assert mb.main([], env={}) == 1
     assert "not set" in capsys.readouterr().err
+
+
+def test_tc_excess_against_the_best_code():
+    temps = [-40.0, 42.5, 125.0]
+    table = np.array([[0.600, 0.6010, 0.602],   # a slope: 2 mV
+                      [0.600, 0.6005, 0.600],   # the best: a 0.5 mV bow
+                      [0.602, 0.6010, 0.600]])  # the other slope
+    excess, best = mb.tc_excess(temps, table, 0)
+    assert best == 1
+    assert excess == pytest.approx(2e-3 / (0.601 * 165) * 1e6 - 0.5e-3 / (0.6001666667 * 165) * 1e6, rel=1e-6)
+    assert mb.tc_excess(temps, table[::-1], 2) == pytest.approx((excess, 1))
+    assert mb.tc_excess(temps, table, 1) == (0.0, 1)
+
+
+def test_codes_deck_has_every_code_and_its_pins(tmp_path):
+    setup = type("Setup", (), {"vdd": 1.2})()
+    params = mb.Params(*([1.0] * 17))
+    text = mb.codes_deck(params, setup, [-40, 27])
+    assert text.count(" mbr\n") == 32
+    assert "RTB5_0 t5_0 vdd 10k" in text and "RTB5_1 t5_1 0 10k" in text and "RTB5_2 t5_2 vdd 10k" in text
+    assert "> codes_m40c.txt" in text and "> codes_27c.txt" in text

@@ -14,17 +14,22 @@ from mbr.picker import PickerError, box_tc_ppm, pick, trim_gain
 T0 = 27.0 + picker.KELVIN
 
 
-def truth(temp_c, code, b, a=0.53, veb0=0.70, vg0=picker.VG0, eta=picker.ETA, m=picker.CURRENT_EXPONENT):
-    """A made-up core: V = A(T) g(code) + b T, with A in the Tsividis form."""
+def truth(temp_c, code, n0, n1=0.0, a=0.53, veb0=0.70, vg0=picker.KIT_VG0, k=picker.KIT_CURVATURE):
+    """A made-up core in the picker's own form: A(T) in the Tsividis form, B = VT (n0 + n1 (T - T0))."""
     T = np.asarray(temp_c, float) + picker.KELVIN
-    A = a * (vg0 - (vg0 - veb0) * T / T0 - (eta - m) * picker.thermal_voltage(T) * np.log(T / T0))
-    return A * trim_gain(code) + b * T
+    vt = picker.thermal_voltage(T)
+    A = a * (vg0 - (vg0 - veb0) * T / T0 - k * vt * np.log(T / T0))
+    return A * trim_gain(code) + vt * (n0 + n1 * (T - T0))
 
 
-def b_for(code, **kwargs):
-    """The PTAT slope that cancels A's slope near 42 C at this code: its zero-TC code."""
-    A = truth([37.0, 47.0], picker.TRIM_CENTRE, b=0.0, **kwargs)
-    return -(A[1] - A[0]) / 10 * float(trim_gain(code))
+def b_for(code, n1=0.0, **kwargs):
+    """The n0 that puts the curve's two ends level at this code, which makes it the best code
+    for a curve that bows up between them."""
+    ends = np.array([-40.0, 125.0])
+    A = truth(ends, picker.TRIM_CENTRE, 0.0, **kwargs) * float(trim_gain(code))
+    vt = picker.thermal_voltage(ends + picker.KELVIN)
+    d = ends + picker.KELVIN - T0
+    return float((A[1] - A[0] + n1 * (vt[1] * d[1] - vt[0] * d[0])) / (vt[0] - vt[1]))
 
 
 def readings(b, codes=(16, 0), temps=(27, 125), **kwargs):
@@ -68,9 +73,9 @@ def test_box_tc_refuses(temps, values):
 
 def test_trim_gain():
     assert trim_gain(15.5) == pytest.approx(1.0)
-    assert trim_gain(0) == pytest.approx(1 / (1 - 0.06045))
-    assert trim_gain(31) == pytest.approx(1 / (1 + 0.06045))
-    assert trim_gain(16) == pytest.approx(1 / 1.00195)  # code 16: R2 0.2% over the centre
+    assert trim_gain(0) == pytest.approx(1 / (1 - 0.06014))
+    assert trim_gain(31) == pytest.approx(1 / (1 + 0.06014))
+    assert trim_gain(16) == pytest.approx(1 / 1.00194)  # code 16: R2 0.2% over the centre
 
 
 # ----------------------------------------------------------------------------- the picker
@@ -78,17 +83,19 @@ def test_trim_gain():
 
 @pytest.mark.parametrize("target", [9, 24, 3])
 @pytest.mark.parametrize("codes", [(16, 0), (0, 16), (31, 5), (20, 21)])
-def test_picks_the_known_best_code(target, codes):
-    b = b_for(target)
-    best, tcs = best_code(b)
+@pytest.mark.parametrize("n1", [0.0, 2e-4])
+def test_picks_the_known_best_code(target, codes, n1):
+    b = b_for(target, n1=n1)
+    best, tcs = best_code(b, n1=n1)
     assert best == target  # the made-up core's own best code, by brute force over its true curves
     assert sorted(tcs)[1] > tcs[best] + 0.3  # and a clear one
-    result = pick(readings(b, codes))
+    result = pick(readings(b, codes, n1=n1))
     assert result.code == target
     assert result.tc_ppm == pytest.approx(tcs[target], rel=1e-6)
     # the same form as the made-up core, so the predicted curves are the true ones
-    assert result.curve(target) == pytest.approx(truth(picker.GRID_C, target, b), abs=1e-9)
+    assert result.curve(target) == pytest.approx(truth(picker.GRID_C, target, b, n1=n1), abs=1e-9)
     assert result.veb0 == pytest.approx(0.70, rel=1e-9) and result.a == pytest.approx(0.53, rel=1e-9)
+    assert result.n0 == pytest.approx(b, rel=1e-9) and result.n1 == pytest.approx(n1, abs=1e-12)
 
 
 def test_readings_as_triples_in_any_order():
@@ -97,22 +104,45 @@ def test_readings_as_triples_in_any_order():
     assert pick(triples).code == 9
 
 
-def test_picker_with_the_cards_eta_given():
-    b = b_for(9, eta=2.3)
-    assert best_code(b, eta=2.3)[0] == 9
-    assert pick(readings(b, eta=2.3), eta=2.3).code == 9
+def test_a_b_straight_in_volts_is_not_straight_over_vt():
+    # B = VT (n0 + n1 (T - T0)) with n1 > 0, as the npn's rising ideality gives: a picker that
+    # drew B as a line through its two readings would sit below it in between and pick low
+    b, n1 = b_for(17, n1=4e-4), 4e-4
+    assert pick(readings(b, n1=n1)).code == best_code(b, n1=n1)[0] == 17
 
 
-@pytest.mark.xfail(strict=True, reason="a listed miss: with its default eta of 3.5, the picker misses a core whose "
-                   "curvature follows the kit card's xis of 2.30 by two codes (7 for 9), about 4.7 ppm/C lost; "
-                   "the eta to use is open")
-def test_picker_default_eta_on_a_core_with_the_cards_eta():
-    b = b_for(9, eta=2.3)
-    assert pick(readings(b, eta=2.3)).code == best_code(b, eta=2.3)[0]
+# The model's parameters at tt, 1.2 V (signoff sim signoff/madbulkref.toml model --corner tt on the
+# extracted blocks, release 0.3), in the model's own form: R2 = r2c + (code - 16) ru, VEB and dVBE
+# as in model/madbulkref.va, and the amplifier's offset referred through alpha.
+MODEL_TT = dict(veb0=0.607792536, vg0=0.979407178, xti=3.30020856, lnn0=2.12824634, lnn1=0.000369618577,
+                r1=61076.6245, r2c=483130.886, ru=1871.52879, r3=278606.362, vos0=5.6880077e-05,
+                vos1=3.57932223e-07, alpha=0.312098147)
 
 
-def test_a_pure_ptat_b_meets_0_k():
-    assert pick(readings(b_for(9))).b_at_0k == pytest.approx(0.0, abs=1e-9)
+def model_core(temp_c, code, p=MODEL_TT):
+    T = np.asarray(temp_c, float) + picker.KELVIN
+    vt = picker.thermal_voltage(T)
+    veb = p["vg0"] - (p["vg0"] - p["veb0"]) * T / T0 - p["xti"] * vt * np.log(T / T0)
+    dvbe = vt * (p["lnn0"] + p["lnn1"] * (T - T0))
+    vos = p["vos0"] + p["vos1"] * (T - T0)
+    r2 = p["r2c"] + (code - 16) * p["ru"]
+    return p["r3"] / r2 * veb + p["r3"] / p["r1"] * (dvbe - vos / p["alpha"])
+
+
+@pytest.mark.parametrize("shift", [-0.06, -0.04, -0.02, -0.01, 0.0, 0.01, 0.02, 0.04, 0.06])
+def test_picks_within_half_a_ppm_on_the_models_core(shift):
+    # R2/R1 moved by shift (a process spread of R1) to move the best code about the range
+    p = dict(MODEL_TT, r1=MODEL_TT["r1"] * (1 + shift))
+    tcs = [box_tc_ppm(picker.GRID_C, model_core(picker.GRID_C, code, p)) for code in range(32)]
+    values = {(t, c): float(model_core(t, c, p)) for t in (27, 125) for c in (16, 0)}
+    picked = pick(values).code
+    assert tcs[picked] - min(tcs) <= 0.5, (picked, int(np.argmin(tcs)), tcs[picked], min(tcs))
+
+
+def test_the_curvature_is_the_kits():
+    # the generated constants against the model's own fit of Q1's VEB on transistors at tt
+    assert picker.KIT_VG0 == pytest.approx(MODEL_TT["vg0"], abs=0.005)
+    assert picker.KIT_CURVATURE == pytest.approx(MODEL_TT["xti"], abs=0.05)
 
 
 @pytest.mark.parametrize("garble", [
@@ -285,7 +315,7 @@ def test_bench_with_a_made_up_core(setup, argv):
 @pytest.mark.parametrize("spoil", [
     lambda temp, code, time, vref: vref * 0 if (temp, code) == (125, 0) else vref,  # stuck
     lambda temp, code, time, vref: vref + 3e-3 * np.sin(2e5 * np.pi * time) if temp == 27 else vref,  # ringing
-    lambda temp, code, time, vref: vref + 0.07 if temp == -40 else vref,  # out of the widened range in the curve
+    lambda temp, code, time, vref: vref + 0.1 if temp == -40 else vref,  # out of the widened range in the curve
     lambda temp, code, time, vref: vref * 0.93 if (temp, code) == (27, 16) else vref,  # readings off the trim
 ])
 def test_bench_fails_on_a_bad_powerup(setup, spoil):
@@ -459,3 +489,14 @@ def test_cli_as_a_module(tmp_path):
     done = subprocess.run([sys.executable, "-m", "mbr.picker", str(tmp_path / "none.csv")], capture_output=True,
                           text=True, cwd=str(picker.__file__).rsplit("/mbr/", 1)[0])
     assert done.returncode == 2 and "mbr.picker:" in done.stderr
+
+
+def test_cli_a_binary_file_fails_with_a_message(tmp_path, capsys):
+    path = tmp_path / "r.csv"
+    path.write_bytes(np.random.default_rng(27).integers(0, 256, 300, dtype=np.uint8).tobytes())
+    assert picker.main([str(path)]) == 2
+    captured = capsys.readouterr()
+    assert captured.err.strip() == f"mbr.picker: {path}: not a text file of readings" and captured.out == ""
+    path.write_bytes(b"temp_c,code,vref_v\n27,16,0.6\x00\n")
+    assert picker.main([str(path)]) == 2
+    assert capsys.readouterr().err.count("\n") == 1

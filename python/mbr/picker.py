@@ -5,7 +5,15 @@ from dataclasses import dataclass
 
 import numpy as np
 
-TRIM_STEP = 0.0039  # relative R2 change a code (architecture, section "How it works")
+from mbr.kit_curvature import CURVATURE as KIT_CURVATURE
+from mbr.kit_curvature import VG0 as KIT_VG0
+
+# relative change of R2 a code as VREF sees it: ru / R2c of the model bench's fit on the
+# extracted blocks at tt (1871.5 ohm against 483.13 k at code 16, 482.2 k at the centre). The
+# resistor chain alone steps by 0.394% (trim bench), but VEB and the taps follow the current
+# that each code sets, and a picker that assumed 0.390% missed the best code by one in half
+# the cores of its test.
+TRIM_STEP = 0.00388
 TRIM_CENTRE = 15.5  # R2(code) = R2c at this code
 CODES = tuple(range(32))
 GRID_C = tuple(float(t) for t in range(-40, 126, 5))  # the row's range, on a 5 C grid
@@ -13,18 +21,6 @@ GRID_C = tuple(float(t) for t in range(-40, 126, 5))  # the row's range, on a 5 
 KELVIN = 273.15
 BOLTZMANN = 1.380649e-23  # J/K
 CHARGE = 1.602176634e-19  # C
-
-# The kit's VBIC card for npn13G2 gives ea = 1.056 V (the activation energy of IS, which is
-# VG0 in the Tsividis form) and xis = 2.30 (its temperature exponent, which is eta): both
-# typed in here as estimates, not fitted.
-VG0 = 1.056  # V
-# eta: the temperature exponent of a bipolar's saturation current, 3.5 as an estimate for a
-# bipolar at constant collector current (the kit's card says 2.30 for npn13G2).
-ETA = 3.5
-# m: the collector current's own exponent, Ic ~ T^m. Q1 here carries VT ln 8 / R1, roughly
-# PTAT, so m = 1 and the curvature term goes with eta - 1: an estimate (R1's own TC is left out).
-CURRENT_EXPONENT = 1.0
-
 
 class PickerError(ValueError):
     """Readings or a curve that can't be used."""
@@ -66,7 +62,8 @@ class Pick:
     tc_by_code: np.ndarray  # predicted box TC of each code
     a: float  # the Tsividis fit of A
     veb0: float  # VEB at the lower reading temperature, as the fit sees it
-    b_at_0k: float  # B's line at 0 K, against B at T0: 0 for a pure PTAT B
+    n0: float  # B / VT at the lower reading temperature
+    n1: float  # its change a kelvin
 
     def curve(self, code):
         return self.predicted[code]
@@ -103,16 +100,18 @@ def solve_ab(v_first, v_second, code_first, code_second):
 
 
 # The model behind the pick. The core gives
-#     Vref(T, code) = A(T) g(code) + B(T),   A = (R3 / R2c) VEB,   B = (R3 / R1) VT ln 8,
+#     Vref(T, code) = A(T) g(code) + B(T),   A = (R3 / R2c) VEB,   B = (R3 / R1) dVBE,
 # with g(code) = R2c / R2(code). Readings at two temperatures and two codes give A and B at
 # both temperatures (a 2 x 2 solve at each). A is carried over the range in the Tsividis form
-#     A(T) = a [VG0 - (VG0 - VEB0) T / T0 - (eta - m) VT ln(T / T0)],
-# and B stays linear through its two values, which keeps any flat part of B (an offset's
-# share) out of the slope. The code with the least predicted box TC on the grid wins.
-def pick(readings, eta=ETA, vg0=VG0, current_exponent=CURRENT_EXPONENT, grid_c=GRID_C):
+#     A(T) = a [VG0 - (VG0 - VEB0) T / T0 - k VT ln(T / T0)],
+# with VG0 and k from the kit's cards (python/mbr/kit_curvature.py). B is carried as
+#     B(T) = VT (n0 + n1 (T - T0)),
+# because the npn's ideality rises with temperature, so B / VT, not B, is a line. The code
+# with the least predicted box TC on the grid wins.
+def pick(readings, vg0=KIT_VG0, curvature=KIT_CURVATURE, grid_c=GRID_C):
     """The code with the least predicted box TC over grid_c, from four readings
     {(temp_c, code): vref} at two temperatures and two distinct codes (27 and 125 C, codes 16
-    and 0 by default in the bench). Raises PickerError on readings that can't be used."""
+    and 0 in the bench). Raises PickerError on readings that can't be used."""
     table, (t_low, t_high), (c1, c2) = _readings(readings)
     a0, b0 = solve_ab(table[t_low, c1], table[t_low, c2], c1, c2)
     a1, b1 = solve_ab(table[t_high, c1], table[t_high, c2], c1, c2)
@@ -120,27 +119,27 @@ def pick(readings, eta=ETA, vg0=VG0, current_exponent=CURRENT_EXPONENT, grid_c=G
         raise PickerError(f"A = (R3/R2c) VEB comes out {a0:g} V at {t_low:g} C and {a1:g} V at {t_high:g} C; "
                           "it must be positive: the readings don't follow the trim")
     if b0 <= 0 or b1 <= 0:
-        raise PickerError(f"B = (R3/R1) VT ln 8 comes out {b0:g} V at {t_low:g} C and {b1:g} V at {t_high:g} C; "
+        raise PickerError(f"B = (R3/R1) dVBE comes out {b0:g} V at {t_low:g} C and {b1:g} V at {t_high:g} C; "
                           "it must be positive")
 
-    # Tsividis: A(T) = a [VG0 - (VG0 - VEB0) T/T0 - k VT ln(T/T0)], k = eta - m, so that
-    # A(T0) = a VEB0 and A(T1) = a [VG0 (1 - T1/T0) - k VT1 ln(T1/T0)] + A(T0) T1/T0.
+    # A(T0) = a VEB0 and A(T1) = a [VG0 (1 - T1/T0) - k VT1 ln(T1/T0)] + A(T0) T1/T0
     T0, T1 = t_low + KELVIN, t_high + KELVIN
-    k = eta - current_exponent
-    shape = vg0 * (1 - T1 / T0) - k * thermal_voltage(T1) * math.log(T1 / T0)
+    shape = vg0 * (1 - T1 / T0) - curvature * thermal_voltage(T1) * math.log(T1 / T0)
     a = (a1 - a0 * T1 / T0) / shape
     if a <= 0:
         raise PickerError(f"the Tsividis fit of A gives a = {a:g}: the readings' slope is not a bipolar's")
     veb0 = a0 / a
+    n0 = b0 / thermal_voltage(T0)
+    n1 = (b1 / thermal_voltage(T1) - n0) / (T1 - T0)
 
     T = np.asarray(grid_c, float) + KELVIN
-    A = a * (vg0 - (vg0 - veb0) * T / T0 - k * thermal_voltage(T) * np.log(T / T0))
-    B = b0 + (b1 - b0) * (T - T0) / (T1 - T0)  # linear through both values
+    A = a * (vg0 - (vg0 - veb0) * T / T0 - curvature * thermal_voltage(T) * np.log(T / T0))
+    B = thermal_voltage(T) * (n0 + n1 * (T - T0))
     predicted = trim_gain(np.array(CODES))[:, None] * A[None, :] + B[None, :]
     tc = np.array([box_tc_ppm(grid_c, curve) for curve in predicted])
     best = int(np.argmin(tc))
-    b_at_0k = (b0 - (b1 - b0) * T0 / (T1 - T0)) / b0
-    return Pick(best, float(tc[best]), np.asarray(grid_c, float), predicted, tc, float(a), float(veb0), float(b_at_0k))
+    return Pick(best, float(tc[best]), np.asarray(grid_c, float), predicted, tc, float(a), float(veb0), float(n0),
+                float(n1))
 
 
 # ----------------------------------------------------------------------------- command line
@@ -156,10 +155,12 @@ def read_csv(path):
     import csv
 
     try:
-        with open(path, newline="") as handle:
+        with open(path, newline="", encoding="utf-8") as handle:
             rows = list(csv.reader(handle))
     except OSError as error:
         raise PickerError(f"{path}: {error.strerror}") from None
+    except (UnicodeDecodeError, csv.Error):
+        raise PickerError(f"{path}: not a text file of readings") from None
     rows = [(number, row) for number, row in enumerate(rows, 1) if any(cell.strip() for cell in row)]
     if not rows:
         raise PickerError(f"{path}: empty, no header temp_c,code,vref_v")
@@ -198,10 +199,9 @@ def main(argv=None):
         description="The trim code with the least predicted box TC from -40 to 125 C, from VREF "
                     "read at two temperatures and two codes (CSV header: temp_c,code,vref_v).")
     parser.add_argument("readings", help="CSV of the four readings")
-    parser.add_argument("--eta", type=float, default=ETA, help=f"temperature exponent of IS (default {ETA})")
     args = parser.parse_args(argv)
     try:
-        result = pick(read_csv(args.readings), eta=args.eta)
+        result = pick(read_csv(args.readings))
     except PickerError as error:
         print(f"mbr.picker: {error}", file=sys.stderr)
         return 2
