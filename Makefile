@@ -3,7 +3,7 @@ CONFIG := signoff/madbulkref.toml
 BENCHES := vref line psrr loop startup slowramp tc
 PYTEST := python3 -m pytest -q tests
 
-.PHONY: sim test pytest model model-sweeps layout extract well-diode rules layout-plots signoff pending crossings spread-split datasheet
+.PHONY: sim test pytest model model-sweeps kit-curvature layout extract well-diode rules layout-plots signoff pending crossings spread-split datasheet
 
 # the whole reference at typical: the drawn blocks built and extracted, then every locked
 # bench at the tt corner without the mismatch samples, figures printed
@@ -22,6 +22,10 @@ pytest:
 model:
 	@mkdir -p build/model
 	openvaf model/madbulkref.va -o build/model/madbulkref.osdi
+
+# the curvature of Q1's VEB from the kit's cards, for the picker (python/mbr/kit_curvature.py)
+kit-curvature:
+	python3 tools/kit_curvature.py
 
 # the model at all 32 codes against temperature and supply, from its parameters at tt (not in CI)
 model-sweeps: model
