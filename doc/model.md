@@ -47,6 +47,30 @@ The resistor ratios are fitted, not taken from the unit counts. The counts give 
 R3/R1 0.45% and 0.8% away from the fitted values (a run at tt on the extracted core), and
 that alone moved the model's curve by up to about 1.5 mV, the whole of the row.
 
+## Trim picker
+
+The picker (python/mbr/picker.py, also `python3 -m mbr.picker readings.csv` on a tester's
+readings) takes VREF at 27 and 125 C at codes 16 and 0 and writes each reading as
+A(T) g(code) + B(T), with g(code) = R2c/R2(code). The two codes give A and B at each
+temperature. Between and beyond the readings it carries
+
+    A(T) = a [VG0 - (VG0 - VEB0) T/T0 - k VT ln(T/T0)]
+    B(T) = VT (n0 + n1 (T - T0))
+
+and picks the code with the least predicted box TC on a 5 C grid. a and VEB0 come from the
+two values of A, n0 and n1 from the two values of B. B is carried over VT because the npn's
+ideality rises with temperature, so B/VT, not B, is close to a line. VG0 and k are not
+fitted to the readings. tools/kit_curvature.py (`make kit-curvature`) takes them from the
+kit's cards at tt, with Q1 and Q2 in the core's own bias, and writes
+python/mbr/kit_curvature.py: VG0 = 0.979 V and k = 3.31, against vg0 = 0.979 V and
+xti = 3.30 that the model bench fits to the extracted blocks at tt. The trim step in g(code)
+is the one that VREF sees, 0.388% of R2 a code (the model bench's ru at tt), which is a
+little under the 0.394% of the resistor chain alone.
+
+The model bench also runs the compiled model at all 32 codes on the 5 C grid and prints
+model.tc_excess_ppm, the box TC at the picked code less the least over all codes (row
+model_tc_excess, at most 1 ppm/C).
+
 ## Results
 
 `make model-sweeps` runs the model bench at tt and then the compiled model at all 32 codes,
