@@ -100,3 +100,13 @@ goes. Budget: peak VS - VBP at most 280 mV during a power-up at codes 0, 16 and 
 1 and 10 us ramps, at 1.0 and 1.32 V, at every corner and crossing; start-up time within
 the locked 40 us at codes 0 and 31; after a dip from 1.32 to 0.5 V for 20 us, VREF back
 within 1% 40 us after the supply returns.
+
+## Trim pins (release 0.4)
+
+TRIM4 had a pMOS against a mirrored sink instead of an inverter, so that an open TRIM4 on its
+weak pull-up would carry no nMOS gate. That stage switched about |Vthp| below VDD, and a
+high 0.25 V under the rail read as 0 when hot (17.2 mV of VREF at ff_hot, code 16, in the
+trimlevels bench on the release-0.3 extraction). Every pin now has the same CMOS inverter
+(pMOS 0.3u/1u, nMOS 0.15u/4u) behind its pull, TRIM4's pull-up and TRIM0 to TRIM3's
+pull-downs as before. The open TRIM4 still reads 1: at ff_hot it sits 65 mV under VDD
+against the nMOS gate's current (trim bench).
