@@ -9,28 +9,38 @@ Ib VG 0 DC 2u
 Rload VREF 0 300k
 
 * TGk = NOT bit k of the code, rail to rail, as mbr_out drives them. The sweep runs the
-* codes in Gray order, one bit a point: with several bits at once every point needed
-* gmin stepping on the drawn core and a run took half a minute.
+* codes in Gray order, one bit a code, and ramps that bit over 0.4 of a step. Bits
+* that jumped made the solver fall back on gmin stepping and pseudo-transient at most
+* codes, and some samples ran for minutes.
 Vstep step 0 0
-Bb0 b0 0 V = floor((v(step)+0.5)/1)  - 2*floor((v(step)+0.5)/2)
-Bb1 b1 0 V = floor((v(step)+0.5)/2)  - 2*floor((v(step)+0.5)/4)
-Bb2 b2 0 V = floor((v(step)+0.5)/4)  - 2*floor((v(step)+0.5)/8)
-Bb3 b3 0 V = floor((v(step)+0.5)/8)  - 2*floor((v(step)+0.5)/16)
-Bb4 b4 0 V = floor((v(step)+0.5)/16) - 2*floor((v(step)+0.5)/32)
-Bg0 TG0 0 V = {vdd}*(1 - abs(v(b0) - v(b1)))
-Bg1 TG1 0 V = {vdd}*(1 - abs(v(b1) - v(b2)))
-Bg2 TG2 0 V = {vdd}*(1 - abs(v(b2) - v(b3)))
-Bg3 TG3 0 V = {vdd}*(1 - abs(v(b3) - v(b4)))
-Bg4 TG4 0 V = {vdd}*(1 - v(b4))
+Bn n 0 V = floor(v(step) + 1e-6)
+Bf f 0 V = min(max((v(step) - v(n) - 0.3)/0.4, 0), 1)
+Bp0 p0 0 V = floor(v(n)/1) - 2*floor(v(n)/2)
+Bq0 q0 0 V = floor((v(n)+1)/1) - 2*floor((v(n)+1)/2)
+Bp1 p1 0 V = floor(v(n)/2) - 2*floor(v(n)/4)
+Bq1 q1 0 V = floor((v(n)+1)/2) - 2*floor((v(n)+1)/4)
+Bp2 p2 0 V = floor(v(n)/4) - 2*floor(v(n)/8)
+Bq2 q2 0 V = floor((v(n)+1)/4) - 2*floor((v(n)+1)/8)
+Bp3 p3 0 V = floor(v(n)/8) - 2*floor(v(n)/16)
+Bq3 q3 0 V = floor((v(n)+1)/8) - 2*floor((v(n)+1)/16)
+Bp4 p4 0 V = floor(v(n)/16) - 2*floor(v(n)/32)
+Bq4 q4 0 V = floor((v(n)+1)/16) - 2*floor((v(n)+1)/32)
+Bp5 p5 0 V = floor(v(n)/32) - 2*floor(v(n)/64)
+Bq5 q5 0 V = floor((v(n)+1)/32) - 2*floor((v(n)+1)/64)
+Bg0 TG0 0 V = {vdd}*(1 - abs(v(p0) - v(p1)) - (abs(v(q0) - v(q1)) - abs(v(p0) - v(p1)))*v(f))
+Bg1 TG1 0 V = {vdd}*(1 - abs(v(p1) - v(p2)) - (abs(v(q1) - v(q2)) - abs(v(p1) - v(p2)))*v(f))
+Bg2 TG2 0 V = {vdd}*(1 - abs(v(p2) - v(p3)) - (abs(v(q2) - v(q3)) - abs(v(p2) - v(p3)))*v(f))
+Bg3 TG3 0 V = {vdd}*(1 - abs(v(p3) - v(p4)) - (abs(v(q3) - v(q4)) - abs(v(p3) - v(p4)))*v(f))
+Bg4 TG4 0 V = {vdd}*(1 - abs(v(p4) - v(p5)) - (abs(v(q4) - v(q5)) - abs(v(p4) - v(p5)))*v(f))
 
 .control
 set num_threads=1
 * A step is 0.4% of R2 and the row's margin a hundredth of that: the sign-off reltol of
 * 1e-4 leaves the ratios' own error at a quarter of the margin.
-option reltol=1e-6 vntol=1e-9 itl2=200
+option reltol=1e-6 vntol=1e-9
 save v(VDD) v(xdut.a) v(xdut.b) v(N1) v(N2) v(TG0) v(TG1) v(TG2) v(TG3) v(TG4)
-dc vstep 0 31 1
-if length(v(N1)) < 32
+dc vstep 0 31.02 0.05
+if length(v(N1)) < 621
   echo "trimcore: the code sweep did not finish"
   quit 1
 end
@@ -42,9 +52,10 @@ let ra = vector(32)
 let rb = vector(32)
 let i = 0
 while i < 32
-  let k = codes[i]
-  let ra[k] = v(xdut.a)[i]/v(N1)[i]
-  let rb[k] = v(xdut.b)[i]/v(N2)[i]
+  let j = 20*i
+  let k = codes[j]
+  let ra[k] = v(xdut.a)[j]/v(N1)[j]
+  let rb[k] = v(xdut.b)[j]/v(N2)[j]
   let i = i + 1
 end
 if vecmin(ra) <= 0 or vecmin(rb) <= 0

@@ -15,19 +15,25 @@ layout/mbr_core.png --size 800`).
 
 ### Floorplan
 
-The core is two rows with one routing channel between them. The bottom row holds the npn
-array, the trim switches of the R2A half and the M1 to M3 stack. The top row holds the
-resistor array, the trim segments of both halves and the trim switches of the R2B half.
-Every connection between blocks is a Metal3 track in the channel, one track a net. Pins of
-the top row come down to it on Metal2 and pins of the bottom row come up on Metal4, so the
-two sides never cross on one layer. The ports are labelled on Metal3 at the right end of
-their tracks.
+The core is three rows. The bottom row holds the npn array, the trim switches of the R2A
+half and the M1 to M3 stack. The top row holds the resistor array and the trim pieces of
+both halves. The upper row, over the resistor array, holds the trim switches of the R2B half
+and the trim's gate inverters. The main channel runs between the bottom and top rows and
+holds every connection between blocks as one Metal3 track a net. Pins of the top row come
+down to it on Metal2 and pins of the bottom row come up on Metal4, so the two sides never
+cross on one layer. The upper row has a channel of its own under it, reached on Metal2 from
+both sides. The R2B half's pieces send their pins up to it, and 19 nets that both channels
+need (tb, N2, VDD, VSS, TG0 to TG4 and the inverter outputs) run between the two channels as
+Metal2 lines at the right of the trim pieces. The ports are labelled on Metal3 at the right
+end of their tracks in the main channel.
 
 | Block | Contents | Matching |
 |---|---|---|
 | npn array | 11 by 10 npn13G2 cells at the pitch of their substrate rings (6.3 by 6.71 um) | Q1's 8 units form a cross at the centre of the 9 by 8 active units; the rest are Q2's 64; a ring of 38 dummies |
 | resistor array | 36 rppd units of 1 by 117 um at a 2 um pitch | R1 (2), R2A1 and R2B1 (10 each), R2A2 and R2B2 (5 each) interdigitated; 2 dummies at each end |
-| trim segments | 31 pieces of 1 by 7.1 um for each half, in four columns | pieces of the same rppd as the units, so Ru tracks R2 |
+| trim pieces | 14 columns of six rppd pieces of 2.5 by 17.95 um at a 6.3 um pitch: a dummy column, then the columns of the two halves in turn, then a dummy column | each half has five string columns (30 pieces) and a column with bit 0's piece (18.02 um) under five dummies; pieces of the same rppd as the units, so Ru tracks R2 |
+| trim switches | each half's 32 nMOS switches in one row, bit 0's pair first and then the tree in the order of its subtrees, a substrate tie under the row | |
+| gate inverters | ten inverters (nMOS 0.5 by 0.13 um, pMOS 1 by 0.13 um), two a bit, after the R2B switches | |
 | M1 to M3 | 14 pMOS fingers of 5 by 15 um stacked in one n-well | order D A B C C B A A B C C B A D; sources and well common |
 
 Each group's centroid in the resistor array is the array's centre, except R2A2 and R2B2:
@@ -38,6 +44,18 @@ npn units have every terminal on VSS, which LVS drops as shorted devices. Each n
 base and collector are joined on Metal1 beside its emitter, the emitters of a row share a
 Metal2 line to the VSS rails at both sides, and every band of the shared substrate ring
 carries contacts to VSS.
+
+The trim's pieces are joined head to head on Metal1 inside a column, and a column's taps
+(every second junction) and its ends go to the channel, so that a column of one half is
+joined to the next through a track. The switch rows are placed so that no pin of the upper
+row lands within a stub's distance of a pin that comes up to the upper channel from below.
+Every dummy piece has both heads on one Metal2 line over its column, which goes to VSS.
+Because the halves' columns alternate, a gradient across the trim moves both halves alike.
+
+The core measures 217.9 by 271.1 um (59,095 um2), against 183.4 by 239.4 um (43,917 um2)
+with the binary trim of 1 by 7.1 um pieces. The tree's 64 switches, the inverters and the
+second channel take most of that. The whole macro's aim of 0.06 mm2 was already out of
+reach with the old core.
 
 R3 stays in mbr_out. VREF is I R3, with I set by dVBE/R1 and VEB/R2, so a gradient between
 R3 and the core's array moves VREF as a systematic offset. The trim, which is picked for each
