@@ -13,25 +13,15 @@ Rload VREF 0 300k
 * that jumped made the solver fall back on gmin stepping and pseudo-transient at most
 * codes, and some samples ran for minutes.
 Vstep step 0 0
-Bn n 0 V = floor(v(step) + 1e-6)
-Bf f 0 V = min(max((v(step) - v(n) - 0.3)/0.4, 0), 1)
-Bp0 p0 0 V = floor(v(n)/1) - 2*floor(v(n)/2)
-Bq0 q0 0 V = floor((v(n)+1)/1) - 2*floor((v(n)+1)/2)
-Bp1 p1 0 V = floor(v(n)/2) - 2*floor(v(n)/4)
-Bq1 q1 0 V = floor((v(n)+1)/2) - 2*floor((v(n)+1)/4)
-Bp2 p2 0 V = floor(v(n)/4) - 2*floor(v(n)/8)
-Bq2 q2 0 V = floor((v(n)+1)/4) - 2*floor((v(n)+1)/8)
-Bp3 p3 0 V = floor(v(n)/8) - 2*floor(v(n)/16)
-Bq3 q3 0 V = floor((v(n)+1)/8) - 2*floor((v(n)+1)/16)
-Bp4 p4 0 V = floor(v(n)/16) - 2*floor(v(n)/32)
-Bq4 q4 0 V = floor((v(n)+1)/16) - 2*floor((v(n)+1)/32)
-Bp5 p5 0 V = floor(v(n)/32) - 2*floor(v(n)/64)
-Bq5 q5 0 V = floor((v(n)+1)/32) - 2*floor((v(n)+1)/64)
-Bg0 TG0 0 V = {vdd}*(1 - abs(v(p0) - v(p1)) - (abs(v(q0) - v(q1)) - abs(v(p0) - v(p1)))*v(f))
-Bg1 TG1 0 V = {vdd}*(1 - abs(v(p1) - v(p2)) - (abs(v(q1) - v(q2)) - abs(v(p1) - v(p2)))*v(f))
-Bg2 TG2 0 V = {vdd}*(1 - abs(v(p2) - v(p3)) - (abs(v(q2) - v(q3)) - abs(v(p2) - v(p3)))*v(f))
-Bg3 TG3 0 V = {vdd}*(1 - abs(v(p3) - v(p4)) - (abs(v(q3) - v(q4)) - abs(v(p3) - v(p4)))*v(f))
-Bg4 TG4 0 V = {vdd}*(1 - abs(v(p4) - v(p5)) - (abs(v(q4) - v(q5)) - abs(v(p4) - v(p5)))*v(f))
+.func nb(x) {floor(x + 1e-6)}
+.func fr(x) {min(max((x - nb(x) - 0.3)/0.4, 0), 1)}
+.func bit(x, k) {floor(x/pow(2, k)) - 2*floor(x/pow(2, k + 1))}
+.func gb(x, k) {abs(bit(x, k) - bit(x, k + 1))}
+Bg0 TG0 0 V = {vdd}*(1 - gb(nb(v(step)), 0) - (gb(nb(v(step)) + 1, 0) - gb(nb(v(step)), 0))*fr(v(step)))
+Bg1 TG1 0 V = {vdd}*(1 - gb(nb(v(step)), 1) - (gb(nb(v(step)) + 1, 1) - gb(nb(v(step)), 1))*fr(v(step)))
+Bg2 TG2 0 V = {vdd}*(1 - gb(nb(v(step)), 2) - (gb(nb(v(step)) + 1, 2) - gb(nb(v(step)), 2))*fr(v(step)))
+Bg3 TG3 0 V = {vdd}*(1 - gb(nb(v(step)), 3) - (gb(nb(v(step)) + 1, 3) - gb(nb(v(step)), 3))*fr(v(step)))
+Bg4 TG4 0 V = {vdd}*(1 - gb(nb(v(step)), 4) - (gb(nb(v(step)) + 1, 4) - gb(nb(v(step)), 4))*fr(v(step)))
 
 .control
 set num_threads=1
@@ -48,14 +38,14 @@ end
 * R2 of each half over its R2A2 or R2B2, put in code order, steps against the centre
 let half = v(VDD)[0]/2
 let codes = 16*(v(TG4) lt half) + 8*(v(TG3) lt half) + 4*(v(TG2) lt half) + 2*(v(TG1) lt half) + (v(TG0) lt half)
-let ra = vector(32)
-let rb = vector(32)
+let ra = vector(32)*0 - 1
+let rb = vector(32)*0 - 1
 let i = 0
 while i < 32
-  let j = 20*i
-  let k = codes[j]
-  let ra[k] = v(xdut.a)[j]/v(N1)[j]
-  let rb[k] = v(xdut.b)[j]/v(N2)[j]
+  let at = 20*i
+  let k = codes[at]
+  let ra[k] = v(xdut.a)[at]/v(N1)[at]
+  let rb[k] = v(xdut.b)[at]/v(N2)[at]
   let i = i + 1
 end
 if vecmin(ra) <= 0 or vecmin(rb) <= 0
