@@ -64,6 +64,26 @@ VREF (the output stage's row of the spread split, doc/spread.md), which is small
 npn units' 0.95%. Moving R3 into the core's array would change the core's ports and the
 output stage's netlist for a gain that the trim already gives.
 
+### Trim
+
+Each R2 half holds a string of 30 pieces (Ru each) with a tap every second piece, and one
+more piece for bit 0. Bits 1 to 4 pick one of the 16 taps through a tree of nMOS switches
+whose root is N1 (N2 for the other half), so code k puts floor(k/2) pairs of pieces in
+series, and bit 0 adds its piece through an in and a bypass switch at the top. A step of
+the code therefore adds or removes at most three pieces. The binary trim that it replaced
+swapped 16 pieces for 15 at the 15 to 16 carry. Bit 0's piece is 0.4% longer than a string
+piece, because the tree's on switches hang their gate current on other taps at each code,
+which at tt adds about 1% of a step to the steps that take that piece out at the tree's
+carries. The gates take TGB and TGD from two inverters a bit, because TG4 from the output
+stage falls over about 3 us at ss_cold, and a pair with one switch on TG and one on its
+inverse left N1 on R2A2 alone for about a microsecond.
+
+The row trim_step_mismatch holds the steps under mismatch on the drawn core
+(benches/blocks/trim_core.sp). A copy of M1 in diode sets VG, the codes are swept in Gray
+order, and the steps of V(A)/V(N1) and V(B)/V(N2), which are R2A/R2A2 and R2B/R2B2, are
+read against each half's centre. The ratio needs a reltol of 1e-6, because the row's margin
+is a hundredth of a step.
+
 ### Checks
 
 `signoff run signoff/mbr_core.toml` judges the drawn core: the kit's DRC deck finds no
@@ -82,9 +102,9 @@ other, only a wide line beside a narrow one, and its LU.b check grows the substr
 octagon steps that reach 21.7 um on a diagonal and passes an N+ area that is only partly
 within reach. The script measures both rules as written.
 
-| Figure (make rules, 2026-12-25, drawn core) | Value | Margin |
+| Figure (make rules, 2026-12-26, drawn core with the tree trim) | Value | Margin |
 |---|---|---|
-| LU.b, farthest N+ point from a substrate tie | 16.8 um | 3.2 um |
+| LU.b, farthest N+ point from a substrate tie | 6.4 um | 13.6 um |
 | Metal1, least space beside a wide line | 0.25 um | 0.03 um |
 | Metal2, least space beside a wide line | 0.40 um | 0.16 um |
 | Metal3, least space beside a wide line | 0.40 um | 0.16 um |
@@ -95,17 +115,20 @@ No line passes 10 um in width on any layer, and the core has no Metal5 or TopMet
 ### Extraction
 
 Wiring capacitance of the main nets, from `signoff extract signoff/mbr_core.toml mbr_core`
-(2026-12-25, capacitance only):
+(2026-12-26, drawn core with the tree trim, capacitance only):
 
 | Net | Wiring capacitance (fF) |
 |---|---|
 | VG | 130 |
-| A | 77 |
-| B | 66 |
+| A | 87 |
+| B | 75 |
 | C | 121 |
-| N1 | 46 |
-| N2 | 46 |
-| VREF | 20 |
+| N1 | 56 |
+| N2 | 113 |
+| VREF | 19 |
+
+N2 carries 57 fF more than N1, because N2 and tb reach the R2B switches through the upper
+channel and a link line. Both are small beside the pair's gate capacitance on each input.
 
 N1 and N2 run inside the core to its edge, so the estimated wire loads of 15 fF on them
 at the top level were removed. The loads on VG, VREF, VS and VBP stay until the top level is
