@@ -110,3 +110,18 @@ trimlevels bench on the release-0.3 extraction). Every pin now has the same CMOS
 (pMOS 0.3u/1u, nMOS 0.15u/4u) behind its pull, TRIM4's pull-up and TRIM0 to TRIM3's
 pull-downs as before. The open TRIM4 still reads 1: at ff_hot it sits 65 mV under VDD
 against the nMOS gate's current (trim bench).
+
+## Trim steps under mismatch (release 0.4)
+
+The binary segments of 16, 8, 4, 2 and 1 pieces of 1 by 7.1 um could not keep every step
+under 0.4% once the pieces mismatch: the 15 to 16 carry swapped 16 pieces for 15, with a
+sigma near 3% of a step against a margin of under 2%. Each half now holds a string of 30
+pieces of 2.5 by 17.95 um with a tap every second piece, and bits 1 to 4 pick one tap
+through a tree of nMOS switches (widths 6, 8, 10 and 10 um from the leaves to the root at
+N1 or N2). Bit 0 keeps its pair of switches and its piece, now at the top of the string.
+No step changes more than three pieces, and R2(code) is still R2c (1 + (code - 15.5) Ru/R2c),
+with Ru about 0.39% of R2c. The tree's gates are driven from two inverters a bit in the core,
+shared by both halves, so that both switches of a pair see sharp edges. The new row
+trim_step_mismatch reads the steps through the drawn core over 50 mismatch samples at tt.
+The core grows from 43,917 to 59,095 um2, and the on switches' gate current into each half
+at ff_hot from 8.8 to 23.3 nA, still the same at every code within 1.0 nA.
