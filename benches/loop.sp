@@ -56,15 +56,9 @@ ac dec 40 1 100meg
 let iv = i(Vi)
 let ti = -iv/(iv + 1)
 let tt = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
-let mag = db(tt)
-let ph = 180/pi*unwrap(cph(tt))
-meas ac ugf when mag=0 cross=1
-meas ac phu find ph when mag=0 cross=1
-meas ac g10 find mag at=10
-let pm = 180 + phu
-let ugfk = ugf/1000
-echo "pm_deg = $&pm"
-echo "gain_db = $&g10"
-echo "ugf_khz = $&ugfk"
+* the loop gain for python/ac_bench.py --loop, which measures it
+let loop_re = real(tt)
+let loop_im = imag(tt)
+wrdata loopgain.txt loop_re loop_im
 .endc
 .end

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from mbr.measures import MeasureError, check_window, read_table  # noqa: E402
+from mbr.measures import LOOP_FILE, CheckFailed, MeasureError, check_window, loop_figures, read_loop, read_table  # noqa: E402
 from tc_bench import BenchError, run_ngspice, setup_from  # noqa: E402
 
 TOP_INCLUDE = re.compile(r"(?i)^\.include\s+\S*spice/madbulkref\.spice\s*$")
@@ -51,8 +51,9 @@ def nodesets(ic_text):
     return lines
 
 
-def run(setup, deck_text, name, runner=run_ngspice, out=sys.stdout):
-    """Returns True where the deck's analysis ran from a checked power-up."""
+def run(setup, deck_text, name, runner=run_ngspice, out=sys.stdout, loop=False):
+    """Returns True where the deck's analysis ran from a checked power-up. With loop, the
+    deck writes the loop gain to loopgain.txt and the loop's figures are measured here."""
     title, circuit, control = split_deck(deck_text)
     first = setup.folder / f"{name}_powerup.sp"
     first.write_text(assemble(setup, title, circuit, POWERUP))
@@ -79,9 +80,27 @@ def run(setup, deck_text, name, runner=run_ngspice, out=sys.stdout):
     text = assemble(setup, title, [*circuit, *nodesets(ic_path.read_text())],
                     [f"let vref_up = {vref[-1]:.9g}", *control])
     second.write_text(text)
+    (setup.folder / LOOP_FILE).unlink(missing_ok=True)
     log = runner(second)
     out.write("".join(line + "\n" for line in log.splitlines() if re.match(r"^\s*\w+\s*=\s*\S+\s*$", line)
                       or "no figures" in line))
+    if not loop:
+        return True
+    if "no figures" in log:
+        return False
+    return loop_printout(setup.folder / LOOP_FILE, name, out)
+
+
+def loop_printout(path, name, out):
+    """The loop's figures from the deck's loop gain file; none where its sign is wrong."""
+    try:
+        figures = loop_figures(*read_loop(path))
+    except MeasureError as error:
+        raise BenchError(f"the loop gain: {error}") from None
+    except CheckFailed as failed:
+        print(f"{name}: no figures: {failed.reason}", file=out)
+        return False
+    out.write("".join(line + "\n" for line in figures.lines()))
     return True
 
 
@@ -89,6 +108,7 @@ def main(argv=None, env=None, runner=run_ngspice, out=None):
     import os
     parser = argparse.ArgumentParser(prog="ac_bench.py", description=__doc__)
     parser.add_argument("deck", help="the bench's deck: its circuit and its AC control section")
+    parser.add_argument("--loop", action="store_true", help="measure the loop gain that the deck writes to " + LOOP_FILE)
     args = parser.parse_args(argv)
     out = out or sys.stdout
     try:
@@ -96,7 +116,7 @@ def main(argv=None, env=None, runner=run_ngspice, out=None):
         deck = Path(args.deck)
         if not deck.is_file():
             raise BenchError(f"no such deck: {deck}")
-        run(setup, deck.read_text(), deck.stem, runner, out)
+        run(setup, deck.read_text(), deck.stem, runner, out, args.loop)
     except BenchError as error:
         print(f"ac_bench: failed: {error}", file=sys.stderr)
         return 1

@@ -221,7 +221,7 @@ def psrr_control(control):
 
 
 def loop_control(control):
-    return list(control) + ["wrdata loop_ac.txt mag ph"]
+    return list(control) + ["let mag = db(tt)", "let ph = 180/pi*unwrap(cph(tt))", "wrdata loop_ac.txt mag ph"]
 
 
 def supply_deck(setup, temp):

@@ -270,3 +270,104 @@ def level_windows(time, vref, levels, ends, length=WINDOW_S):
         label = f"VREF's last {length * 1e6:g} us at the {level:g} V level (to {end * 1e6:g} us)"
         windows.append(check_window(time, vref, end=end, length=length, label=label))
     return windows
+
+
+# ----------------------------------------------------------------------------- loop gain
+
+LOOP_FILE = "loopgain.txt"
+LOOP_COLUMNS = ("frequency", "loop_re", "loop_im")
+SIGN_PHASE_DEG = 45.0  # the loop's phase at the sweep's start must lie this close to 0
+START_HZ = 1.5  # the sweep must start at or below this frequency
+GAIN_AT_HZ = 10.0  # the low-frequency loop gain is read here
+
+
+@dataclass(frozen=True)
+class LoopFigures:
+    """A loop gain's figures. pm_deg is the least margin over every 0 dB crossing, gm_db the
+    least over every crossing of -180 deg (or another odd multiple of 180); either is None
+    where the band has no such crossing, and `missing` says why."""
+
+    start_phase_deg: float
+    gain_db: float
+    crossings: tuple  # (frequency in Hz, phase margin in deg), one a 0 dB crossing
+    phase_crossings: tuple  # (frequency in Hz, gain margin in dB), one a -180 deg crossing
+    pm_deg: float | None
+    ugf_hz: float | None
+    gm_db: float | None
+    gm_hz: float | None
+    missing: tuple
+
+    def lines(self):
+        """The bench's printout: name = value, then what could not be measured."""
+        out = [f"phase_1hz_deg = {self.start_phase_deg:.4g}", f"gain_db = {self.gain_db:.6g}",
+               f"crossings = {len(self.crossings)}"]
+        if self.pm_deg is not None:
+            out += [f"pm_deg = {self.pm_deg:.6g}", f"ugf_khz = {self.ugf_hz / 1e3:.6g}"]
+        if self.gm_db is not None:
+            out += [f"gm_db = {self.gm_db:.6g}", f"gm_khz = {self.gm_hz / 1e3:.6g}"]
+        return out + [f"loop: {why}" for why in self.missing]
+
+
+def read_loop(path):
+    """Frequency and complex loop gain from the loop bench's wrdata file."""
+    table = read_table(path, columns=len(LOOP_COLUMNS))
+    if tuple(name.lower() for name in table.names) != LOOP_COLUMNS:
+        raise MeasureError(f"{table.path}: columns {' '.join(table.names)}, not {' '.join(LOOP_COLUMNS)}")
+    return table.column(0), table.column(1) + 1j * table.column(2)
+
+
+def _between(x0, x1, y0, y1, y):
+    """Where a line from (x0, y0) to (x1, y1) takes the value y."""
+    return x0 + (y - y0) * (x1 - x0) / (y1 - y0)
+
+
+def loop_figures(frequency, loop):
+    """The figures of a loop gain T(f) = -(return ratio), so a stable negative-feedback loop
+    starts near 0 deg. Raises CheckFailed where its phase at the sweep's start is more than
+    45 deg from 0 (a loop of the wrong sign starts near 180 deg), and MeasureError where the
+    sweep does not start near 1 Hz or T is zero somewhere."""
+    frequency, loop = np.asarray(frequency, float), np.asarray(loop, complex)
+    if frequency[0] <= 0 or frequency[0] > START_HZ or frequency[-1] < GAIN_AT_HZ:
+        raise MeasureError(f"the sweep runs from {frequency[0]:g} to {frequency[-1]:g} Hz: it must start at or "
+                           f"below {START_HZ:g} Hz and pass {GAIN_AT_HZ:g} Hz")
+    if np.any(np.abs(loop) == 0):
+        raise MeasureError("the loop gain is zero at some frequency")
+
+    start = math.degrees(float(np.angle(loop[0])))
+    if abs(start) > SIGN_PHASE_DEG:
+        raise CheckFailed(f"the loop's phase at {frequency[0]:g} Hz is {start:.1f} deg, more than "
+                          f"{SIGN_PHASE_DEG:g} deg from 0: the loop has the wrong sign")
+
+    # Phase unwrapped from its principal value at the start, so it reads 0 to -360 and on.
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase += start - phase[0]
+    gain = 20 * np.log10(np.abs(loop))
+    decade = np.log10(frequency)
+
+    crossings = []
+    for i in np.flatnonzero((gain[:-1] > 0) != (gain[1:] > 0)):
+        at = _between(decade[i], decade[i + 1], gain[i], gain[i + 1], 0.0)
+        crossings.append((10 ** at, 180 + float(np.interp(at, decade[i:i + 2], phase[i:i + 2]))))
+
+    # odd multiples of 180 deg: turn = floor((phase + 180)/360) steps where one is crossed
+    phase_crossings = []
+    turn = np.floor((phase + 180) / 360)
+    for i in np.flatnonzero(turn[:-1] != turn[1:]):
+        for k in range(int(min(turn[i], turn[i + 1])) + 1, int(max(turn[i], turn[i + 1])) + 1):
+            edge = 360 * k - 180
+            at = _between(decade[i], decade[i + 1], phase[i], phase[i + 1], edge)
+            phase_crossings.append((10 ** at, -float(np.interp(at, decade[i:i + 2], gain[i:i + 2]))))
+
+    missing = []
+    pm = gm = None
+    if crossings:
+        pm = min(crossings, key=lambda crossing: crossing[1])
+    else:
+        missing.append("no 0 dB crossing in the band: no phase margin")
+    if phase_crossings:
+        gm = min(phase_crossings, key=lambda crossing: crossing[1])
+    else:
+        missing.append("no -180 deg crossing in the band: no gain margin")
+    return LoopFigures(start, float(np.interp(math.log10(GAIN_AT_HZ), decade, gain)), tuple(crossings),
+                       tuple(phase_crossings), pm and pm[1], pm and pm[0], gm and gm[1], gm and gm[0],
+                       tuple(missing))
