@@ -11,6 +11,7 @@ RAIL = 0.8                      # rail pitch beside a stack
 LOADS_SHIFT = 1.5               # the right load stack against the left one
 RES_DX = 2.0
 RES_L = 117.0
+CB_SIDE = 66.0
 
 # fingers: (kind, w, l, left strip, gate, right strip)
 PAIR = {
@@ -39,7 +40,8 @@ SECOND = {
 CASCODES = {
     "E": ("nmos", 5, 2, "C3", "VS", "E"),
     "F": ("nmos", 5, 2, "C4", "VS", "X"),
-    "S": ("nmos", 5, 8, "SK", "VS", "VG"),
+    "S": ("nmos", 5, 8, "SK", "SG", "VG"),
+    "M": ("nmos", 5, 13, "VSS", "SG", "VSS"),
     "H": ("nmos", 0.15, 1, "VSS", "G", "H"),
 }
 
@@ -50,14 +52,16 @@ LOADS_LEFT_ORDER = "X" + "ABCDDCBA" * 2 + "X"
 LOADS_RIGHT_ORDER = "X" + "DCBAABCD" * 2 + "X"
 MIRROR_ORDER = "D" + "PQQP" * 4 + "D"
 SECOND_ORDER = "C" * 8 + "KK" + "H"
-CASCODES_ORDER = "EFFEEFFE" + "SS" + "H"
+CASCODES_ORDER = "EFFEEFFE" + "SS" + "M" * 7 + "H"
 
 # resistor array: the degeneration units with equal centroids for Rn1 and Rn4 and for
-# Rn2 and Rn3, then Rp3 and Rp4, Rs and Rz, two dummies at each end
-RES_ORDER = ["D", "D"] + [f"n{c}" for c in "123434214123"] + ["p3", "p4", "p4", "p3", "s", "s", "z", "D", "D"]
+# Rn2 and Rn3, then Rp3 and Rp4, Rs, Rz, the sink gate filter Rf, two dummies at each end
+RES_ORDER = (["D", "D"] + [f"n{c}" for c in "123434214123"] + ["p3", "p4", "p4", "p3", "s", "s", "z", "za", "zb"]
+             + ["f"] * 6 + ["D", "D"])
 RES_CHAINS = {
     "n1": ("S1", "VSS"), "n2": ("S2", "VSS"), "n3": ("S3", "VSS"), "n4": ("S4", "VSS"),
-    "p3": ("VDD", "T3"), "p4": ("VDD", "T4"), "s": ("SK", "VSS"), "z": ("X", "cbz"),
+    "p3": ("VDD", "T3"), "p4": ("VDD", "T4"), "s": ("SK", "VSS"),
+    "z": ("X", "rzm"), "za": ("cbz", "rzm"), "zb": ("cbz", "rzm"), "f": ("VS", "SG"),
 }
 PORTS = ["VDD", "VSS", "VG", "VS", "VBP"]    # N1 and N2 leave at the bottom edge
 
@@ -192,7 +196,7 @@ class Amp(Block):
         x = self.column(x + 2.0, y0, top, SECOND_ORDER, SECOND, ["VDD", "X"], ["VG", "G", "H"],
                         ("left", "ntap1", "VDD"), well=True)
         x = self.column(x + 2.0, y0, top, CASCODES_ORDER, CASCODES, ["C3", "C4", "SK", "VSS", "VS", "G"],
-                        ["E", "X", "VG", "H"], ("left", "ptap1", "VSS"))
+                        ["E", "X", "VG", "SG", "H"], ("left", "ptap1", "VSS"))
         return x, top
 
     # top row: the resistor array, the two long pull-downs and Cb
@@ -223,11 +227,10 @@ class Amp(Block):
             self.pin(ends[(i, "bottom")], x + 0.5, y0 - 0.28, "top")
             top_pins.append((ends[(i, "top")], x + 0.5, y0 + RES_L + 0.28, "up"))
 
-        # VSS and cbz run down beside the array to the main channel
+        # VSS runs down beside the array to the main channel
         x_end = x0 + len(RES_ORDER) * RES_DX
-        for net, xv in (("VSS", x0 - 2.0), ("cbz", x_end)):
-            top_pins.append((net, xv, y0 - 0.28, "up"))
-            self.pin(net, xv, y0 - 0.28, "top")
+        top_pins.append(("VSS", x0 - 2.0, y0 - 0.28, "up"))
+        self.pin("VSS", x0 - 2.0, y0 - 0.28, "top")
         self.channel(top_pins, local_y0)
         return x_end + 0.2
 
@@ -247,7 +250,7 @@ class Amp(Block):
     def capacitor(self, x, y):
         """Cb with its top plate (VG) on a TopMetal1 tab down to a Metal5 pad, and its
         bottom plate (cbz) on a Metal5 tab, both taken down to Metal2 below the plate."""
-        self.place(self.pcell("cmim", w="70u", l="70u"), x, y)
+        self.place(self.pcell("cmim", w=f"{CB_SIDE:g}u", l=f"{CB_SIDE:g}u"), x, y)
         self.box("tm1", x + 10.0, y - 3.2, x + 12.0, y + 1.0)
         self.box("m5", x + 10.2, y - 3.0, x + 11.8, y - 2.0)
         self.box("tv1", x + 10.5, y - 2.71, x + 10.92, y - 2.29)
@@ -256,7 +259,7 @@ class Amp(Block):
         self.box("m5", x + 30.0, y - 3.0, x + 31.0, y - 0.5)
         self.via(x + 30.5, y - 2.5, "m2", "m5")
         self.pin("cbz", x + 30.5, y - 2.5, "top")
-        return x + 70.6
+        return x + CB_SIDE + 0.6
 
     def top_row(self, x0, y0):
         x = self.resistor_array(x0, y0, y0 + RES_L + 1.0)
