@@ -14,6 +14,12 @@ TOP_INCLUDE = re.compile(r"(?i)^\.include\s+\S*spice/madbulkref\.spice\s*$")
 IC_LINE = re.compile(r"(?i)^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$")
 POWERUP = ["save v(vref)", "tran 0.1u 100u 0 0.05u", "wrdata powerup.txt v(vref)", "wrnodev powerup.ic"]
 
+# The operating point from the nodesets once diverged (ss, wcs, 125 C, 1.0 V: NaN in an rppd's
+# self-heating, then gmin and source stepping failed on the extraction's floating nodes), and
+# ngspice fell back to its zero-supply state. 1e13 ohm from every node keeps the matrix
+# regular; it carries 0.06 pA at 0.6 V.
+AC_OPTIONS = ".option rshunt=1e13"
+
 
 def split_deck(text):
     """The deck's title, its circuit lines and its control lines."""
@@ -77,7 +83,7 @@ def run(setup, deck_text, name, runner=run_ngspice, out=sys.stdout, loop=False):
     if not ic_path.is_file():
         raise BenchError("the power-up wrote no powerup.ic")
     second = setup.folder / f"{name}_ac.sp"
-    text = assemble(setup, title, [*circuit, *nodesets(ic_path.read_text())],
+    text = assemble(setup, title, [*circuit, AC_OPTIONS, *nodesets(ic_path.read_text())],
                     [f"let vref_up = {vref[-1]:.9g}", *control])
     second.write_text(text)
     (setup.folder / LOOP_FILE).unlink(missing_ok=True)

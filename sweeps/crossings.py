@@ -14,7 +14,7 @@ OUT = ROOT / "build" / "crossings"
 
 # shortest bench of each block
 # mbr_out has no bench of its own, so the vref power-up stands in for it.
-BENCHES = ["core", "amp", "bulkbias", "subench", "trim", "trimcode", "share", "vref"]
+BENCHES = ["core", "amp", "bulkbias", "subench", "trim", "trimcode", "share", "psrr", "vref"]
 
 # two runs at once, one ngspice each
 WORKERS = 2

@@ -20,11 +20,22 @@ check of single devices). The copies stay saturated there. A pMOS mirror at VDD 
 current into the pull-up of X.
 
 The second stage is a pMOS common source from VDD (3.5 uA), gate X, output VG, with Cb
-(cap_cmim 70u x 70u, about 8 pF) and Rz (30 k) from VG back to X. Its nMOS sink has its gate
-on VS and 60 k in its source. VS moves only about n VT for every e-fold of the pair's
-current, so the sink barely follows the loop current and the common-mode path through the
-tail (gate VG) stays near 6% of the CS stage's gm. There is no slow filter node and no MOS
-resistor with its gate at VDD.
+(cap_cmim 66u x 66u, about 7 pF) and Rz (45 k) from VG back to X. Its nMOS sink has 60 k in
+its source and takes its gate from VS through a low-pass filter. VS moves only about n VT for
+every e-fold of the pair's current, so at DC the sink barely follows the loop current and
+needs no bias branch of its own. There is no MOS resistor with its gate at VDD.
+
+The filter is there for the gain margin. The tail's gate is VG, so VS carries a copy of VG
+(within 2 to 5 dB of it above 100 kHz), and through the sink that copy came back onto VG in
+phase with it, a path of the wrong sign that bypasses Cb. Above the unity-gain frequency
+the main path falls at 20 dB a decade while this one stays flat, so the loop's phase
+reached -180 deg at 350 to 630 kHz with only 7.1 to 8.4 dB of margin, and more Cb or a
+stronger CS stage hardly moved it. Holding the sink's gate at AC ground in a design run
+raised the margin to 13.3 dB at ff_hot, 1.0 V. Rf (180 k, six rppd units) and Mcf (an nMOS
+of 455 um2 as a capacitor, about 5 pF) put the corner near 180 kHz. The time constant is
+about 1 us, short against the 10 us power-up, so this is not the slow filter node that
+release 0.1 had. With the path cut, Cb went from 70u to 66u and Rz from 30 k to 45 k, which
+raised the unity-gain frequency by about 5% and the phase margin by about 3 deg.
 
 With no current in the amplifier, X would float and the CS stage could hold VG at VDD
 against the start-up. A copy of the loop current (gate VG) holds a node G at VDD while the
