@@ -213,3 +213,19 @@ def test_bench_failed_operating_point_gives_none(setup):
     fake = FakeLoop(None, log="loop: the operating point failed: no figures\n")
     assert not ac_bench.run(setup, DECK, "loop", fake, out, loop=True)
     assert "pm_deg" not in out.getvalue()
+
+
+def test_bench_ac_deck_has_the_shunts_and_the_power_up_not(setup):
+    gain, corners = LOOP_THREE
+    fake = FakeLoop(poles(gain, *corners))
+    decks = []
+    original = fake.__call__
+
+    def record(path):
+        decks.append(path.read_text())
+        return original(path)
+
+    ac_bench.run(setup, DECK, "loop", record, io.StringIO(), loop=True)
+    powerup, ac = decks
+    assert ac_bench.AC_OPTIONS not in powerup
+    assert ac.index(ac_bench.AC_OPTIONS) < ac.index(".nodeset")
