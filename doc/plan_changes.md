@@ -45,6 +45,60 @@ nMOS on H pulls E down, so the top mirror lifts X to VDD and the CS stage is off
 The pair's tail, in mbr_bulkbias, is 5/4 of M1 (2.5 uA): the pair keeps 2 uA beside MSB's
 I/4. Supply current at tt, 1.2 V is about 16 uA in all.
 
+The loop's figures before and after, from `signoff sim signoff/madbulkref.toml loop --corner
+tt,ss_cold,ff_hot --samples 0` on the extracted blocks with the pair's well diode (GM is the
+gain margin, PM the phase margin, UGF the unity-gain frequency, and the last column the loop
+gain at 10 Hz):
+
+| Corner | VREF load | VDD (V) | GM before (dB) | GM after (dB) | PM before (deg) | PM after (deg) | UGF before (kHz) | UGF after (kHz) | Gain at 10 Hz after (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.0 | 7.76 | 12.94 | 68.7 | 71.2 | 122 | 129 | 82.0 |
+| tt | 0 | 1.32 | 7.75 | 12.93 | 68.7 | 71.3 | 123 | 130 | 82.3 |
+| tt | 10 pF | 1.0 | 7.78 | 12.97 | 68.6 | 71.1 | 122 | 129 | 82.0 |
+| tt | 10 pF | 1.32 | 7.76 | 12.96 | 68.6 | 71.1 | 123 | 130 | 82.3 |
+| ss_cold | 0 | 1.0 | 8.42 | 12.82 | 67.6 | 71.3 | 139 | 149 | 84.0 |
+| ss_cold | 0 | 1.32 | 8.36 | 12.78 | 67.2 | 71.0 | 141 | 151 | 84.3 |
+| ss_cold | 10 pF | 1.0 | 8.43 | 12.85 | 67.5 | 71.2 | 139 | 148 | 84.0 |
+| ss_cold | 10 pF | 1.32 | 8.38 | 12.81 | 67.1 | 70.9 | 141 | 151 | 84.3 |
+| ff_hot | 0 | 1.0 | 7.26 | 12.48 | 67.8 | 70.0 | 95 | 100 | 75.0 |
+| ff_hot | 0 | 1.32 | 7.26 | 12.51 | 68.2 | 70.4 | 95 | 100 | 76.4 |
+| ff_hot | 10 pF | 1.0 | 7.26 | 12.50 | 67.7 | 70.0 | 95 | 100 | 75.0 |
+| ff_hot | 10 pF | 1.32 | 7.27 | 12.53 | 68.1 | 70.4 | 95 | 100 | 76.4 |
+
+The supply rejection at 10 kHz rose by 0.2 to 5.3 dB. The figures are from the share bench,
+which prints the same rejection as the psrr bench together with x, the share of the supply
+ripple on VSG of M1 to M3, on the extracted blocks: `signoff sim signoff/madbulkref.toml
+share --corner NAME --samples 0 --at vdd=1.0` at the three corners, and `signoff sim
+sweeps/crossings.toml share --corner NAME --samples 0 --at vdd=V --at temp=T` at each
+crossing's own supply and temperature. Before is release 0.3's amplifier on the same
+benches.
+
+| Corner or crossing | PSRR before (dB) | PSRR after (dB) | x before (%) | x after (%) |
+|---|---|---|---|---|
+| tt | 50.45 | 53.11 | 0.192 | 0.197 |
+| ss_cold | 47.76 | 48.65 | 0.272 | 0.274 |
+| ff_hot | 42.37 | 42.90 | 0.137 | 0.153 |
+| ss_bcs_cold_low | 49.43 | 50.52 | 0.280 | 0.281 |
+| ff_bcs_hot_low | 42.37 | 42.90 | 0.137 | 0.153 |
+| ff_bcs_cold_high | 54.90 | 56.06 | 0.133 | 0.139 |
+| sf_cold_low | 46.36 | 47.24 | 0.290 | 0.292 |
+| sf_cold_high | 57.72 | 63.01 | 0.115 | 0.122 |
+| fs_cold_low | 43.17 | 43.45 | 0.330 | 0.331 |
+| fs_cold_high | 55.90 | 57.90 | 0.124 | 0.130 |
+| ss_wcs_hot_low | 41.42 | 42.33 | 0.119 | 0.130 |
+| ff_bcs_wcsnpn_cold_low | 39.87 | 40.03 | 0.402 | 0.404 |
+
+Where the margin is thin, the rejection is set at DC and not by the loop gain at 10 kHz. At
+the fast-cold crossing at 1.0 V (ff MOS, bcs passives, wcs npn, -40 C) the rejection is flat
+from 10 Hz to 1 kHz (40.0 dB in a design run on the schematic), and an ideal amplifier
+(VG = VDD - 0.45 V - 10^4 (N1 - N2)) in place of mbr_amp, in the same design runs, gives
+39.6 dB at 10 kHz against 39.2 dB for the schematic amplifier. A smaller Cb (55 um, 141 kHz
+of unity gain at ff_hot) gained only 0.3 dB there. The node A sits at 0.716 V, so M1 and M2 have 0.28 V across them and an output conductance
+that the loop must cancel by moving their VSG (x = 0.40%). M3, with 0.40 V across it, takes
+the same VSG change but does not need it, and VREF falls with VDD. More rejection there has
+to come from the core's headroom or from matching M3's drain voltage to M1's, not from the
+amplifier.
+
 ## Bulk bias (mbr_bulkbias)
 
 As planned: a quarter-size copy of M1 into an nMOS diode, MSB sinking I/4 from VBP, RSB of
