@@ -56,12 +56,12 @@ CASCODES_ORDER = "EFFEEFFE" + "SS" + "H"
 
 # resistor array: the degeneration units with equal centroids for Rn1 and Rn4 and for
 # Rn2 and Rn3, then Rp3 and Rp4, Rs, Rz, the sink gate filter Rf, two dummies at each end
-RES_ORDER = (["D", "D"] + [f"n{c}" for c in "123434214123"] + ["p3", "p4", "p4", "p3", "s", "s", "z", "za", "zb"]
+RES_ORDER = (["D", "D"] + [f"n{c}" for c in "123434214123"] + ["p3", "p4", "p4", "p3", "s", "s", "z", "z"]
              + ["f"] * 6 + ["D", "D"])
 RES_CHAINS = {
     "n1": ("S1", "VSS"), "n2": ("S2", "VSS"), "n3": ("S3", "VSS"), "n4": ("S4", "VSS"),
     "p3": ("VDD", "T3"), "p4": ("VDD", "T4"), "s": ("SK", "VSS"),
-    "z": ("X", "rzm"), "za": ("cbz", "rzm"), "zb": ("cbz", "rzm"), "f": ("VS", "SG"),
+    "z": ("X", "cbz"), "f": ("VS", "SG"),
 }
 PORTS = ["VDD", "VSS", "VG", "VS", "VBP"]    # N1 and N2 leave at the bottom edge
 
