@@ -12,7 +12,6 @@ LOADS_SHIFT = 1.5               # the right load stack against the left one
 RES_DX = 2.0
 RES_L = 117.0
 CB_SIDE = 66.0
-CF_SIDE = 40.0
 
 # fingers: (kind, w, l, left strip, gate, right strip)
 PAIR = {
@@ -42,6 +41,7 @@ CASCODES = {
     "E": ("nmos", 5, 2, "C3", "VS", "E"),
     "F": ("nmos", 5, 2, "C4", "VS", "X"),
     "S": ("nmos", 5, 8, "SK", "SG", "VG"),
+    "M": ("nmos", 5, 13, "VSS", "SG", "VSS"),
     "H": ("nmos", 0.15, 1, "VSS", "G", "H"),
 }
 
@@ -52,16 +52,16 @@ LOADS_LEFT_ORDER = "X" + "ABCDDCBA" * 2 + "X"
 LOADS_RIGHT_ORDER = "X" + "DCBAABCD" * 2 + "X"
 MIRROR_ORDER = "D" + "PQQP" * 4 + "D"
 SECOND_ORDER = "C" * 8 + "KK" + "H"
-CASCODES_ORDER = "EFFEEFFE" + "SS" + "H"
+CASCODES_ORDER = "EFFEEFFE" + "SS" + "M" * 7 + "H"
 
 # resistor array: the degeneration units with equal centroids for Rn1 and Rn4 and for
 # Rn2 and Rn3, then Rp3 and Rp4, Rs, Rz, the sink gate filter Rf, two dummies at each end
-RES_ORDER = (["D", "D"] + [f"n{c}" for c in "123434214123"] + ["p3", "p4", "p4", "p3", "s", "s", "z", "z"]
+RES_ORDER = (["D", "D"] + [f"n{c}" for c in "123434214123"] + ["p3", "p4", "p4", "p3", "s", "s", "z", "za", "zb"]
              + ["f"] * 6 + ["D", "D"])
 RES_CHAINS = {
     "n1": ("S1", "VSS"), "n2": ("S2", "VSS"), "n3": ("S3", "VSS"), "n4": ("S4", "VSS"),
     "p3": ("VDD", "T3"), "p4": ("VDD", "T4"), "s": ("SK", "VSS"),
-    "z": ("X", "cbz"), "f": ("VS", "SG"),
+    "z": ("X", "rzm"), "za": ("cbz", "rzm"), "zb": ("cbz", "rzm"), "f": ("VS", "SG"),
 }
 PORTS = ["VDD", "VSS", "VG", "VS", "VBP"]    # N1 and N2 leave at the bottom edge
 
@@ -261,21 +261,6 @@ class Amp(Block):
         self.pin("cbz", x + 30.5, y - 2.5, "top")
         return x + CB_SIDE + 0.6
 
-    def filter_capacitor(self, x, y, x_lines):
-        """Cf above Cb: its top plate (VG) and bottom plate (SG) come down on tabs to Metal2
-        below the plate and run left on Metal2 to two lines that pass Cb on its left. The VG
-        line is the outer one, so neither line crosses the other's run."""
-        self.place(self.pcell("cmim", w=f"{CF_SIDE:g}u", l=f"{CF_SIDE:g}u"), x, y)
-        self.box("tm1", x + 10.0, y - 3.2, x + 12.0, y + 1.0)
-        self.box("m5", x + 10.2, y - 3.0, x + 11.8, y - 2.0)
-        self.box("tv1", x + 10.5, y - 2.71, x + 10.92, y - 2.29)
-        self.via(x + 11.4, y - 2.5, "m2", "m5")
-        self.box("m5", x + 25.0, y - 5.5, x + 26.0, y - 0.5)
-        self.via(x + 25.5, y - 5.0, "m2", "m5")
-        for net, x_from, y_run, x_line in (("VG", x + 11.4, y - 2.5, x_lines[0]), ("SG", x + 25.5, y - 5.0, x_lines[1])):
-            self.hline("m2", x_line - 0.15, x_from, y_run, 0.3)
-            self.pin(net, x_line, y_run, "top")
-
     def top_row(self, x0, y0):
         x = self.resistor_array(x0, y0, y0 + RES_L + 1.0)
 
@@ -286,9 +271,7 @@ class Amp(Block):
         self.pin("VSS", x_tie + 0.39, y0 - 0.1, "top")
         self.long_nmos(x + 1.5, y0, 100, "G", "VDD", x_tie + 0.39)
         self.long_nmos(x + 4.0, y0, 60, "E", "H", x_tie + 0.39)
-        x_cb = x_tie + 4.0
-        self.filter_capacitor(x_cb + 10.0, y0 + 4.0 + CB_SIDE + 8.0, (x_tie + 1.6, x_tie + 2.6))
-        return self.capacitor(x_cb, y0 + 4.0)
+        return self.capacitor(x_tie + 4.0, y0 + 4.0)
 
 
 def build(channel_y):
