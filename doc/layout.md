@@ -188,11 +188,10 @@ as in the core. The resistors' top ends meet in a local channel above the array.
 | input pair | Mp1, Mp2: 16 fingers of 5 by 10 um in one n-well on VBP, an ntap on VBP beside every finger | order D A B B A A B B A A B B A A B B A D, common-centroid, dummies tied to VBP |
 | nMOS loads | Mn1 to Mn4: 32 fingers of 5 by 10 um in two stacks that share the drain rails | each stack A B C D D C B A twice (the right one D C B A A B C D twice), so every device has four fingers in each stack around its centre, and a dummy at each end of each stack |
 | pMOS mirror | Mp3, Mp4: 16 fingers of 5 by 10 um in a VDD well | order D P Q Q P (four times) D, common-centroid |
-| second stage | Mcs (8 fingers of 5 by 5 um), Mdc and Mhp in a VDD well, with Mc3, Mc4, Ms and Mhn beside it | Mc3 and Mc4 interleaved E F F E E F F E |
-| resistor array | 30 rppd units of 1 by 117 um at a 2 um pitch: Rn1 to Rn4 (3 each), Rp3, Rp4, Rs, Rz (2 each), the sink gate filter Rf (6), 2 dummies at each end | Rn units in the order 1 2 3 4 3 4 2 1 4 1 2 3, so Rn1 and Rn4 share a centroid, as do Rn2 and Rn3, and Rp3 and Rp4 as P Q Q P |
+| second stage | Mcs (8 fingers of 5 by 5 um), Mdc and Mhp in a VDD well, with Mc3, Mc4, Ms, the filter capacitor Mcf (7 fingers of 5 by 13 um) and Mhn beside it | Mc3 and Mc4 interleaved E F F E E F F E |
+| resistor array | 31 rppd units of 1 by 117 um at a 2 um pitch: Rn1 to Rn4 (3 each), Rp3, Rp4, Rs (2 each), Rz (3), the sink gate filter Rf (6), 2 dummies at each end | Rn units in the order 1 2 3 4 3 4 2 1 4 1 2 3, so Rn1 and Rn4 share a centroid, as do Rn2 and Rn3, and Rp3 and Rp4 as P Q Q P |
 | pull-downs | Mdp (0.15 by 100 um) and Mhe (0.15 by 60 um) upright beside the array, a substrate tie strip along both | |
 | Cb | one cmim of 66 by 66 um | |
-| Cf | one cmim of 40 by 40 um above Cb, top plate VG, bottom plate SG | |
 
 The right load stack sits 1.5 um above the left one. Both stacks bring drain stubs and gate
 bars to the shared rails between them, and at equal heights those would meet on Metal1. The
@@ -205,12 +204,10 @@ channel. The first drawing had N1 beside VS and N2 beside VBP, which put 30 fF f
 against 3 fF from N2. The other ports are labelled on Metal3 at the right end of the channel.
 
 Cb's top plate (VG) comes down on a TopMetal1 tab to a Metal5 pad below the plate and its
-bottom plate (cbz) on a Metal5 tab, and both go down to Metal2 there. Rz is two units joined
-in the local channel above the array, so cbz and X both meet it in the main channel. Rf is a
-chain of six units from VS to SG that starts and ends at the bottom, so SG meets Ms's gate
-in the main channel. Cf's plates come down on tabs like Cb's into the gap between the two
-capacitors, and two Metal2 lines pass Cb on its left down to the channel. The VG line is the
-outer one, so neither crosses the other's run.
+bottom plate (cbz) on a Metal5 tab, and both go down to Metal2 there. Rz is one unit from X
+to the local channel above the array and two units in parallel from there down to cbz, so
+cbz and X both meet Rz in the main channel. Rf is a chain of six units from VS to SG that
+starts and ends at the bottom, and SG runs to the gates of Ms and Mcf in the main channel.
 
 Note that single fingers give each pair device 13.6 um2 of source junction against the
 9.1 um2 that the kit's wrapper takes for the schematic's ng=8 device. That junction is the
@@ -219,13 +216,12 @@ of the schematic's.
 
 ### Checks
 
-`signoff run signoff/mbr_amp.toml` passes: the kit's DRC deck finds no error, LVS matches 35
+`signoff run signoff/mbr_amp.toml` passes: the kit's DRC deck finds no error, LVS matches 36
 devices and 7 ports with spice/mbr_amp.spice, and the row amp_alone_gain holds on the
-extraction at the three corners (92.5 dB worst). The area is 36,177 um2 (140.7 by 257.1 um).
+extraction at the three corners (92.5 dB worst). The area is 36,691 um2 (142.7 by 257.1 um).
 Release 0.3's drawing was 33,815 um2 (130.7 by 258.7 um). The sink gate filter's six
-resistor units and one more for Rz widened the array by 14 um, and Cb's smaller plate gave 4
-um back. Cf sits in the space above Cb that the resistor array's height left free, so it
-costs no area.
+resistor units and two units more for Rz widened the array by 16 um, and Cb's smaller plate
+gave 4 um back. The filter's capacitor fills the cascode stack up to the pair's height.
 
 The row's bench, benches/blocks/amp_alone.sp, holds the amplifier alone. A copy of M1 in
 diode with 2 uA sets VB, the VG at which M1 to M3 carry the loop current, and gates the tail
@@ -249,15 +245,15 @@ regulation's budget for the amplifier.
 
 | Figure (tools/kit_rules.py on the drawn amplifier) | Value | Margin |
 |---|---|---|
-| LU.b, farthest N+ point from a substrate tie | 12.1 um | 7.9 um |
+| LU.b, farthest N+ point from a substrate tie | 15.0 um | 5.0 um |
 | Metal1, least space beside a wide line | 0.38 um | 0.16 um |
 | Metal2, least space beside a wide line | 0.40 um | 0.16 um |
 | Metal3, least space beside a wide line | 0.40 um | 0.16 um |
 | Metal4, least space beside a wide line | over 2.4 um | over 2.16 um |
 | Metal5, least space beside a wide line | 1.40 um | 1.16 um |
 
-The bottom plates of Cb and Cf are the only lines wider than 10 um, on Metal5, with nothing
-within 6 um along a run of 10 um.
+Cb's bottom plate is the one line wider than 10 um, on Metal5, with nothing within 6 um
+along a run of 10 um.
 
 ### Extraction
 

@@ -20,8 +20,8 @@ check of single devices). The copies stay saturated there. A pMOS mirror at VDD 
 current into the pull-up of X.
 
 The second stage is a pMOS common source from VDD (3.5 uA), gate X, output VG, with Cb
-(cap_cmim 66u x 66u, about 7 pF) and Rz (60 k) from VG back to X. Its nMOS sink has 60 k in
-its source and takes its gate from VS through a filter. VS moves only about n VT for
+(cap_cmim 66u x 66u, about 7 pF) and Rz (45 k) from VG back to X. Its nMOS sink has 60 k in
+its source and takes its gate from VS through a low-pass filter. VS moves only about n VT for
 every e-fold of the pair's current, so at DC the sink barely follows the loop current and
 needs no bias branch of its own. There is no MOS resistor with its gate at VDD.
 
@@ -33,18 +33,23 @@ reached -180 deg at 350 to 630 kHz with only 7.1 to 8.4 dB of margin, and more C
 stronger CS stage hardly moved it. Holding the sink's gate at AC ground in a design run
 raised the margin to 13.3 dB at ff_hot, 1.0 V.
 
-Rf (180 k, six rppd units) feeds the sink's gate SG from VS, and Cf (cmim 40u x 40u, about
-2.5 pF) joins SG to VG. Below about 350 kHz SG follows VS as before. Above it SG follows VG,
-so the sink loads VG with about its own gm (a local negative feedback) instead of feeding
-the tail's copy back. A first version took the filter capacitor to VSS (an nMOS of 455 um2).
-It cut the path as well (12.5 dB of gain margin at least), but a gate that only lagged VS
-let VG bounce while the injector was on, and the peak forward bias VS - VBP during a power-
-up at ss_cold, 1.32 V rose from 292 to 310 mV against the start-up row's 300 mV. With Cf to
-VG the sink damps VG in both directions, and in design runs on the schematic the peak fell
-below its release 0.3 value (276 against 289 mV). The time constants are near 0.5 us, short
-against the 10 us power-up, so this is not the slow filter node that release 0.1 had. With
-the path cut and VG damped, Rz went from 30 k to 60 k (about 3.4/gm(CS), its zero near the
-crossing) and Cb from 70u to 66u.
+Rf (180 k, six rppd units) and Mcf (an nMOS of 455 um2 as a capacitor to VSS, about 5 pF)
+put the filter's corner near 180 kHz, so the path is cut where the loop's phase nears -180
+deg. The time constant is about 1 us, short against the 10 us power-up, so this is not the
+slow filter node that release 0.1 had. With the path cut, Cb went from 70u to 66u and Rz
+from 30 k to 45 k (30 k and two 30 k units in parallel), which raised the unity-gain
+frequency by about 5% and the phase margin by about 3 deg.
+
+The filter moves the power-up. With the start-up of release 0.3, the peak forward bias
+VS - VBP during a 10 us power-up at ss_cold, 1.32 V rose from 292 to 310 mV against the
+start-up row's 300 mV: while the injector is on, the sink's gate lags VS, VG bounces up and
+then falls fast, and VBP lags the faster rise of the loop current. A version with the filter
+capacitor (2.5 pF of cmim) to VG instead of VSS damps VG and kept the peak at 276 mV, but it
+held the hot start-up in the near-zero state for longer (63.7 us against the row's 40 us at
+ss, 125 C, 1.0 V), so it was dropped. With the start-up that senses its own copy of the loop
+current, design runs on the schematic (with the well diode) give a peak of 271.6 mV with
+this amplifier against 269.2 mV with release 0.3's, at ss_cold, 1.32 V, code 16, and a
+settling time of 28.3 us against 27.5 us at ss, 125 C, 1.0 V.
 
 With no current in the amplifier, X would float and the CS stage could hold VG at VDD
 against the start-up. A copy of the loop current (gate VG) holds a node G at VDD while the
