@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "sweeps/crossings.toml"
 OUT = ROOT / "build" / "crossings"
 
-# shortest bench of each block
+# shortest bench of each block, and psrr for its row at every crossing
 # mbr_out has no bench of its own, so the vref power-up stands in for it.
 BENCHES = ["core", "amp", "bulkbias", "subench", "trim", "trimcode", "share", "psrr", "vref"]
 
