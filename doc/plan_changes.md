@@ -51,6 +51,12 @@ current, design runs on the schematic (with the well diode) give a peak of 271.6
 this amplifier against 269.2 mV with release 0.3's, at ss_cold, 1.32 V, code 16, and a
 settling time of 28.3 us against 27.5 us at ss, 125 C, 1.0 V.
 
+The filter carries no DC current, so the offset is the pair's and the mirrors' as before.
+`signoff sim signoff/madbulkref.toml amp --corner tt` on the extracted blocks gives a sigma
+of 0.236 mV over 50 samples against 0.220 mV with release 0.3's amplifier. The added devices
+take their own mismatch draws, so the samples differ, and the two figures lie within the 10%
+that a sigma from 50 samples carries.
+
 With no current in the amplifier, X would float and the CS stage could hold VG at VDD
 against the start-up. A copy of the loop current (gate VG) holds a node G at VDD while the
 loop runs. With VG near VDD, a long nMOS pulls G low, an inverter raises H, and a long
