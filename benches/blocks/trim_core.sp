@@ -46,6 +46,9 @@ while i < 32
   let k = codes[at]
   let ra[k] = v(xdut.a)[at]/v(N1)[at]
   let rb[k] = v(xdut.b)[at]/v(N2)[at]
+  if k eq 16
+    let n1_code16_v = v(N1)[at]
+  end
   let i = i + 1
 end
 if vecmin(ra) <= 0 or vecmin(rb) <= 0
@@ -70,7 +73,6 @@ let r2a_code0_pct = 100*(ra[0]/rac - 1)
 let r2a_code31_pct = 100*(ra[31]/rac - 1)
 let r2b_code0_pct = 100*(rb[0]/rbc - 1)
 let r2b_code31_pct = 100*(rb[31]/rbc - 1)
-let n1_code16_v = v(N1)[16]
 print max_step_pct min_step_pct max_step_a_pct max_step_b_pct
 print r2a_code0_pct r2a_code31_pct r2b_code0_pct r2b_code31_pct n1_code16_v
 .endc
