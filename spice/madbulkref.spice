@@ -3,7 +3,7 @@
 Xcore VDD VSS VG N1 N2 VREF TG0 TG1 TG2 TG3 TG4 mbr_core
 Xamp VDD VSS VG N1 N2 VS VBP mbr_amp
 Xbulk VDD VSS VG VS VBP mbr_bulkbias
-Xstart VDD VSS VG VREF N1 mbr_startup
+Xstart VDD VSS VG N1 mbr_startup
 Xout VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TG0 TG1 TG2 TG3 TG4 mbr_out
 
 * estimated wire loads between the blocks, until the top level is drawn

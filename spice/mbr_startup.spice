@@ -1,5 +1,18 @@
-* mbr_startup: start-up of madbulkref, sensing VREF
-.subckt mbr_startup VDD VSS VG VREF N1
+* mbr_startup: start-up of madbulkref, sensing its own copy of the loop current
+.subckt mbr_startup VDD VSS VG N1
+
+* SU: MSC, half of M1, into RSU (600 k), so SU is about VREF when working and 0 with no loop current
+XMSC SU VG VDD VDD sg13_lv_pmos w=4u l=6u ng=1
+XRSU1 SU rs1 VSS rppd w=0.5u l=115u b=0
+XRSU2 rs1 rs2 VSS rppd w=0.5u l=115u b=0
+XRSU3 rs2 rs3 VSS rppd w=0.5u l=115u b=0
+XRSU4 rs3 rs4 VSS rppd w=0.5u l=115u b=0
+XRSU5 rs4 rs5 VSS rppd w=0.5u l=115u b=0
+XRSU6 rs5 rs6 VSS rppd w=0.5u l=115u b=0
+XRSU7 rs6 rs7 VSS rppd w=0.5u l=115u b=0
+XRSU8 rs7 rs8 VSS rppd w=0.5u l=115u b=0
+XRSU9 rs8 rs9 VSS rppd w=0.5u l=115u b=0
+XRSU10 rs9 VSS VSS rppd w=0.5u l=115u b=0
 
 * sense: S1 compares a loop-current copy with MSN on VREF
 * MCA copies the loop current (W/L 0.1, 1/13 of M1), so MSN must carry I/13 at VREF = I R3
@@ -9,9 +22,9 @@ XMCA S1 VG VDD VDD sg13_lv_pmos w=0.5u l=5u ng=1
 XMHS HB S2 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
 XMCB S1 VG HB VDD sg13_lv_pmos w=0.15u l=10u ng=1
 * zero-current state: MCA is off with VG at VDD, so MPM (gate on VREF) holds S1 high
-XMPM S1 VREF VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1
+XMPM S1 SU VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1
 * 6 um2 of gate on VREF: about 0.6 nA of gate current at ff, 125 C
-XMSN S1 VREF VSS VSS sg13_lv_nmos w=0.3u l=20u ng=1
+XMSN S1 SU VSS VSS sg13_lv_nmos w=0.3u l=20u ng=1
 
 * INV2: strong pMOS, trips with S1 near VDD - 0.45 V; long nMOS so its leak is small
 XM2P S2 S1 VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1
@@ -45,8 +58,8 @@ XRINJ10 ri9 Z VSS rppd w=0.5u l=115u b=0
 
 * nudge sense: as S1, MSNB four times MSN in W/L (6 um2 of gate on VREF)
 XMCAB S1B VG VDD VDD sg13_lv_pmos w=0.5u l=5u ng=1
-XMPMB S1B VREF VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1
-XMSNB S1B VREF VSS VSS sg13_lv_nmos w=0.6u l=10u ng=1
+XMPMB S1B SU VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1
+XMSNB S1B SU VSS VSS sg13_lv_nmos w=0.6u l=10u ng=1
 XMBP S2B S1B VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1
 XMBN S2B S1B VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
 

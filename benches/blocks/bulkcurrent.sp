@@ -9,7 +9,7 @@ Rsup vsup VDD 10
 Xcore VDD 0 VG N1 N2 VREF TG0 TG1 TG2 TG3 TG4 mbr_core
 Xamp VDD 0 VG N1 N2 VS WELL mbr_amp
 Xbulk VDD 0 VG VS VBP mbr_bulkbias
-Xstart VDD 0 VG VREF N1 mbr_startup
+Xstart VDD 0 VG N1 mbr_startup
 Xout VDD 0 VREF T0 T1 T2 T3 T4 TG0 TG1 TG2 TG3 TG4 mbr_out
 Vwell WELL VBP 0
 Cw_vg VG 0 30f

@@ -26,12 +26,11 @@ Rt4 d4 trim4 10k
 * sources, and loads nothing in the reference. The followers are bench instruments.
 Esd sdd 0 vdd 0 1
 Esg sg 0 xdut.vg 0 1
-Esr sr 0 vref 0 1
 Esn sn 0 xdut.n1 0 1
 Vsd sdd sddm 0
 Vsg sg sgm 0
 Vsn sn snm 0
-Xsu sddm 0 sgm sr snm mbr_startup
+Xsu sddm 0 sgm snm mbr_startup
 .option method=gear reltol=1e-4
 .tran 0.1u {tstop} 0 0.05u
 .control
