@@ -1,38 +1,39 @@
-"""Layout of mbr_startup: pMOS row, nMOS row and the injector's resistor."""
+"""Layout of mbr_startup: pMOS row, nMOS row, the injector's resistor and the sense resistor."""
 import os
 import sys
 
 from drawing import Block, METAL_OF, db
 
 
-RINJ_L = 115.0
-RINJ_DY = 1.5
-RINJ_UNITS = 10
+# RINJ (ten) and RSU (five) in serpentines of 0.5 by 115 um units
+RES_L = 115.0
+RES_DY = 1.5
 
 # (name, w, l, drain, gate, source), left to right
 PMOS = [
+    ("MSC", 8, 6, "SU", "VG", "VDD"),
     ("MCA", 0.5, 5, "S1", "VG", "VDD"),
     ("MHS", 0.15, 0.5, "HB", "S2", "VDD"),
     ("MCB", 0.15, 10, "S1", "VG", "HB"),
-    ("MPM", 0.15, 40, "S1", "VREF", "VDD"),
+    ("MPM", 0.15, 40, "S1", "SU", "VDD"),
     ("M2P", 0.3, 1, "S2", "S1", "VDD"),
     ("M3P", 0.15, 1, "S3", "S2", "VDD"),
     ("M4P", 0.15, 1, "Z", "S3", "VDD"),
     ("MCAB", 0.5, 5, "S1B", "VG", "VDD"),
-    ("MPMB", 0.15, 40, "S1B", "VREF", "VDD"),
+    ("MPMB", 0.15, 40, "S1B", "SU", "VDD"),
     ("MBP", 0.3, 1, "S2B", "S1B", "VDD"),
     ("MNUDGE", 0.15, 10, "N1", "S2B", "VG"),
 ]
 NMOS = [
     ("MINJ", 0.3, 1, "VG", "S3", "ri0"),
-    ("MSN", 0.3, 20, "S1", "VREF", "VSS"),
+    ("MSN", 0.3, 20, "S1", "SU", "VSS"),
     ("M2N", 0.15, 20, "S2", "S1", "VSS"),
     ("M3N", 0.15, 1, "S3", "S2", "VSS"),
     ("M4N", 0.15, 2, "Z", "S3", "VSS"),
-    ("MSNB", 0.6, 10, "S1B", "VREF", "VSS"),
+    ("MSNB", 0.6, 10, "S1B", "SU", "VSS"),
     ("MBN", 0.15, 20, "S2B", "S1B", "VSS"),
 ]
-PORTS = ["VDD", "VSS", "VG", "VREF", "N1"]
+PORTS = ["VDD", "VSS", "VG", "N1"]
 
 
 class Startup(Block):
@@ -115,29 +116,36 @@ class Startup(Block):
         self.via(x0 - 0.61, y - 1.81, "m1", "m4")
         self.pin("VSS", x0 - 0.61, y - 1.81, "bottom")
 
-    # RINJ: units across the block in a serpentine, both ends on the left
+    # a resistor: units across the block in a serpentine, its first end on the left
 
-    def injector_resistor(self, x0, y0):
-        unit = self.pcell("rppd", w="0.5u", l=f"{RINJ_L}u", b="0")
-        for k in range(RINJ_UNITS):
-            self.place(unit, x0 + RINJ_L, y0 + k * RINJ_DY, rot=90)
-        for k in range(RINJ_UNITS - 1):
-            y1, y2 = y0 + k * RINJ_DY + 0.02, y0 + (k + 1) * RINJ_DY + 0.48
-            x = x0 + RINJ_L + 0.13 if k % 2 == 0 else x0 - 0.43
+    def serpentine(self, x0, y0, units, first, last, stubs):
+        """The first unit's left end on net first, the last unit's free end on net last; their
+        stubs come up on Metal4 at the x positions given."""
+        unit = self.pcell("rppd", w="0.5u", l=f"{RES_L}u", b="0")
+        for k in range(units):
+            self.place(unit, x0 + RES_L, y0 + k * RES_DY, rot=90)
+        for k in range(units - 1):
+            y1, y2 = y0 + k * RES_DY + 0.02, y0 + (k + 1) * RES_DY + 0.48
+            x = x0 + RES_L + 0.13 if k % 2 == 0 else x0 - 0.43
             self.box("m1", x, y1, x + 0.3, y2)
-        for net, k, xv in (("ri0", 0, x0 - 1.3), ("Z", RINJ_UNITS - 1, x0 - 2.1)):
-            yk = y0 + k * RINJ_DY + 0.25
-            self.hline("m1", xv - 0.2, x0 - 0.13, yk, 0.3)
+        for net, k, xv in ((first, 0, stubs[0]), (last, units - 1, stubs[1])):
+            yk = y0 + k * RES_DY + 0.25
+            end = x0 - 0.13 if k == 0 or k % 2 else x0 + RES_L + 0.13
+            self.hline("m1", min(xv - 0.2, end), max(xv + 0.2, end), yk, 0.3)
             self.via(xv, yk, "m1", "m4")
             self.pin(net, xv, yk, "bottom")
-        return y0 + (RINJ_UNITS - 1) * RINJ_DY + 0.5
+        return y0 + (units - 1) * RES_DY + 0.5
 
 
 def build(channel_top):
-    """Injector resistor at the bottom, the nMOS row over it, the channel, the pMOS row."""
+    """RSU at the bottom, RINJ over it, the nMOS row, the channel, the pMOS row. RSU's foot
+    comes up right of RINJ, and the other three resistor stubs pass left of the nMOS row."""
     start = Startup()
-    y_nmos = start.injector_resistor(3.0, 1.0) + 3.2
-    start.nmos_row(3.5, y_nmos)
+    x0 = 4.6
+    rsu_top = start.serpentine(x0, 1.0, 5, "SU", "VSS", (x0 - 2.9, x0 + RES_L + 1.5))
+    rinj_top = start.serpentine(x0, rsu_top + 1.0, 10, "ri0", "Z", (x0 - 1.3, x0 - 2.1))
+    y_nmos = rinj_top + 3.2
+    start.nmos_row(x0 + 0.5, y_nmos)
     start.pmos_row(1.0, channel_top + 1.8)
     top, _ = start.channel(start.pins, y_nmos + 1.4, PORTS, start.top.dbbox().right + 1.0)
     return start, top

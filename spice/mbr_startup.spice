@@ -1,18 +1,13 @@
 * mbr_startup: start-up of madbulkref, sensing its own copy of the loop current
 .subckt mbr_startup VDD VSS VG N1
 
-* SU: MSC, half of M1, into RSU (600 k), so SU is about VREF when working and 0 with no loop current
-XMSC SU VG VDD VDD sg13_lv_pmos w=4u l=6u ng=1
+* SU: MSC, a copy of M1, into RSU (300 k), so SU is about VREF when working and 0 with no loop current
+XMSC SU VG VDD VDD sg13_lv_pmos w=8u l=6u ng=2
 XRSU1 SU rs1 VSS rppd w=0.5u l=115u b=0
 XRSU2 rs1 rs2 VSS rppd w=0.5u l=115u b=0
 XRSU3 rs2 rs3 VSS rppd w=0.5u l=115u b=0
 XRSU4 rs3 rs4 VSS rppd w=0.5u l=115u b=0
-XRSU5 rs4 rs5 VSS rppd w=0.5u l=115u b=0
-XRSU6 rs5 rs6 VSS rppd w=0.5u l=115u b=0
-XRSU7 rs6 rs7 VSS rppd w=0.5u l=115u b=0
-XRSU8 rs7 rs8 VSS rppd w=0.5u l=115u b=0
-XRSU9 rs8 rs9 VSS rppd w=0.5u l=115u b=0
-XRSU10 rs9 VSS VSS rppd w=0.5u l=115u b=0
+XRSU5 rs4 VSS VSS rppd w=0.5u l=115u b=0
 
 * sense: S1 compares a loop-current copy with MSN on VREF
 * MCA copies the loop current (W/L 0.1, 1/13 of M1), so MSN must carry I/13 at VREF = I R3

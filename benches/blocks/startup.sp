@@ -6,6 +6,7 @@
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
 .csparam tramp={tramp}
 .csparam tstop={tstop}
+.csparam code={code}
 Vsup vsup 0 PWL(0 0 1u 0 {1u+tramp} {vdd})
 Rsup vsup vdd 10
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 madbulkref
@@ -72,8 +73,11 @@ else
     let release_us = (toff - tend)/1u
     print release_us
   end
-  if vlo < 0.570 or vhi > 0.630 or pp_mv >= 1
-    echo "startup bench: VREF's last 20 us fail the window (0.570 to 0.630 V, under 1 mV pp): no settle_us"
+  * The window moves with the code, whose VREF falls about 0.23% a step, so that codes 0 and
+  * 31 are judged as code 16 is (0.570 to 0.630 V there).
+  let vscale = 1 - 0.0023*(code - 16)
+  if vlo < 0.570*vscale or vhi > 0.630*vscale or pp_mv >= 1
+    echo "startup bench: VREF's last 20 us fail the code's window (0.570 to 0.630 V at code 16, under 1 mV pp): no settle_us"
   else
     let outside = abs(v(vref) - vref_v) gt 0.01*vref_v
     let tout = vecmax(time*outside)

@@ -1,17 +1,17 @@
 * start-up alone: leakage into VG and N1 once released, {vdd}
-* VG, VREF and N1 are held at their settled levels through the impedances that the
-* reference gives them. A copy of M1 in diode fed by a current source sets VG, a copy of
-* M3 drives VREF into 300 k and 10 pF, and N1 sits behind the 120 k of its divider.
+* VG and N1 are held at their settled levels through the impedances that the reference
+* gives them. A copy of M1 in diode fed by a current source sets VG, and N1 sits behind the
+* 120 k of its divider. A copy of M3 into 300 k and 10 pF shows that VG is at its working
+* level (VREF about 0.6 V).
 Vsup vsup 0 PWL(0 0 1u 0 11u {vdd})
 Rsup vsup VDD 10
-Xstart VDD 0 vg_su vref_su n1_su mbr_startup
+Xstart VDD 0 vg_su n1_su mbr_startup
 
 * current meters into the start-up
 Vmg VG vg_su 0
-Vmr VREF vref_su 0
 Vmn N1 n1_su 0
 
-* VG and VREF, as M1 and M3 set them
+* VG as M1 sets it, and VREF from it as M3 gives it
 XMd VG VG VDD VDD sg13_lv_pmos w=20u l=15u ng=4
 Ib VG 0 DC 2u
 XM3 VREF VG VDD VDD sg13_lv_pmos w=20u l=15u ng=4
@@ -27,7 +27,7 @@ Cvg VG 0 30f
 
 .control
 set num_threads=1
-save v(VDD) v(VG) v(VREF) v(N1) i(Vmg) i(Vmr) i(Vmn)
+save v(VDD) v(VG) v(VREF) v(N1) i(Vmg) i(Vmn)
 
 * power-up, 10 us ramp, fixed largest step
 tran 0.1u 60u 0 0.05u
@@ -51,10 +51,8 @@ end
 * leakage over the last 20 us
 meas tran vg_leak avg i(Vmg) from=40u to=60u
 meas tran n1_leak avg i(Vmn) from=40u to=60u
-meas tran vref_leak avg i(Vmr) from=40u to=60u
 let leak_pa = abs(vg_leak)/1p
 let leak_n1_pa = abs(n1_leak)/1p
-let leak_vref_pa = abs(vref_leak)/1p
-print vref_v vg_v leak_pa leak_n1_pa leak_vref_pa
+print vref_v vg_v leak_pa leak_n1_pa
 .endc
 .end
