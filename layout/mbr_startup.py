@@ -12,9 +12,9 @@ RES_DY = 1.5
 # (name, w, l, drain, gate, source), left to right
 PMOS = [
     ("MSC", 8, 6, "SU", "VG", "VDD"),
-    ("MCA", 0.5, 5, "S1", "VG", "VDD"),
+    ("MCA", 1, 5, "S1", "VG", "VDD"),
     ("MHS", 0.15, 0.5, "HB", "S2", "VDD"),
-    ("MCB", 0.15, 10, "S1", "VG", "HB"),
+    ("MCB", 0.3, 10, "S1", "VG", "HB"),
     ("MPM", 0.15, 40, "S1", "SU", "VDD"),
     ("M2P", 0.3, 1, "S2", "S1", "VDD"),
     ("M3P", 0.15, 1, "S3", "S2", "VDD"),
@@ -26,7 +26,7 @@ PMOS = [
 ]
 NMOS = [
     ("MINJ", 0.3, 1, "VG", "S3", "ri0"),
-    ("MSN", 0.3, 20, "S1", "SU", "VSS"),
+    ("MSN", 0.6, 20, "S1", "SU", "VSS"),
     ("M2N", 0.15, 20, "S2", "S1", "VSS"),
     ("M3N", 0.15, 1, "S3", "S2", "VSS"),
     ("M4N", 0.15, 2, "Z", "S3", "VSS"),

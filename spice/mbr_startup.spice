@@ -1,7 +1,11 @@
 * mbr_startup: start-up of madbulkref, sensing its own copy of the loop current
 .subckt mbr_startup VDD VSS VG N1
 
-* SU: MSC, a copy of M1, into RSU (300 k), so SU is about VREF when working and 0 with no loop current
+* loop-current sense: MSC, a copy of M1 (same W/L, shorter L), into RSU
+* SU = I RSU is about 0.6 V when working and 0 with no loop current, whatever VREF's bus
+* holds, and its time constant of about 0.1 us lets it follow the loop current. RSU is 300 k
+* at the full 2 uA rather than 600 k at 1 uA: with ten units the rppd bodies took over half
+* of Magic's capacitance, which the block's own extraction drops.
 XMSC SU VG VDD VDD sg13_lv_pmos w=8u l=6u ng=2
 XRSU1 SU rs1 VSS rppd w=0.5u l=115u b=0
 XRSU2 rs1 rs2 VSS rppd w=0.5u l=115u b=0
@@ -9,17 +13,18 @@ XRSU3 rs2 rs3 VSS rppd w=0.5u l=115u b=0
 XRSU4 rs3 rs4 VSS rppd w=0.5u l=115u b=0
 XRSU5 rs4 VSS VSS rppd w=0.5u l=115u b=0
 
-* sense: S1 compares a loop-current copy with MSN on VREF
-* MCA copies the loop current (W/L 0.1, 1/13 of M1), so MSN must carry I/13 at VREF = I R3
-* and the trip point (about 0.44 V at 1.0 V, 0.41 to 0.51 V over the corners) does not follow VDD
-XMCA S1 VG VDD VDD sg13_lv_pmos w=0.5u l=5u ng=1
+* release comparator: S1 compares a loop-current copy with MSN on SU
+* MCA carries about I/6.7 (W/L 0.2 against M1's 1.33) and MSN on SU = I RSU pulls against
+* it, so S1 trips at a fixed share of the working current, about 3/4, at every code.
+XMCA S1 VG VDD VDD sg13_lv_pmos w=1u l=5u ng=1
 * hysteresis: MCB adds 15% to the pull-up while the injector is on (S2 low)
 XMHS HB S2 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
-XMCB S1 VG HB VDD sg13_lv_pmos w=0.15u l=10u ng=1
-* zero-current state: MCA is off with VG at VDD, so MPM (gate on VREF) holds S1 high
+XMCB S1 VG HB VDD sg13_lv_pmos w=0.3u l=10u ng=1
+* zero-current state: MCA is off with VG at VDD and SU at 0, so MPM holds S1 high
 XMPM S1 SU VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1
-* 6 um2 of gate on VREF: about 0.6 nA of gate current at ff, 125 C
-XMSN S1 SU VSS VSS sg13_lv_nmos w=0.3u l=20u ng=1
+* MSN and MCA at twice the W/L first tried, so S1 slews faster and the loop current
+* overshoots less before the release
+XMSN S1 SU VSS VSS sg13_lv_nmos w=0.6u l=20u ng=1
 
 * INV2: strong pMOS, trips with S1 near VDD - 0.45 V; long nMOS so its leak is small
 XM2P S2 S1 VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1
@@ -37,8 +42,8 @@ XM4N Z S3 VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
 * The current, about VG/600 k, stays under 2.5 uA from the zero-current state and under
 * 1.8 uA near the working point at every corner, so it never overdrives the loop. A
 * MOS-limited injector overdrove it cold, and the start-up cycled.
-* Released, MINJ's gate is at 0 and its source near VDD, above VG. The whole start-up then
-* passes about 20 pA into VG at ff, 125 C (start-up block bench).
+* Released, MINJ's gate is at 0 and its source near VDD, above VG. The start-up then passes
+* about 0.2 nA into VG at ff, 125 C, 1.0 V, nearly all of it MSC's gate current.
 XMINJ VG S3 ri0 VSS sg13_lv_nmos w=0.3u l=1u ng=1
 XRINJ1 ri0 ri1 VSS rppd w=0.5u l=115u b=0
 XRINJ2 ri1 ri2 VSS rppd w=0.5u l=115u b=0
@@ -51,7 +56,7 @@ XRINJ8 ri7 ri8 VSS rppd w=0.5u l=115u b=0
 XRINJ9 ri8 ri9 VSS rppd w=0.5u l=115u b=0
 XRINJ10 ri9 Z VSS rppd w=0.5u l=115u b=0
 
-* nudge sense: as S1, MSNB four times MSN in W/L (6 um2 of gate on VREF)
+* nudge sense: as S1, with four times MSN's W/L against MCA's, so it trips at a lower current
 XMCAB S1B VG VDD VDD sg13_lv_pmos w=0.5u l=5u ng=1
 XMPMB S1B SU VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1
 XMSNB S1B SU VSS VSS sg13_lv_nmos w=0.6u l=10u ng=1
@@ -61,8 +66,7 @@ XMBN S2B S1B VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
 * input nudge: from VG into N1 until the nudge sense trips
 * Without it the amplifier, which regulates N1 - N2 to its own offset, held the loop in
 * the resistor-only state against the injector when hot (ff, 125 C, 1.0 V: 74 us to start).
-* Raising N1 makes the amplifier itself drive VG down. Its own sense drops it at VREF of
-* 0.26 to 0.44 V in 10 us power-ups (tt, ss, ff at 1.0 and 1.32 V), before the injector's
-* release at 0.53 to 0.57 V, so it adds little to the overshoot at release.
+* Raising N1 makes the amplifier itself drive VG down. Its own sense drops it at about half
+* of the working current, before the injector's release, so it adds little to the overshoot.
 XMNUDGE N1 S2B VG VDD sg13_lv_pmos w=0.15u l=10u ng=1
 .ends mbr_startup
