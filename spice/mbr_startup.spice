@@ -6,7 +6,7 @@
 * holds, and its time constant of about 0.1 us lets it follow the loop current. RSU is 300 k
 * at the full 2 uA rather than 600 k at 1 uA: with ten units the rppd bodies took over half
 * of Magic's capacitance, which the block's own extraction drops.
-XMSC SU VG VDD VDD sg13_lv_pmos w=8u l=6u ng=2
+XMSC SU VG VDD VDD sg13_lv_pmos w=8u l=6u ng=1
 XRSU1 SU rs1 VSS rppd w=0.5u l=115u b=0
 XRSU2 rs1 rs2 VSS rppd w=0.5u l=115u b=0
 XRSU3 rs2 rs3 VSS rppd w=0.5u l=115u b=0

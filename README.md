@@ -17,7 +17,7 @@ Reference" (International Journal for Scientific Research & Development, vol. 2,
       A         B             VREF ─┬─ R3 ─ VSS     ┌── VS ── RSB ── VBP (pair well)
    Q1 8u  R2A1*  R1   R2B1*    10 pF┴         N1 ─► pair ─ nMOS diodes ─► mirrors ─► X
       │   N1     Q2 64u  N2                   N2 ─►       MSB sinks I/4 from VBP
-     VSS  R2A2  VSS   R2B2      start-up: senses VREF, pulls VG low (and N1 up) until VREF is up
+     VSS  R2A2  VSS   R2B2      start-up: senses a copy of I on its own RSU, pulls VG low (and N1 up)
  mbr_core: M1-M3, Q1:Q2 = 8:64 unit npn13G2, R1, R2 halves, trim segments (*) and switches
  mbr_out: R3, TRIM[4:0] pulls and inverters -> TG[4:0]
 ```

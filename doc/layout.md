@@ -309,41 +309,48 @@ gives both blocks their layout key).
 ## Start-up
 
 mbr_startup is drawn by layout/mbr_startup.py
-(`python3 layout/mbr_startup.py build/gds/mbr_startup.gds`). It measures 160.0 by 31.5 um
-(5041 um2). The pMOS row sits above the channel and the nMOS row below it, and RINJ's ten
-0.5 by 115 um units lie across the block under the nMOS row. The pMOS stubs come down to
-the channel on Metal2, and the nMOS and RINJ stubs come up on Metal4. RINJ's units are
-joined end to end in a serpentine with both of its ends on the left, where their stubs
-pass beside the nMOS row. Nothing in this block is matched.
+(`python3 layout/mbr_startup.py build/gds/mbr_startup.gds`). It measures 169.8 by 44.7 um
+(7593 um2). The pMOS row sits above the channel and the nMOS row below it. Under the nMOS
+row lie RINJ's ten 0.5 by 115 um rppd units and, below them, RSU's five. Each resistor's
+units are joined end to end in a serpentine. RINJ has both ends on the left, where their
+stubs pass beside the nMOS row, and RSU has SU on the left and its VSS foot on the right,
+whose stub comes up past RINJ's right end. The pMOS stubs come down to the channel on
+Metal2, and the nMOS and resistor stubs come up on Metal4. Nothing in this block is
+matched: MSC and RSU set only the start-up's trip points.
 
 ![mbr_startup](../layout/mbr_startup.png)
 
-All eleven pMOS share one n-well on VDD, with a well tie between every two devices. MPM
+All twelve pMOS share one n-well on VDD, with a well tie between every two devices. MPM
 and MPMB each get one more tie above the middle of their 40 um gates, because the kit's
 LU.a rule wants every part of a P+ area within 20 um of a tie. The nMOS row has a
 substrate tie along its whole length.
 
-`signoff run signoff/mbr_startup.toml` (2026-12-25) ends in SIGNOFF PASS, with no DRC
+The block's own extraction drops the rppd bodies, whose capacitance the kit's rppd card
+already carries, and sign-off's pex check asks that it keep at least half of Magic's
+capacitance. With RSU at 300 k it keeps 219 of 421 fF (52%). A 600 k RSU of ten units
+kept 44% and failed that check.
+
+`signoff run signoff/mbr_startup.toml` (2026-12-26) ends in SIGNOFF PASS, with no DRC
 error and an LVS match. The row startup_released_leakage runs on the extracted block alone
-(benches/blocks/startup_alone.sp). VG comes from a copy of M1 in diode at 2 uA, VREF from a
-copy of M3 into 300 k and 10 pF, and N1 from its working level behind 120 k. After a
-power-up, the bench checks that VREF has settled at 0.6 V and reads the current between
-the released start-up and VG.
+(benches/blocks/startup_alone.sp). VG comes from a copy of M1 in diode at 2 uA, and N1 from
+its working level behind 120 k. A copy of M3 into 300 k and 10 pF shows that VG sits at
+its working level. After a power-up, the bench checks that this VREF has settled at 0.6 V
+and reads the current between the released start-up and VG.
 
 | Corner | Leakage into VG, extracted (pA) | Schematic (pA) |
 |---|---|---|
-| tt | 5.4 | 5.4 |
-| ss_cold | 2.4 | 2.4 |
-| ff_hot | 18.0 | 17.4 |
+| tt | 64.4 | 64.9 |
+| ss_cold | 27.7 | 27.8 |
+| ff_hot | 172.3 | 172.8 |
 
-The row allows 1000 pA. The tt and ss_cold figures are near ngspice's current tolerance of
-1 pA and are good to about that. Inside the whole reference at tt, with this block
-extracted, the start-up bench released at 0.520 V and settled in 17.4 us at 1.0 V
-(0.514 V and 17.8 us with its schematic).
+The row allows 1000 pA. Most of the current is MSC's gate current (48 um2 of gate on VG).
+The schematic figures come from `signoff sim signoff/mbr_startup.toml startalone
+--schematic` at the same corners.
 
 ## Checks and wiring of the two blocks
 
-Both blocks were measured with `python3 tools/kit_rules.py` (2026-12-25).
+Both blocks were measured with `python3 tools/kit_rules.py` (2026-12-25, and mbr_startup again
+after its redraw on 2026-12-26, with the same figures).
 
 | Figure | mbr_bulkbias | mbr_startup |
 |---|---|---|
@@ -352,16 +359,17 @@ Both blocks were measured with `python3 tools/kit_rules.py` (2026-12-25).
 | Metal2, least space beside a wide line | 0.40 um | over 2.4 um |
 | Metal3, least space beside a wide line | 0.40 um | 0.40 um |
 
-Wiring capacitance of the ports, from `signoff extract` (2026-12-25, capacitance only):
+Wiring capacitance of the ports, from `signoff extract` (capacitance only, mbr_bulkbias on
+2026-12-25 and mbr_startup on 2026-12-26):
 
 | Net | mbr_bulkbias (fF) | mbr_startup (fF) |
 |---|---|---|
-| VG | 71 | 47 |
+| VG | 71 | 56 |
 | VS | 33 | |
 | VBP | 21 | |
-| VREF | | 48 |
+| SU (inside) | | 69 |
 | N1 | | 2 |
-| VDD | 62 | 77 |
+| VDD | 62 | 75 |
 
 | VG | 106 |
 | N1 | 87 |

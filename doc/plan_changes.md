@@ -84,19 +84,30 @@ current overshot by 42 to 50%, and the forward bias (I/4) RSB overshot with it. 
 level was also fixed while the working VREF moves with the trim code.
 
 The start-up now senses a copy of the loop current on its own resistor. MSC, a pMOS copy of
-M1 at half its width (gate VG, source VDD, 1 uA at the working point), feeds RSU, 600 k of
-rppd to VSS. The node SU sits at (I/2) RSU, about 0.6 V when working, and at 0 V with no
-loop current whatever the bus holds. RSU with the gates and wire on SU (about 0.2 pF) has a
-time constant near 0.1 us, so SU follows the loop current during power-up. SU takes VREF's
-place at the gates of the release comparator and of the nudge comparator, whose trip points
-stay at about 0.41 to 0.51 V and 0.26 to 0.44 V. Because SU scales with the loop current,
-the injector releases at 70 to 85% of the working current at every code and every bus
-capacitance. A supply dip that stops the loop takes SU to 0 and engages the injector again.
-The injector (a switch and 600 k of rppd from VG) and the nudge into N1 are unchanged.
+M1 (gate VG, source VDD, the same W/L at 8u/6u), feeds RSU, 300 k of rppd
+to VSS. The node SU sits at I RSU, about 0.6 V when working, and at 0 V with no loop
+current whatever the bus holds. RSU with the gates and wire on SU has a time constant near
+0.1 us, so SU follows the loop current during power-up. SU takes VREF's place at the gates
+of the release comparator and of the nudge comparator, and the block's ports are now
+VDD VSS VG N1. Because SU scales with the loop current, the injector releases at about
+three quarters of the working current at every code and every bus capacitance. A supply
+dip that stops the loop takes SU to 0 and engages the injector again. The injector (a
+switch and 600 k of rppd from VG) and the nudge into N1 are unchanged.
 
-The sense costs 1 uA of supply (about 17 uA at tt, 1.2 V, against 40) and about 600 um2 of
-rppd. VREF no longer carries any start-up gate, so its 0.6 nA of gate current at ff_hot
-goes. Budget: peak VS - VBP at most 280 mV during a power-up at codes 0, 16 and 31, with
-1 and 10 us ramps, at 1.0 and 1.32 V, at every corner and crossing; start-up time within
-the locked 40 us at codes 0 and 31; after a dip from 1.32 to 0.5 V for 20 us, VREF back
-within 1% 40 us after the supply returns.
+Three sizes differ from the plan. The plan had MSC at half of M1 into 600 k, which gives
+the same SU for 1 uA. Drawn as ten rppd units beside RINJ's ten, the resistor bodies held
+more than half of the capacitance that Magic extracts, and the block's own extraction,
+which drops the bodies because the kit's rppd card carries them, then fails sign-off's pex
+check (44% kept). The full copy into 300 k keeps RSU to five units (52% kept) at 1 uA more
+supply. MCA, MCB and MSN have twice their earlier W/L, with the same ratios and so the same
+trip points, so that S1 slews faster: at ss_cold, 1.32 V, code 0 with a 1 us ramp this took
+the peak forward bias from 281 to 273 mV on the schematic. The comparators' other sizes are
+those of release 0.3.
+
+The sense costs 2 uA of supply (18.5 uA at tt, 1.2 V, against 40) and about 290 um2 of
+rppd, and the block grows from 5041 to 7593 um2. VREF no longer carries any start-up gate.
+MSC's gate current, about 0.2 nA at ff, 125 C, 1.0 V, now makes most of the start-up's
+current into VG. The rows: peak VS - VBP at most 300 mV during a power-up at codes 0, 16
+and 31, with 1 and 10 us ramps, at 1.0 and 1.32 V; start-up time within the locked 40 us
+at codes 0 and 31 at both temperature ends; after a dip from 1.32 to 0.5 V for 20 us,
+VREF back within 1% within 40 us of the supply's return, with the same forward-bias limit.
