@@ -4,7 +4,7 @@
 * loop-current sense: MSC, a copy of M1 (same W/L, shorter L), into RSU
 * SU = I RSU is about 0.6 V when working and 0 with no loop current, whatever VREF's bus
 * holds, and its time constant of about 0.1 us lets it follow the loop current. RSU is 300 k
-* at the full 2 uA rather than 600 k at 1 uA: with ten units the rppd bodies took over half
+* at the full 2 uA rather than 600 k at 1 uA: with ten units the resistor bodies took over half
 * of Magic's capacitance, which the block's own extraction drops.
 XMSC SU VG VDD VDD sg13_lv_pmos w=8u l=6u ng=1
 XRSU1 SU rs1 VSS rppd w=0.5u l=115u b=0

@@ -84,30 +84,38 @@ current overshot by 42 to 50%, and the forward bias (I/4) RSB overshot with it. 
 level was also fixed while the working VREF moves with the trim code.
 
 The start-up now senses a copy of the loop current on its own resistor. MSC, a pMOS copy of
-M1 (gate VG, source VDD, the same W/L at 8u/6u), feeds RSU, 300 k of rppd
-to VSS. The node SU sits at I RSU, about 0.6 V when working, and at 0 V with no loop
-current whatever the bus holds. RSU with the gates and wire on SU has a time constant near
-0.1 us, so SU follows the loop current during power-up. SU takes VREF's place at the gates
-of the release comparator and of the nudge comparator, and the block's ports are now
-VDD VSS VG N1. Because SU scales with the loop current, the injector releases at about
-three quarters of the working current at every code and every bus capacitance. A supply
-dip that stops the loop takes SU to 0 and engages the injector again. The injector (a
-switch and 600 k of rppd from VG) and the nudge into N1 are unchanged.
+M1 (gate VG, source VDD, the same W/L at 8u/6u), feeds RSU, 300 k of rppd to VSS. The node
+SU sits at I RSU, about 0.6 V when working, and at 0 V with no loop current whatever the
+bus holds. RSU with the gates and wire on SU has a time constant near 0.1 us, so SU
+follows the loop current during power-up. SU takes VREF's place at the gates of the release
+comparator and of the nudge comparator, and the block's ports are now VDD VSS VG N1.
+Because SU scales with the loop current, the injector releases at about three quarters of
+the working current at every code and every bus capacitance. A supply dip that stops the
+loop takes SU to 0 and engages the injector again. The injector (a switch and 600 k of
+rppd from VG) is unchanged.
 
-Three sizes differ from the plan. The plan had MSC at half of M1 into 600 k, which gives
-the same SU for 1 uA. Drawn as ten rppd units beside RINJ's ten, the resistor bodies held
-more than half of the capacitance that Magic extracts, and the block's own extraction,
-which drops the bodies because the kit's rppd card carries them, then fails sign-off's pex
-check (44% kept). The full copy into 300 k keeps RSU to five units (52% kept) at 1 uA more
-supply. MCA, MCB and MSN have twice their earlier W/L, with the same ratios and so the same
-trip points, so that S1 slews faster: at ss_cold, 1.32 V, code 0 with a 1 us ramp this took
-the peak forward bias from 281 to 273 mV on the schematic. The comparators' other sizes are
-those of release 0.3.
+Three changes depart from the plan, each from design runs on the whole reference:
 
-The sense costs 2 uA of supply (18.5 uA at tt, 1.2 V, against 40) and about 290 um2 of
-rppd, and the block grows from 5041 to 7593 um2. VREF no longer carries any start-up gate.
-MSC's gate current, about 0.2 nA at ff, 125 C, 1.0 V, now makes most of the start-up's
-current into VG. The rows: peak VS - VBP at most 300 mV during a power-up at codes 0, 16
-and 31, with 1 and 10 us ramps, at 1.0 and 1.32 V; start-up time within the locked 40 us
-at codes 0 and 31 at both temperature ends; after a dip from 1.32 to 0.5 V for 20 us,
-VREF back within 1% within 40 us of the supply's return, with the same forward-bias limit.
+- MSC is a full copy of M1 into 300 k, where the plan had half of M1 into 600 k (the same
+  SU for 1 uA). Drawn as ten rppd units beside RINJ's ten, the resistor bodies held more
+  than half of the capacitance that Magic extracts. The block's own extraction drops the
+  bodies, because the kit's rppd card carries them, and then failed sign-off's pex check
+  with 44% kept. Five units keep 52%, for 1 uA more supply.
+- MCA, MCB and MSN have twice their release-0.3 W/L, with the same ratios and so the same
+  trip points, so that S1 slews faster and the loop current overshoots less before the
+  release.
+- The nudge pMOS is 0.15u/7u instead of 0.15u/10u. A stronger nudge lowered the peak
+  forward bias at fs, -40 C, 1.32 V and raised it at sf, and 7 um makes the worse of the
+  two least. It also brings the hot start forward.
+
+The sense costs 2 uA of supply and about 290 um2 of rppd, and the block grows from 5041 to
+7458 um2. VREF no longer carries any start-up gate. MSC's gate current, about 0.2 nA at
+ff, 125 C, 1.0 V, now makes most of the start-up's current into VG. The start-up's rows
+are:
+
+| Row | Limit | Points |
+|---|---|---|
+| startup_peak_vsb_codes | peak VS - VBP at most 300 mV | codes 0, 16 and 31, 1 and 10 us ramps, 1.0 and 1.32 V |
+| startup_time_codes | the locked start-up time, at most 40 us | codes 0 and 31, 1.0 V, -40 and 125 C |
+| dip_settle | VREF back within 1% of its level before the dip, at most 40 us after the supply returns | 1.32 V dipping to 0.5 V for 20 us, 1 us edges |
+| dip_peak_vsb | peak VS - VBP at most 300 mV | the same dip |
