@@ -20,11 +20,42 @@ check of single devices). The copies stay saturated there. A pMOS mirror at VDD 
 current into the pull-up of X.
 
 The second stage is a pMOS common source from VDD (3.5 uA), gate X, output VG, with Cb
-(cap_cmim 70u x 70u, about 8 pF) and Rz (30 k) from VG back to X. Its nMOS sink has its gate
-on VS and 60 k in its source. VS moves only about n VT for every e-fold of the pair's
-current, so the sink barely follows the loop current and the common-mode path through the
-tail (gate VG) stays near 6% of the CS stage's gm. There is no slow filter node and no MOS
-resistor with its gate at VDD.
+(cap_cmim 66u x 66u, about 7 pF) and Rz (45 k) from VG back to X. Its nMOS sink has 60 k in
+its source and takes its gate from VS through a low-pass filter. VS moves only about n VT for
+every e-fold of the pair's current, so at DC the sink barely follows the loop current and
+needs no bias branch of its own. There is no MOS resistor with its gate at VDD.
+
+The filter is there for the gain margin. The tail's gate is VG, so VS carries a copy of VG
+(within 2 to 5 dB of it above 100 kHz), and through the sink that copy came back onto VG in
+phase with it, a path of the wrong sign that bypasses Cb. Above the unity-gain frequency
+the main path falls at 20 dB a decade while this one stays flat, so the loop's phase
+reached -180 deg at 350 to 630 kHz with only 7.1 to 8.4 dB of margin, and more Cb or a
+stronger CS stage hardly moved it. Holding the sink's gate at AC ground in a design run
+raised the margin to 13.3 dB at ff_hot, 1.0 V.
+
+Rf (180 k, six rppd units) and Mcf (an nMOS of 455 um2 as a capacitor to VSS, about 5 pF)
+put the filter's corner near 180 kHz, so the path is cut where the loop's phase nears -180
+deg. The time constant is about 1 us, short against the 10 us power-up, so this is not the
+slow filter node that release 0.1 had. With the path cut, Cb went from 70u to 66u and Rz
+from 30 k to 45 k (30 k and two 30 k units in parallel), which raised the unity-gain
+frequency by about 5% and the phase margin by about 3 deg.
+
+The filter moves the power-up. With the start-up of release 0.3, the peak forward bias
+VS - VBP during a 10 us power-up at ss_cold, 1.32 V rose from 292 to 310 mV against the
+start-up row's 300 mV: while the injector is on, the sink's gate lags VS, VG bounces up and
+then falls fast, and VBP lags the faster rise of the loop current. A version with the filter
+capacitor (2.5 pF of cmim) to VG instead of VSS damps VG and kept the peak at 276 mV, but it
+held the hot start-up in the near-zero state for longer (63.7 us against the row's 40 us at
+ss, 125 C, 1.0 V), so it was dropped. With the start-up that senses its own copy of the loop
+current, design runs on the schematic (with the well diode) give a peak of 271.6 mV with
+this amplifier against 269.2 mV with release 0.3's, at ss_cold, 1.32 V, code 16, and a
+settling time of 28.3 us against 27.5 us at ss, 125 C, 1.0 V.
+
+The filter carries no DC current, so the offset is the pair's and the mirrors' as before.
+`signoff sim signoff/madbulkref.toml amp --corner tt` on the extracted blocks gives a sigma
+of 0.236 mV over 50 samples against 0.220 mV with release 0.3's amplifier. The added devices
+take their own mismatch draws, so the samples differ, and the two figures lie within the 10%
+that a sigma from 50 samples carries.
 
 With no current in the amplifier, X would float and the CS stage could hold VG at VDD
 against the start-up. A copy of the loop current (gate VG) holds a node G at VDD while the
@@ -33,6 +64,60 @@ nMOS on H pulls E down, so the top mirror lifts X to VDD and the CS stage is off
 
 The pair's tail, in mbr_bulkbias, is 5/4 of M1 (2.5 uA): the pair keeps 2 uA beside MSB's
 I/4. Supply current at tt, 1.2 V is about 16 uA in all.
+
+The loop's figures before and after, from `signoff sim signoff/madbulkref.toml loop --corner
+tt,ss_cold,ff_hot --samples 0` on the extracted blocks with the pair's well diode (GM is the
+gain margin, PM the phase margin, UGF the unity-gain frequency, and the last column the loop
+gain at 10 Hz):
+
+| Corner | VREF load | VDD (V) | GM before (dB) | GM after (dB) | PM before (deg) | PM after (deg) | UGF before (kHz) | UGF after (kHz) | Gain at 10 Hz after (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.0 | 7.76 | 12.94 | 68.7 | 71.2 | 122 | 129 | 82.0 |
+| tt | 0 | 1.32 | 7.75 | 12.93 | 68.7 | 71.3 | 123 | 130 | 82.3 |
+| tt | 10 pF | 1.0 | 7.78 | 12.97 | 68.6 | 71.1 | 122 | 129 | 82.0 |
+| tt | 10 pF | 1.32 | 7.76 | 12.96 | 68.6 | 71.1 | 123 | 130 | 82.3 |
+| ss_cold | 0 | 1.0 | 8.42 | 12.82 | 67.6 | 71.3 | 139 | 149 | 84.0 |
+| ss_cold | 0 | 1.32 | 8.36 | 12.78 | 67.2 | 71.0 | 141 | 151 | 84.3 |
+| ss_cold | 10 pF | 1.0 | 8.43 | 12.85 | 67.5 | 71.2 | 139 | 148 | 84.0 |
+| ss_cold | 10 pF | 1.32 | 8.38 | 12.81 | 67.1 | 70.9 | 141 | 151 | 84.3 |
+| ff_hot | 0 | 1.0 | 7.26 | 12.48 | 67.8 | 70.0 | 95 | 100 | 75.0 |
+| ff_hot | 0 | 1.32 | 7.26 | 12.51 | 68.2 | 70.4 | 95 | 100 | 76.4 |
+| ff_hot | 10 pF | 1.0 | 7.26 | 12.50 | 67.7 | 70.0 | 95 | 100 | 75.0 |
+| ff_hot | 10 pF | 1.32 | 7.27 | 12.53 | 68.1 | 70.4 | 95 | 100 | 76.4 |
+
+The supply rejection at 10 kHz rose by 0.2 to 5.3 dB. The figures are from the share bench,
+which prints the same rejection as the psrr bench together with x, the share of the supply
+ripple on VSG of M1 to M3, on the extracted blocks: `signoff sim signoff/madbulkref.toml
+share --corner NAME --samples 0 --at vdd=1.0` at the three corners, and `signoff sim
+sweeps/crossings.toml share --corner NAME --samples 0 --at vdd=V --at temp=T` at each
+crossing's own supply and temperature. Before is release 0.3's amplifier on the same
+benches.
+
+| Corner or crossing | PSRR before (dB) | PSRR after (dB) | x before (%) | x after (%) |
+|---|---|---|---|---|
+| tt | 50.45 | 53.11 | 0.192 | 0.197 |
+| ss_cold | 47.76 | 48.65 | 0.272 | 0.274 |
+| ff_hot | 42.37 | 42.90 | 0.137 | 0.153 |
+| ss_bcs_cold_low | 49.43 | 50.52 | 0.280 | 0.281 |
+| ff_bcs_hot_low | 42.37 | 42.90 | 0.137 | 0.153 |
+| ff_bcs_cold_high | 54.90 | 56.06 | 0.133 | 0.139 |
+| sf_cold_low | 46.36 | 47.24 | 0.290 | 0.292 |
+| sf_cold_high | 57.72 | 63.01 | 0.115 | 0.122 |
+| fs_cold_low | 43.17 | 43.45 | 0.330 | 0.331 |
+| fs_cold_high | 55.90 | 57.90 | 0.124 | 0.130 |
+| ss_wcs_hot_low | 41.42 | 42.33 | 0.119 | 0.130 |
+| ff_bcs_wcsnpn_cold_low | 39.87 | 40.03 | 0.402 | 0.404 |
+
+Where the margin is thin, the rejection is set at DC and not by the loop gain at 10 kHz. At
+the fast-cold crossing at 1.0 V (ff MOS, bcs passives, wcs npn, -40 C) the rejection is flat
+from 10 Hz to 1 kHz (40.0 dB in a design run on the schematic), and an ideal amplifier
+(VG = VDD - 0.45 V - 10^4 (N1 - N2)) in place of mbr_amp, in the same design runs, gives
+39.6 dB at 10 kHz against 39.2 dB for the schematic amplifier. A smaller Cb (55 um, 141 kHz
+of unity gain at ff_hot) gained only 0.3 dB there. The node A sits at 0.716 V, so M1 and M2 have 0.28 V across them and an output conductance
+that the loop must cancel by moving their VSG (x = 0.40%). M3, with 0.40 V across it, takes
+the same VSG change but does not need it, and VREF falls with VDD. More rejection there has
+to come from the core's headroom or from matching M3's drain voltage to M1's, not from the
+amplifier.
 
 ## Bulk bias (mbr_bulkbias)
 
@@ -119,3 +204,13 @@ are:
 | startup_time_codes | the locked start-up time, at most 40 us | codes 0 and 31, 1.0 V, -40 and 125 C |
 | dip_settle | VREF back within 1% of its level before the dip, at most 40 us after the supply returns | 1.32 V dipping to 0.5 V for 20 us, 1 us edges |
 | dip_peak_vsb | peak VS - VBP at most 300 mV | the same dip |
+
+## Trim pins (release 0.4)
+
+TRIM4 had a pMOS against a mirrored sink instead of an inverter, so that an open TRIM4 on its
+weak pull-up would carry no nMOS gate. That stage switched about |Vthp| below VDD, and a
+high 0.25 V under the rail read as 0 when hot (17.2 mV of VREF at ff_hot, code 16, in the
+trimlevels bench on the release-0.3 extraction). Every pin now has the same CMOS inverter
+(pMOS 0.3u/1u, nMOS 0.15u/4u) behind its pull, TRIM4's pull-up and TRIM0 to TRIM3's
+pull-downs as before. The open TRIM4 still reads 1: at ff_hot it sits 65 mV under VDD
+against the nMOS gate's current (trim bench).
