@@ -205,6 +205,30 @@ are:
 | dip_settle | VREF back within 1% of its level before the dip, at most 40 us after the supply returns | 1.32 V dipping to 0.5 V for 20 us, 1 us edges |
 | dip_peak_vsb | peak VS - VBP at most 300 mV | the same dip |
 
+On the extracted blocks, with the pair's well diode, every one of these rows is met at tt,
+ss_cold and ff_hot (`signoff sim signoff/madbulkref.toml subench dip --corner
+tt,ss_cold,ff_hot --samples 0`). The three crossings at -40 C and 1.32 V ran as `make
+crossings` runs them (`signoff sim sweeps/crossings.toml subench --corner NAME --samples 0
+--at vdd=1.32 --at temp=-40`).
+
+| Figure | Worst | Where |
+|---|---|---|
+| peak VS - VBP, codes 0, 16 and 31, 1 and 10 us ramps | 292.2 mV | ss_cold, 1.32 V, code 0, 1 us |
+| peak VS - VBP, the same at sf_cold_high | 266.9 mV | code 0, 1 us |
+| peak VS - VBP, the same at ff_bcs_cold_high | 257.9 mV | code 0, 1 us |
+| peak VS - VBP, the same at fs_cold_high | 293.6 mV | code 0, 1 us |
+| start-up time, codes 0 and 31 | 28.8 us | ss_cold, 125 C, code 31 |
+| VREF back within 1% after the dip | 13.6 us | ss_cold |
+| peak VS - VBP over the dip | 285.2 mV | ss_cold |
+| current into VG after release | 0.21 nA | ff_hot, 1.0 V |
+| current into N1 after release | 0.012 nA | ff_hot, 1.0 V |
+
+The worst case of release 0.3 (ff, bcs passives, -40 C, 1.32 V, code 0, 1 us ramp) now
+peaks at 257.9 mV against 338.4 mV with the VREF sense (the same bench on release 0.3's
+extracted blocks, before the well diode). The margin at ss_cold and fs_cold_high is about
+7 mV. There the peak follows the amplifier's own overshoot after the release, which a
+stronger or weaker nudge moves between the two skews but does not remove.
+
 ## Trim pins (release 0.4)
 
 TRIM4 had a pMOS against a mirrored sink instead of an inverter, so that an open TRIM4 on its
