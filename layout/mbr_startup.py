@@ -22,7 +22,7 @@ PMOS = [
     ("MCAB", 0.5, 5, "S1B", "VG", "VDD"),
     ("MPMB", 0.15, 40, "S1B", "SU", "VDD"),
     ("MBP", 0.3, 1, "S2B", "S1B", "VDD"),
-    ("MNUDGE", 0.15, 7, "N1", "S2B", "VG"),
+    ("MNUDGE", 0.15, 5, "N1", "S2B", "VG"),
 ]
 NMOS = [
     ("MINJ", 0.3, 1, "VG", "S3", "ri0"),

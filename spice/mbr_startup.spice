@@ -67,8 +67,8 @@ XMBN S2B S1B VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
 * Without it the amplifier, which regulates N1 - N2 to its own offset, held the loop in
 * the resistor-only state against the injector when hot (ff, 125 C, 1.0 V: 74 us to start).
 * Raising N1 makes the amplifier itself drive VG down. Its own sense drops it at about half
-* of the working current, before the injector's release. Its strength trades the cold
-* overshoot of one skew against the other's: at L 7 um the worst peak VS - VBP at 1.32 V,
-* -40 C (sf against fs) is least, and the hot start is faster than at 10 um.
-XMNUDGE N1 S2B VG VDD sg13_lv_pmos w=0.15u l=7u ng=1
+* of the working current, before the injector's release. At L 5 um the loop catches sooner
+* than at 7 or 10 um, with less overshoot at 1.32 V, -40 C and a faster start hot. At
+* 2.5 um the overshoot grew again.
+XMNUDGE N1 S2B VG VDD sg13_lv_pmos w=0.15u l=5u ng=1
 .ends mbr_startup

@@ -317,8 +317,8 @@ gives both blocks their layout key).
 ## Start-up
 
 mbr_startup is drawn by layout/mbr_startup.py
-(`python3 layout/mbr_startup.py build/gds/mbr_startup.gds`). It measures 166.8 by 44.7 um
-(7458 um2). The pMOS row sits above the channel and the nMOS row below it. Under the nMOS
+(`python3 layout/mbr_startup.py build/gds/mbr_startup.gds`). It measures 164.8 by 44.7 um
+(7369 um2). The pMOS row sits above the channel and the nMOS row below it. Under the nMOS
 row lie RINJ's ten 0.5 by 115 um rppd units and, below them, RSU's five. Each resistor's
 units are joined end to end in a serpentine. RINJ has both ends on the left, where their
 stubs pass beside the nMOS row, and RSU has SU on the left and its VSS foot on the right,
@@ -335,7 +335,7 @@ substrate tie along its whole length.
 
 The block's own extraction drops the rppd bodies, whose capacitance the kit's rppd card
 already carries, and sign-off's pex check asks that it keep at least half of Magic's
-capacitance. With RSU at 300 k it keeps 217 of 419 fF (52%). A 600 k RSU of ten units
+capacitance. With RSU at 300 k it keeps 216 of 418 fF (52%). A 600 k RSU of ten units
 kept 44% and failed that check.
 
 `signoff run signoff/mbr_startup.toml` (2026-12-26) ends in SIGNOFF PASS, with no DRC

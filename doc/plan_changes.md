@@ -189,12 +189,13 @@ Three changes depart from the plan, each from design runs on the whole reference
 - MCA, MCB and MSN have twice their release-0.3 W/L, with the same ratios and so the same
   trip points, so that S1 slews faster and the loop current overshoots less before the
   release.
-- The nudge pMOS is 0.15u/7u instead of 0.15u/10u. A stronger nudge lowered the peak
-  forward bias at fs, -40 C, 1.32 V and raised it at sf, and 7 um makes the worse of the
-  two least. It also brings the hot start forward.
+- The nudge pMOS is 0.15u/5u instead of 0.15u/10u. With the amplifier's sink gate filter
+  and the well diode, the stronger nudge lowered the worst peak forward bias at 1.32 V and
+  -40 C (ss_cold and fs_cold_high, code 0, 1 us ramp) from about 293 to 286 mV and brings
+  the hot start forward. At 2.5 um the overshoot grew again.
 
 The sense costs 2 uA of supply and about 290 um2 of rppd, and the block grows from 5041 to
-7458 um2. VREF no longer carries any start-up gate. MSC's gate current, about 0.2 nA at
+7369 um2. VREF no longer carries any start-up gate. MSC's gate current, about 0.2 nA at
 ff, 125 C, 1.0 V, now makes most of the start-up's current into VG. The start-up's rows
 are:
 
