@@ -349,7 +349,7 @@ and reads the current between the released start-up and VG.
 |---|---|---|
 | tt | 64.4 | 65.3 |
 | ss_cold | 27.7 | 27.9 |
-| ff_hot | 172.2 | 174.1 |
+| ff_hot | 172.3 | 174.1 |
 
 The row allows 1000 pA. Most of the current is MSC's gate current (48 um2 of gate on VG).
 The schematic figures come from `signoff sim signoff/mbr_startup.toml startalone
@@ -372,7 +372,7 @@ Wiring capacitance of the ports, from `signoff extract` (capacitance only, mbr_b
 
 | Net | mbr_bulkbias (fF) | mbr_startup (fF) |
 |---|---|---|
-| VG | 71 | 56 |
+| VG | 71 | 55 |
 | VS | 33 | |
 | VBP | 21 | |
 | SU (inside) | | 69 |
