@@ -206,29 +206,31 @@ are:
 | dip_settle | VREF back within 1% of its level before the dip, at most 40 us after the supply returns | 1.32 V dipping to 0.5 V for 20 us, 1 us edges |
 | dip_peak_vsb | peak VS - VBP at most 300 mV | the same dip |
 
-On the extracted blocks, with the pair's well diode, every one of these rows is met at tt,
-ss_cold and ff_hot (`signoff sim signoff/madbulkref.toml subench dip --corner
-tt,ss_cold,ff_hot --samples 0`). The three crossings at -40 C and 1.32 V ran as `make
-crossings` runs them (`signoff sim sweeps/crossings.toml subench --corner NAME --samples 0
---at vdd=1.32 --at temp=-40`).
+On the extracted blocks, with the pair's well diode, every one of these rows was met at tt,
+ss_cold and ff_hot with the nudge at 7 um (`signoff sim signoff/madbulkref.toml subench dip
+--corner tt,ss_cold,ff_hot --samples 0`). The three crossings at -40 C and 1.32 V ran as
+`make crossings` runs them (`signoff sim sweeps/crossings.toml subench --corner NAME
+--samples 0 --at vdd=1.32 --at temp=-40`). With the nudge at 5 um, ss_cold was run again
+at 1.32 V (`--at vdd=1.32`, subench and dip) and each crossing at its worst point of the
+7 um runs (code 0, 1 us ramp).
 
-| Figure | Worst | Where |
-|---|---|---|
-| peak VS - VBP, codes 0, 16 and 31, 1 and 10 us ramps | 292.2 mV | ss_cold, 1.32 V, code 0, 1 us |
-| peak VS - VBP, the same at sf_cold_high | 266.9 mV | code 0, 1 us |
-| peak VS - VBP, the same at ff_bcs_cold_high | 257.9 mV | code 0, 1 us |
-| peak VS - VBP, the same at fs_cold_high | 293.6 mV | code 0, 1 us |
-| start-up time, codes 0 and 31 | 28.8 us | ss_cold, 125 C, code 31 |
-| VREF back within 1% after the dip | 13.6 us | ss_cold |
-| peak VS - VBP over the dip | 285.2 mV | ss_cold |
-| current into VG after release | 0.21 nA | ff_hot, 1.0 V |
-| current into N1 after release | 0.012 nA | ff_hot, 1.0 V |
+| Figure | Nudge 7 um | Nudge 5 um | Where |
+|---|---|---|---|
+| peak VS - VBP, codes 0, 16 and 31, 1 and 10 us ramps | 292.2 mV | 287.3 mV | ss_cold, 1.32 V, code 0 |
+| peak VS - VBP at sf_cold_high | 266.9 mV | 265.0 mV | code 0, 1 us |
+| peak VS - VBP at ff_bcs_cold_high | 257.9 mV | 256.4 mV | code 0, 1 us |
+| peak VS - VBP at fs_cold_high | 293.6 mV | 285.2 mV | code 0, 1 us |
+| start-up time, codes 0 and 31 | 28.8 us | | ss_cold, 125 C, code 31 |
+| VREF back within 1% after the dip | 13.6 us | 13.6 us | ss_cold |
+| peak VS - VBP over the dip | 285.2 mV | 282.2 mV | ss_cold |
+| current into VG after release | 0.21 nA | | ff_hot, 1.0 V |
+| current into N1 after release | 0.012 nA | | ff_hot, 1.0 V |
 
 The worst case of release 0.3 (ff, bcs passives, -40 C, 1.32 V, code 0, 1 us ramp) now
-peaks at 257.9 mV against 338.4 mV with the VREF sense (the same bench on release 0.3's
-extracted blocks, before the well diode). The margin at ss_cold and fs_cold_high is about
-7 mV. There the peak follows the amplifier's own overshoot after the release, which a
-stronger or weaker nudge moves between the two skews but does not remove.
+peaks at 256 to 258 mV against 338.4 mV with the VREF sense (the same bench on release
+0.3's extracted blocks, before the well diode). The margin at ss_cold and fs_cold_high is
+about 13 mV. There the peak comes after the release, from the amplifier's own overshoot,
+which the nudge's strength moves but does not remove.
 
 ## Trim pins (release 0.4)
 
