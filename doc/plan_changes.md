@@ -211,8 +211,8 @@ ss_cold and ff_hot with the nudge at 7 um (`signoff sim signoff/madbulkref.toml 
 --corner tt,ss_cold,ff_hot --samples 0`). The three crossings at -40 C and 1.32 V ran as
 `make crossings` runs them (`signoff sim sweeps/crossings.toml subench --corner NAME
 --samples 0 --at vdd=1.32 --at temp=-40`). With the nudge at 5 um, ss_cold was run again
-at 1.32 V (`--at vdd=1.32`, subench and dip) and each crossing at its worst point of the
-7 um runs (code 0, 1 us ramp).
+at 1.32 V (`--at vdd=1.32`, subench and dip), fs_cold_high in full, and sf_cold_high and
+ff_bcs_cold_high at their worst point of the 7 um runs (code 0, 1 us ramp).
 
 | Figure | Nudge 7 um | Nudge 5 um | Where |
 |---|---|---|---|
