@@ -6,6 +6,7 @@
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
 .csparam tramp={tramp}
 .csparam tstop={tstop}
+.csparam code={code}
 Vsup vsup 0 PWL(0 0 1u 0 {1u+tramp} {vdd})
 Rsup vsup vdd 10
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 madbulkref
@@ -26,12 +27,11 @@ Rt4 d4 trim4 10k
 * sources, and loads nothing in the reference. The followers are bench instruments.
 Esd sdd 0 vdd 0 1
 Esg sg 0 xdut.vg 0 1
-Esr sr 0 vref 0 1
 Esn sn 0 xdut.n1 0 1
 Vsd sdd sddm 0
 Vsg sg sgm 0
 Vsn sn snm 0
-Xsu sddm 0 sgm sr snm mbr_startup
+Xsu sddm 0 sgm snm mbr_startup
 .option method=gear reltol=1e-4
 .tran 0.1u {tstop} 0 0.05u
 .control
@@ -73,8 +73,11 @@ else
     let release_us = (toff - tend)/1u
     print release_us
   end
-  if vlo < 0.570 or vhi > 0.630 or pp_mv >= 1
-    echo "startup bench: VREF's last 20 us fail the window (0.570 to 0.630 V, under 1 mV pp): no settle_us"
+  * The window moves with the code, whose VREF falls about 0.23% a step, so that codes 0 and
+  * 31 are judged as code 16 is (0.570 to 0.630 V there).
+  let vscale = 1 - 0.0023*(code - 16)
+  if vlo < 0.570*vscale or vhi > 0.630*vscale or pp_mv >= 1
+    echo "startup bench: VREF's last 20 us fail the code's window (0.570 to 0.630 V at code 16, under 1 mV pp): no settle_us"
   else
     let outside = abs(v(vref) - vref_v) gt 0.01*vref_v
     let tout = vecmax(time*outside)
