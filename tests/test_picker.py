@@ -73,9 +73,9 @@ def test_box_tc_refuses(temps, values):
 
 def test_trim_gain():
     assert trim_gain(15.5) == pytest.approx(1.0)
-    assert trim_gain(0) == pytest.approx(1 / (1 - 0.06014))
-    assert trim_gain(31) == pytest.approx(1 / (1 + 0.06014))
-    assert trim_gain(16) == pytest.approx(1 / 1.00194)  # code 16: R2 0.2% over the centre
+    assert trim_gain(0) == pytest.approx(1 / (1 - 15.5 * 0.003865))
+    assert trim_gain(31) == pytest.approx(1 / (1 + 15.5 * 0.003865))
+    assert trim_gain(16) == pytest.approx(1 / (1 + 0.5 * 0.003865))  # code 16: R2 0.2% over the centre
 
 
 # ----------------------------------------------------------------------------- the picker
@@ -112,11 +112,11 @@ def test_a_b_straight_in_volts_is_not_straight_over_vt():
 
 
 # The model's parameters at tt, 1.2 V (signoff sim signoff/madbulkref.toml model --corner tt on the
-# extracted blocks, release 0.3), in the model's own form: R2 = r2c + (code - 16) ru, VEB and dVBE
-# as in model/madbulkref.va, and the amplifier's offset referred through alpha.
-MODEL_TT = dict(veb0=0.607792536, vg0=0.979407178, xti=3.30020856, lnn0=2.12824634, lnn1=0.000369618577,
-                r1=61076.6245, r2c=483130.886, ru=1871.52879, r3=278606.362, vos0=5.6880077e-05,
-                vos1=3.57932223e-07, alpha=0.312098147)
+# extracted blocks with the tapped trim), in the model's own form: R2 = r2c + (code - 16) ru, VEB
+# and dVBE as in model/madbulkref.va, and the amplifier's offset referred through alpha.
+MODEL_TT = dict(veb0=0.607792596, vg0=0.979407247, xti=3.3002053, lnn0=2.12824632, lnn1=0.000369617467,
+                r1=61132.9152, r2c=482727.36, ru=1862.34269, r3=278606.362, vos0=5.68202977e-05,
+                vos1=3.57171838e-07, alpha=0.312345435)
 
 
 def model_core(temp_c, code, p=MODEL_TT):

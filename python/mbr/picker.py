@@ -9,11 +9,11 @@ from mbr.kit_curvature import CURVATURE as KIT_CURVATURE
 from mbr.kit_curvature import VG0 as KIT_VG0
 
 # relative change of R2 a code as VREF sees it: ru / R2c of the model bench's fit on the
-# extracted blocks at tt (1871.5 ohm against 483.13 k at code 16, 482.2 k at the centre). The
-# resistor chain alone steps by 0.394% (trim bench), but VEB and the taps follow the current
-# that each code sets, and a picker that assumed 0.390% missed the best code by one in half
-# the cores of its test.
-TRIM_STEP = 0.00388
+# extracted blocks at tt (1862.3 ohm against 482.73 k at code 16, 481.80 k at the centre). The
+# resistor chain alone steps by about 0.394% (trim bench), but VEB and the taps follow the
+# current that each code sets, and a picker that assumed 0.390% missed the best code by one
+# in half the cores of its test.
+TRIM_STEP = 0.003865
 TRIM_CENTRE = 15.5  # R2(code) = R2c at this code
 CODES = tuple(range(32))
 GRID_C = tuple(float(t) for t in range(-40, 126, 5))  # the row's range, on a 5 C grid

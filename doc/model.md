@@ -64,7 +64,7 @@ fitted to the readings. tools/kit_curvature.py (`make kit-curvature`) takes them
 kit's cards at tt, with Q1 and Q2 in the core's own bias, and writes
 python/mbr/kit_curvature.py: VG0 = 0.979 V and k = 3.31, against vg0 = 0.979 V and
 xti = 3.30 that the model bench fits to the extracted blocks at tt. The trim step in g(code)
-is the one that VREF sees, 0.388% of R2 a code (the model bench's ru at tt), which is a
+is the one that VREF sees, 0.387% of R2 a code (the model bench's ru at tt), which is a
 little under the 0.394% of the resistor chain alone.
 
 The model bench also runs the compiled model at all 32 codes on the 5 C grid and prints
