@@ -4,13 +4,18 @@ Design review
 Each finding of the reviews is a row: the case that failed, how bad it was, what was
 done about it, and the test or run that now covers it. DR-1 to DR-12 come from the review
 of the first plan, SR-1 to SR-3 from the second review of that plan, RV-1 to RV-10 from the
-review of the landed release-0.1 schematic, and PR-1 to PR-7 from two reviews of the changed
-plan (doc/plan_changes.md), held by reviewers who got only the specification and that plan.
+review of the landed release-0.1 schematic, PR-1 to PR-7 from two reviews of the changed
+plan (doc/plan_changes.md), held by reviewers who got only the specification and that plan,
+RV-11 to RV-28 from the review of releases 0.2 and 0.3, and PR-8 to PR-14 from the review of
+release 0.4's start-up plan (doc/plan_changes.md, section "Start-up on an internal sense"),
+held the same way. Rows marked open belong to release 0.5 and stand in signoff/pending.
 Severity is high where a binding row failed at a corner, medium where a margin was under
 20% or a row was at risk, and low otherwise.
 
-Unless a row says otherwise, figures are from ``signoff run signoff/madbulkref.toml`` on
-2026-12-25, on the schematic at tt, ss_cold and ff_hot, and every row named is met there.
+Unless a row says otherwise, figures of DR-1 to PR-7 are from ``signoff run
+signoff/madbulkref.toml`` on 2026-12-25, on the schematic at tt, ss_cold and ff_hot, and
+figures of RV-11 to PR-14 from the whole run of release 0.4 on the extracted blocks named in
+the README; every row named is met there.
 
 .. list-table::
    :header-rows: 1

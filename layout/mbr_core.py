@@ -3,7 +3,7 @@ import math
 import os
 import sys
 
-from drawing import Block, KIT, METAL_OF, STUB_SPACE, db
+from drawing import Block, KIT, METAL_OF, STUB_SPACE, db, grouped_channel
 
 
 # grids of the three arrays (um)
@@ -27,7 +27,7 @@ PM_DRAIN = {"A": "A", "B": "B", "C": "VREF"}
 # trim switch widths: bit 0's pair, then the tap tree's levels 1 to 4
 TRIM_WIDTHS = {0: 10.0, 1: 6.0, 2: 8.0, 3: 10.0, 4: 10.0}
 # nets that the channel above the trim reaches through the top row
-LINKS = ["tb", "N2", "VDD", "VSS"] + [f"{g}{k}" for g in ("TG", "tgb", "tgd") for k in range(5)]
+LINKS = ["tb", "N2", "VSS", "VDD"] + [f"{g}{k}" for g in ("TG", "tgb", "tgd") for k in range(5)]
 PORTS = ["VDD", "VSS", "VG", "N1", "N2", "VREF", "TG0", "TG1", "TG2", "TG3", "TG4"]
 
 
@@ -334,6 +334,14 @@ class Core(Block):
         return x0 + 18.8, top
 
 
+def quiet_nets(pins):
+    """The chain's and the loop's nets: the trim's gate lines, held at VDD or VSS by the
+    inverters, carry the supply's ripple, and beside a tap of one half only they put it on
+    that half (about 10 dB of PSRR at 10 kHz)."""
+    driven = ("TG", "tgb", "tgd", "VDD", "VSS")
+    return {net for net, _, _, _ in pins if not net.startswith(driven)}
+
+
 def build(channel_y, upper_height):
     """Bottom row: npn array, the R2A half's trim switches, M1 to M3. Top row: resistor
     array and the trim pieces. Upper row: the R2B half's switches and the inverters, on a
@@ -369,11 +377,11 @@ def build(channel_y, upper_height):
     xs = core.trim_switches(6.0, y_row, "xtb_", "tb", "N2", "top", avoid)
     x_end = core.trim_inverters(xs + 0.9, y_row, "top", avoid)
     upper += [(n, xp, yp, "up") for n, xp, yp, _ in core.pins]
-    upper_top, _ = core.channel(upper, y_upper)
+    upper_top, _ = grouped_channel(core, upper, y_upper, quiet_nets(upper), "VSS")
 
     core.pins = main
     x_right = max(core.top.dbbox().right + 1.0, x_mirror + 2.0, x_end + 2.0)
-    channel_top, _ = core.channel(core.pins, bottom_top + 1.0, PORTS, x_right)
+    channel_top, _ = grouped_channel(core, core.pins, bottom_top + 1.0, quiet_nets(core.pins), "VSS", PORTS, x_right)
     return core, channel_top, upper_top - y_upper
 
 

@@ -232,3 +232,117 @@ scratch folder on the schematic, at the corner named; "signoff sim" means
    moved in steps of a few nanovolts, under the solver's resolution, and took 5.5 minutes.
    Fix: a DC feedback loop with a very slow pole holds VG at its working level and the gain
    is read by AC at 0.1 mHz, in 0.4 to 1.6 s.
+
+## Release 0.4
+
+36. **TRIM4 read a high from another domain as 0 when hot.** Bench trimlevels (signoff sim
+   trimlevels --corner ff_hot, release-0.3 extraction): with every pin driven 0.25 V inside
+   the rails, VREF sat 17.25 mV above its value with the pins at the rails at code 16, and
+   0.0009 mV at code 15. Cause: TRIM4 drove a small pMOS against a mirrored sink, which
+   switched about |Vthp| under VDD. Fix: the same CMOS inverter on every pin; 0.026 mV worst
+   after.
+
+37. **Output stage: M1.b notch at the VSS bar.** signoff run signoff/mbr_out.toml, drc, after
+   the fifth inverter moved the pins of the long rows: a 10 nm gap between the VSS pin's pad
+   and the bar above it, left of the substrate tie's Metal1. Fix: the bar starts at the pad's
+   lower edge.
+
+38. **The kit's well diode is not a device that signoff reads in a listed cell.** signoff sim
+   bulkbias with XDwell_VBP added to the amplifier's extraction: "ddnwpsub is not defined".
+   Fix: the diode sits in the netlists that join the blocks (the top, the loop and
+   bulk-current benches), and make extract checks its area and edge against the GDS.
+
+39. **A temperature sweep of the npn scattered by 50 uV a step.** tools/kit_curvature.py's
+   first table of VEB, dc temp from -40 to 125 C in 1 C steps: the step-to-step change of VEB
+   scattered by about 50 uV, far over the curvature between steps. One operating point a
+   temperature instead failed at an npn ("timestep too small", 9 minutes). Fix: the picker
+   takes VG0 and k of a least-squares Tsividis fit over the 166 points, which agrees with the
+   model bench's fit on the extracted blocks at tt within 0.5 mV and 0.01.
+
+40. **The picker missed the best code on half the cores of its own test.** tests/test_picker.py,
+   a core typed in from the model's tt parameters with R1 spread from -6 to +6%: with a trim
+   step of 0.390% a code, 6 of 13 cores were picked one code off, up to 3.6 ppm/C above the
+   best. Cause: VREF sees a step of 0.387% to 0.388%, not the resistor chain's 0.394%.
+   Fix: the step as the model bench fits it at tt; every core then picked its best code.
+
+41. **Gain margin 7.3 to 8.4 dB.** Loop bench with its new figures, release-0.3 amplifier, all
+   twelve points. Cause: the sink's gate sat on VS, which carries a copy of VG through the
+   tail, so the sink fed VG back onto itself past Cb. Fix: a filter of 180 k and a 455 um2
+   nMOS capacitor on the sink's gate, Cb 66 um and Rz 45 k: 12.5 to 13.0 dB.
+
+42. **No psrr or share figure at ss_wcs_hot_low.** signoff sim sweeps/crossings.toml psrr: the
+   operating point from the nodesets diverged (a NaN in an rppd's self-heating) and ngspice
+   fell back to a state with no supply, which the bench's own VREF check refused. Small
+   netlist changes flipped it either way. Fix: rshunt of 1e13 ohm in the AC decks only;
+   tt moved under 0.001 dB.
+
+43. **A filter capacitor to VG slowed the hot start-up.** Design run of the sink gate filter
+   with its capacitor (2.5 pF cmim) to VG: gain margin 14.6 to 15.9 dB, but startup_fast went
+   to 63.7 us at ss_cold, 125 C (extracted). Fix: the capacitor to VSS.
+
+44. **The amplifier's filter raised the forward-bias peak with the old start-up.** signoff sim
+   subench, ss_cold, 1.32 V: 309.5 mV against 292.4 mV. While the injector was on, the sink's
+   gate lagged VS, VG bounced and VBP lagged the faster current. Fix: the start-up that senses
+   its own copy of the loop current; 287 mV after.
+
+45. **The start-up's sense copy leaked into VG when hot.** Design run of the plan's MSC
+   (10u/15u): startup_leak went from 0.022 to 0.58 nA at ff_hot, from MSC's gate current. Fix:
+   MSC 8u/6u, the same W/L as M1 at a third of its gate area; 0.21 nA.
+
+46. **The plan's RSU lost the pex check.** signoff run signoff/mbr_startup.toml with RSU of
+   600 k in ten units: the own extraction kept 44% of Magic's capacitance, under the half that
+   signoff asks. Fix: a full copy of the loop current into 300 k in five units (52% kept),
+   1 uA more supply current.
+
+47. **No settle time at code 0 at ss_cold.** signoff sim subench at code 0: VREF settled at
+   0.63006 V, outside the fixed window of 0.570 to 0.630 V. Fix: the block bench's window
+   moves with the code by 0.23% a step; it is unchanged at code 16.
+
+48. **The release came late at ss_cold, 1.32 V, 1 us ramp.** signoff sim subench: the injector
+   let go at about 120% of the working current, because S1 slewed slowly. Fix: MCA, MCB and
+   MSN at twice their W/L; peak 281 to 273 mV on the schematic.
+
+49. **The nudge's length set the cold overshoot.** signoff sim subench and the crossings at
+   -40 C, 1.32 V: the nudge at L = 20 um and at 2.5 um raised the peak; 5 um raised
+   sf_cold_high to 291 mV with release 0.3's amplifier. Fix: 7 um, then 5 um once the
+   amplifier's filter and the well diode were in (the worst cold peak least).
+
+50. **MSC was drawn as one finger where the netlist said two.** LVS did not flag it. Fix: the
+   netlist says ng=1.
+
+51. **Steps alternated at ss_cold with the tapped trim.** Trim bench, schematic, bit 0's pair
+   below the tree: steps alternated 0.376 and 0.392%. Cause: the pair lifted the tree's
+   sources by Ru I and added 33 ohm of tree resistance at every other code. Fix: the pair at
+   the top of the string.
+
+52. **One-code blips in the trimcore bench.** At the sign-off reltol of 1e-4 single steps
+   jumped by about 0.011% of R2. Fix: reltol 1e-6 in the bench, codes swept in Gray order
+   with the flipping bit ramped over 0.4 of a step (at 1e-6 multi-bit changes stalled in
+   gmin stepping).
+
+53. **One sample read a 525% step.** trimcore, sample 1: chained behavioural sources left one
+   code's TG stale, so code 20 was never reached. Fix: each TG source is a direct function of
+   the sweep, and the bench fails when a code is missed.
+
+54. **Core redraw: DRC and LVS.** signoff run signoff/mbr_core.toml: 36 M2.b notches between
+   the dummy heads' via pads and a 0.3 um line (fix: a 0.4 um line); LU.b on the inverter
+   nMOS, which had no substrate tie, and LU.a in their well (fix: their own ties); a 12 um
+   switch in three fingers broke LVS, because the drawing helper joins drains for two
+   fingers at most (fix: switches of 10 um or less).
+
+55. **VREF dipped 25 mV at the 15 to 16 code.** trimcode at ss_cold and ff_hot: no figure, since
+   VREF had not settled within 1 mV at code 16. Cause: TG4 fell over about 3 us at ss_cold,
+   and with the root pair on TG4 and its complement both switches were off for about 1 us,
+   leaving N1 on R2A2 alone. Fix: the tree's gates take TGB and TGD from two inverters a bit,
+   which give edges of nanoseconds.
+
+56. **PSRR fell to 40 dB with the tapped trim's drawing.** Whole run, row psrr: 39.98 to 40.98
+   dB at the three corners, against 54.1 dB at tt on the schematic. Design runs on copies of
+   the psrr deck with capacitors taken out of the core's extraction: without those between
+   the trim's gate lines and the chain, 50.0 dB. The gate lines sit at VDD or VSS through
+   their inverters and carry the supply's ripple, and in the channels they ran beside taps
+   of the R2B half more than of the R2A half (N2's link line also ran beside VDD, 19 fF), so
+   the ripple reached one input of the amplifier. Fix: N2's link line between tb and VSS, and
+   the core's two channels put the chain's nets on their lowest tracks, a VSS track, then
+   the gate lines: 43.7 to 48.6 dB. The fast, cold crossing with a slow npn stays at 39.33 dB
+   (38.42 dB after the first change alone), listed in signoff/pending.
