@@ -27,6 +27,14 @@ need (tb, N2, VDD, VSS, TG0 to TG4 and the inverter outputs) run between the two
 Metal2 lines at the right of the trim pieces. The ports are labelled on Metal3 at the right
 end of their tracks in the main channel.
 
+Both channels put the chain's and the loop's nets on their lowest tracks, then one VSS track,
+then the trim's gate lines, VDD and VSS (layout/drawing.py, grouped_channel), and N2's link
+line runs between tb and VSS. The gate lines sit at VDD or VSS through their inverters and
+carry the supply's ripple. Left to the plain channel's packing they ran beside taps of the
+R2B half more than of the R2A half, and N2's link beside VDD, which took PSRR at 10 kHz from
+54 dB on the schematic to 40 dB at tt (doc/failures.md, item 56). The gate lines' coupling
+to the two halves now differs by under 5 fF at any bit.
+
 | Block | Contents | Matching |
 |---|---|---|
 | npn array | 11 by 10 npn13G2 cells at the pitch of their substrate rings (6.3 by 6.71 um) | Q1's 8 units form a cross at the centre of the 9 by 8 active units; the rest are Q2's 64; a ring of 38 dummies |
@@ -52,9 +60,10 @@ row lands within a stub's distance of a pin that comes up to the upper channel f
 Every dummy piece has both heads on one Metal2 line over its column, which goes to VSS.
 Because the halves' columns alternate, a gradient across the trim moves both halves alike.
 
-The core measures 217.9 by 271.1 um (59,095 um2), against 183.4 by 239.4 um (43,917 um2)
-with the binary trim of 1 by 7.1 um pieces. The tree's 64 switches, the inverters and the
-second channel take most of that. The whole macro's aim of 0.06 mm2 was already out of
+The core measures 61,362 um2 (signoff run signoff/mbr_core.toml), against 183.4 by 239.4 um
+(43,917 um2) with the binary trim of 1 by 7.1 um pieces. The tree's 64 switches, the
+inverters and the second channel take most of that, and the shield track and grouped tracks
+2,267 um2. The whole macro's aim of 0.06 mm2 was already out of
 reach with the old core.
 
 R3 stays in mbr_out. VREF is I R3, with I set by dVBE/R1 and VEB/R2, so a gradient between
