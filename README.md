@@ -106,20 +106,25 @@ $PDK_ROOT, Python 3 with numpy, scipy, pytest and the klayout module, and make. 
 line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all that
 failed is listed in signoff/pending.
 
-Simulate the whole reference at typical and print its figures (one bench after another at
-the tt corner):
+Simulate the whole reference at typical and print its figures. The target draws and
+extracts the blocks first, then runs one locked bench after another at the tt corner
+without mismatch samples (a few minutes on a fresh clone):
 
     make sim
 
 Pass the tests: the project's pytest tests, the model compiled, the layouts drawn and
-extracted, LU.b and the wide-metal spacing measured on each layout, then `signoff run` on
-each configuration in signoff/ and the pending list. This is what .ci/run runs:
+extracted (with the pair's well diode checked against the drawn well), LU.b and the
+wide-metal spacing measured on each layout, then `signoff run` on each configuration in
+signoff/ and the pending list. .ci/run runs `make sim` and then this:
 
     make test
 
 Longer records, outside CI: `make crossings` (doc/crossings.md), `make spread-split`
 (doc/spread.md), `make model-sweeps` (doc/model_sweeps.md), `make layout-plots` (the PNG
-files in layout/).
+files in layout/). Generators whose output is committed: `make kit-curvature` (the picker's
+VG0 and curvature from the kit, python/mbr/kit_curvature.py), `make well-diode` (the
+well diode's area and edge in the netlists that join the blocks) and tools/gen_trim.py
+(the core's trim subcircuit).
 
 ## Time
 

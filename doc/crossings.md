@@ -1,11 +1,12 @@
 # Crossings of process, passives, supply and temperature
 
-Each block's shortest bench was run once at each of eight crossings by `make crossings`, on
-the schematic, on 25 December 2026. The 64 runs took 8 min 53 s, two at a time. Of these, 60
-ran and met every row, 2 missed a row and 2 could not run. The sign-off corners stay tt, ss_cold
-and ff_hot. The crossings live in sweeps/crossings.toml, which includes the sign-off
-configuration and adds one corner for each crossing. It sits outside signoff/, so CI does not
-run it.
+Each block's shortest bench was run once at each of nine crossings by `make crossings`, on
+the extracted blocks of release 0.4 (commit dc90d0a), on 26 December 2026. The 81 runs took
+49.4 minutes, two at a time, beside a CI run on the same machine. Every run ran, and 80 met
+every row. One missed: psrr at the fast, cold crossing with a slow npn, 39.33 dB against
+40 dB, which stands in signoff/pending. The sign-off corners stay tt, ss_cold and ff_hot. The
+crossings live in sweeps/crossings.toml, which includes the sign-off configuration and adds
+one corner for each crossing. It sits outside signoff/, so CI does not run it.
 
 ## How the crossings were chosen
 
@@ -23,11 +24,14 @@ that the ranges allow.
 | fs_cold_low | fs | typ | 1.0 V | -40 C | the opposite skew, cold |
 | fs_cold_high | fs | typ | 1.32 V | -40 C | the same at the high supply |
 | ss_wcs_hot_low | ss | wcs | 1.0 V | 125 C | slow transistors and passives, hot |
+| ff_bcs_wcsnpn_cold_low | ff | bcs, bcs, wcs | 1.0 V | -40 C | fast MOS and passives against a slow npn, cold |
 
 ## Benches and command
 
 The benches are core, amp, bulkbias, subench (the start-up block), trim, trimcode (the trim
-on the whole reference) and share (the supply share, a command bench). mbr_out has no bench of
+on the whole reference), share (the supply share) and psrr (both command benches). subench
+runs its rows' own points as well: codes 0, 16 and 31 with 1 and 10 us ramps, and the
+start-up time at codes 0 and 31. mbr_out has no bench of
 its own, so vref, the shortest power-up of the whole reference, stands in for it. The core
 bench runs its own power-ups at 27, 125 and -40 C, so only its process, passives and supply
 are the crossing's.
@@ -49,91 +53,55 @@ bench has no row here.
 
 ## Results
 
-Figures from `make crossings` on the schematic. A miss is in bold.
+Figures from `make crossings` on the extracted blocks (the worst point of each row where a
+bench runs several). A miss is in bold.
 
-| Figure | Row | Limit | ss_bcs_cold_low | ff_bcs_hot_low | ff_bcs_cold_high | sf_cold_low | sf_cold_high | fs_cold_low | fs_cold_high | ss_wcs_hot_low |
+| Row | Limit | ss_bcs_cold_low | ff_bcs_hot_low | ff_bcs_cold_high | sf_cold_low | sf_cold_high | fs_cold_low | fs_cold_high | ss_wcs_hot_low | ff_bcs_wcsnpn_cold_low |
 |---|---|---|---|---|---|---|---|---|---|---|
-| core.r2r1_zero | core_zero_tc_ratio | 7.563 to 8.537 | 7.957 | 7.960 | 7.959 | 7.899 | 7.898 | 7.890 | 7.889 | 7.791 |
-| amp.offset_mv | no row at one sample | none | 0.034 | 0.149 | 0.046 | 0.049 | 0.045 | 0.032 | 0.029 | 0.097 |
-| bulkbias.fwd_mv | forward_bias | at most 300 mV | 248.3 | 220.1 | 245.7 | 246.0 | 245.5 | 250.8 | 250.1 | 234.1 |
-| bulkbias.vbp_v | vbp_positive | at least 0 V | 0.402 | 0.157 | 0.310 | 0.330 | 0.331 | 0.372 | 0.373 | 0.230 |
-| subench.leak_na | startup_leak | at most 1 nA | could not run | 0.0226 | 0.0073 | 0.0058 | 0.0056 | 0.0036 | 0.0035 | 0.0091 |
-| subench.leak_n1_na | startup_leak_n1 | at most 0.1 nA | could not run | 0.012 | 0.00018 | 0.000048 | 0.000096 | 0.000013 | 0.000028 | 0.0100 |
-| subench.peak_vsb_mv | startup_peak_vsb | at most 300 mV | could not run | 220.1 | **310.1 miss** | 248.9 | **324.4 miss** | 250.9 | 279.0 | 234.1 |
-| trim.max_step_pct | trim_step | at most 0.4 % | 0.398 | 0.393 | 0.396 | 0.395 | 0.394 | 0.395 | 0.394 | could not run |
-| trim.min_step_pct | trim_monotonic | at least 0 % | 0.355 | 0.388 | 0.394 | 0.365 | 0.391 | 0.376 | 0.392 | could not run |
-| trim.r2_code0_pct | trim_range_low | at most -6 % | -6.10 | -6.08 | -6.13 | -6.08 | -6.11 | -6.09 | -6.11 | could not run |
-| trim.r2_code31_pct | trim_range_high | at least 6 % | 6.10 | 6.09 | 6.13 | 6.08 | 6.11 | 6.09 | 6.11 | could not run |
-| trim.open_code | trim_open_pins | exactly 16 | 16 | 16 | 16 | 16 | 16 | 16 | 16 | could not run |
-| trimcode.least_fall_mv | trim_vref_monotonic | at least 0.1 mV | 1.417 | 0.897 | 1.421 | 1.417 | 1.423 | 1.415 | 1.421 | 0.914 |
-| share.x_pct | supply_share | at most 2 % | 0.281 | 0.145 | 0.132 | 0.291 | 0.113 | 0.331 | 0.122 | 0.138 |
-| vref.vref_v | vref_corners | 0.57 to 0.63 V | 0.5989 | 0.5952 | 0.5983 | 0.6005 | 0.6001 | 0.6010 | 0.6003 | 0.6035 |
-| vref.idd_ua | idd, tt only | none | 18.4 | 16.5 | 18.7 | 16.2 | 16.5 | 17.1 | 17.5 | 13.7 |
-| share.psrr_db | no row in this bench | none | 47.91 | 41.11 | 51.92 | 45.38 | 52.69 | 42.73 | 52.12 | 39.95 |
+| core_zero_tc_ratio | 7.563 to 8.537 | 7.957 | 7.960 | 7.959 | 7.899 | 7.898 | 7.890 | 7.889 | 7.791 | 7.706 |
+| forward_bias | at most 300 mV | 247.7 | 220.4 | 245.2 | 245.5 | 244.9 | 250.3 | 249.5 | 234.3 | 248.7 |
+| vbp_positive | at least 0 V | 0.403 | 0.157 | 0.311 | 0.331 | 0.332 | 0.373 | 0.374 | 0.229 | 0.310 |
+| startup_leak | at most 1 nA | 0.032 | 0.210 | 0.100 | 0.072 | 0.071 | 0.041 | 0.040 | 0.039 | 0.103 |
+| startup_leak_n1 | at most 0.1 nA | 4.6e-06 | 0.012 | 0.00012 | 3.2e-05 | 6.2e-05 | 8.7e-06 | 1.8e-05 | 0.0099 | 6e-05 |
+| startup_peak_vsb | at most 300 mV | 247.9 | 220.4 | 245.3 | 245.8 | 261.5 | 259.7 | 277.2 | 234.4 | 248.9 |
+| startup_peak_vsb_codes | at most 300 mV | 259.0 | 227.0 | 266.7 | 256.9 | 281.9 | 264.7 | 290.1 | 240.6 | 260.2 |
+| startup_time_codes | at most 40 us | 14.8 | 23.3 | 10.3 | 14.7 | 11.8 | 14.3 | 12.0 | 28.3 | 12.2 |
+| trim_step | at most 0.4 % | 0.392 | 0.393 | 0.394 | 0.391 | 0.394 | 0.392 | 0.394 | 0.393 | 0.393 |
+| trim_monotonic | at least 0 % | 0.390 | 0.387 | 0.390 | 0.390 | 0.390 | 0.390 | 0.390 | 0.387 | 0.390 |
+| trim_range_low | at most -6 % | -6.05 | -6.07 | -6.09 | -6.05 | -6.07 | -6.06 | -6.08 | -6.05 | -6.07 |
+| trim_range_high | at least 6 % | 6.06 | 6.07 | 6.09 | 6.06 | 6.08 | 6.06 | 6.08 | 6.05 | 6.07 |
+| trim_open_pins | exactly 16 | 16 | 16 | 16 | 16 | 16 | 16 | 16 | 16 | 16 |
+| trim_vref_monotonic | at least 0.1 mV | 1.405 | 0.884 | 1.408 | 1.403 | 1.404 | 1.402 | 1.403 | 0.874 | 1.427 |
+| supply_share | at most 2 % | 0.288 | 0.197 | 0.176 | 0.301 | 0.142 | 0.342 | 0.158 | 0.161 | 0.416 |
+| psrr | at least 40 dB | 47.99 | 43.72 | 45.92 | 45.27 | 47.14 | 42.32 | 46.45 | 42.29 | **39.33 miss** |
+| vref_corners | 0.57 to 0.63 V | 0.5992 | 0.5954 | 0.5984 | 0.6007 | 0.6003 | 0.6013 | 0.6004 | 0.6035 | 0.6058 |
 
-share.psrr_db is the same rejection that the psrr bench measures. It has no row in the share
-bench, and it is printed here because it lies under the psrr row's 40 dB at ss_wcs_hot_low
-(see below).
+amp_offset has no row at one sample, so the amp bench's figures are not in the table; they
+are in build/crossings.
 
-## Misses and failures
+## Misses
 
-**startup_peak_vsb at sf_cold_high (324.4 mV) and ff_bcs_cold_high (310.1 mV).** The row
-allows at most 300 mV, and the specification keeps the bias at or below 0.3 V. The deck of each run, copied to
-a scratch folder and run again with the loop current and the injector saved, gave the same
-peaks. While the injector is still on (1.0 to 1.6 uA) the loop current overshoots to 3.28 uA
-at sf (50% over its settled 2.19 uA) and 3.43 uA at ff (42% over 2.42 uA). VS - VBP follows it
-and stays above 300 mV for 1.6 us (12.4 to 14.1 us) at sf and 0.8 us (11.9 to 12.7 us) at ff.
-The injector lets go at VREF of 0.590 V at sf and 0.553 V at ff, while VREF lags on R3 and the
-10 pF. VS - VBP then settles at 245.5 mV (sf) and 245.7 mV (ff), and the injector does not
-come back. Both crossings are cold at 1.32 V. sf at 1.0 V peaks at 248.9 mV, and fs at 1.32 V
-at 279.0 mV. This is a design miss of the start-up block.
+**psrr at ff_bcs_wcsnpn_cold_low (39.33 dB).** The rejection at this crossing is flat from
+10 Hz to 1 kHz, and an ideal amplifier in place of mbr_amp did no better (39.6 against
+39.2 dB, design runs on release 0.3's core). Node A sits at 0.716 V cold, so M1 and M2 keep
+0.28 V against M3's 0.40 V and their drain conductance carries the ripple. The tapped trim's
+drawing first took the crossing to 38.42 dB; grouped channels brought it to 39.33 dB
+(doc/failures.md, item 56). The cure is the core's headroom, which this release leaves as it
+is.
 
-**subench at ss_bcs_cold_low could not run.** The transient stopped on "Timestep too small" at
-19.83 us at the npn13G2 unit xdut.xcore.xq2_64, after "The temperature limiting function
-received NaN" from the npn's self-heating. A copy of the deck saving every node up to that
-point shows a smooth power-up. VDD is at 1.0 V, the injector carries 0.66 uA, N1 and N2 are
-0.03 mV apart and VREF rises through 0.556 V, with no jump at any node in the last steps. The
-same circuit at the same crossing ran through in vref, amp, bulkbias, core, share and
-trimcode. Two design runs of the same deck ran through, one with a largest step of 0.04 us
-and one with rshunt=1e12. Both gave peak_vsb 248.8 mV, leak at most 0.003 nA, VREF 0.5989 V
-and settling in 15.0 us. The stop reads as the simulator's stall in the npn's model, but the
-sweep has no figure there.
+## Release 0.3's misses
 
-**trim at ss_wcs_hot_low could not run.** The operating point at code 0 failed. gmin stepping,
-source stepping and the transient fallback all failed, with singular-matrix warnings at inner
-nodes of the trim segments (xota.s1_1, xta.s2_1, xtb.s2_1). It is a DC bench, so there is no
-waveform. Design runs of the same deck at 124 C, and at 125 C with rshunt=1e12, converged and
-met every trim row (largest step 0.391%, smallest 0.385%, -6.05% and +6.05% at the ends, open
-code 16). The whole reference at the same crossing stepped through all 32 codes in trimcode
-(least fall 0.914 mV, every code settled). The stop reads as the bench's operating point,
-not the trim, but the sweep has no figure there.
-
-**PSRR at ss_wcs_hot_low, outside the sweep.** share printed 39.95 dB at 10 kHz. signoff sim
-psrr at that crossing (`--at vdd=1 --at temp=125`) gave 39.95 dB against the locked row's
-40 dB, a miss. At ff_bcs_hot_low it gave 41.11 dB, met.
+Release 0.3's run on the schematic missed startup_peak_vsb at sf_cold_high (324.4 mV, 325.1
+mV extracted) and ff_bcs_cold_high (310.1 mV, 311.6 mV extracted): the start-up sensed VREF,
+which lagged the loop current on R3 and the bus, so the injector stayed on while the loop
+current overshot by 42 to 50%. With the start-up that senses its own copy of the loop
+current, the table above gives 245.3 and 261.5 mV at code 16 and 266.7 and 281.9 mV at the
+worst code and ramp. The runs that could not run then (subench at ss_bcs_cold_low, trim at
+ss_wcs_hot_low) ran through, and psrr at ss_wcs_hot_low (39.95 dB on the schematic) is
+42.29 dB.
 
 ## Not run
 
 - The amp_offset row (50 mismatch samples), and any mismatch at the crossings.
-- The whole-reference benches line, loop, startup, slowramp and tc at the crossings, and psrr
-  at any crossing but ss_wcs_hot_low and ff_bcs_hot_low.
-- Anything on a layout, which does not exist yet.
-
-## Rerun on the extracted blocks
-
-After every block was drawn, the five cases above that missed or could not run were run
-again on 25 December 2026, one `signoff sim sweeps/crossings.toml BENCH --corner NAME
---samples 0 --at vdd=VDD --at temp=TEMP` each, with the extraction of every block (the
-configuration now gives each block its layout key).
-
-| Bench | Crossing | Figure | Row | Result |
-|---|---|---|---|---|
-| subench | sf_cold_high | peak_vsb_mv 325.1 | at most 300 mV | **miss** |
-| subench | ff_bcs_cold_high | peak_vsb_mv 311.6 | at most 300 mV | **miss** |
-| subench | ss_bcs_cold_low | peak_vsb_mv 248.0, leak_na 0.0029 | startup rows | met (the run went through) |
-| trim | ss_wcs_hot_low | max_step_pct 0.391, code 0 -6.05%, code 31 +6.05% | trim rows | met (the operating point converged) |
-| psrr | ss_wcs_hot_low | psrr_db 41.42 | at least 40 dB | met |
-
-The two forward-bias misses stand in signoff/pending. The other three no longer fail: the
-extracted amplifier raised PSRR by 1.5 to 2 dB here, and the start-up and trim benches ran
-through where the schematic runs had stopped.
+- The whole-reference benches line, loop, startup, slowramp, tc, dip and trimlevels at the
+  crossings.
