@@ -203,3 +203,167 @@ the README; every row named is met there.
      - low
      - Figure restated; the CS stage carries it until release.
      - Rows startup_fast and vref_cold_high.
+   * - RV-11
+     - The picker under-trimmed at every corner: it drew B as a line in volts and used a
+       typed-in eta, so the hot end sat 0.9 to 1.3 mV under the cold end (tt: code 15,
+       14.75 ppm/C, where the model's table is least at code 17).
+     - medium
+     - B carried as VT (n0 + n1 (T - T0)); A's curvature (VG0 = 0.979 V, k = 3.31) fitted to
+       the kit's cards by tools/kit_curvature.py; the trim step as VREF sees it (0.388%).
+       The listed eta test passes: the card's xis of 2.30 is not the curvature of VEB in the
+       core's bias, which the kit's own curve gives.
+     - tests/test_picker.py (a core typed in from the model's tt parameters, picked within
+       0.5 ppm/C at nine spreads of R1); row model_tc_excess; row tc_trimmed, tt 14.75 to
+       7.13, ss_cold 11.69 to 7.83, ff_hot 12.94 to 9.58 ppm/C (signoff sim tc).
+   * - RV-12
+     - The code that computes model_agreement has no test.
+     - medium
+     - Open: release 0.5 completes the model.
+     - None yet; listed in signoff/pending.
+   * - RV-13
+     - The model's start-up counts the output pole twice and holds one point.
+     - medium
+     - Open: release 0.5 completes the model.
+     - None yet; listed in signoff/pending.
+   * - RV-14
+     - The model's line term comes from a 1.2 to 1.32 V step only.
+     - medium
+     - Open: release 0.5 completes the model.
+     - None yet; listed in signoff/pending.
+   * - RV-15
+     - The start-up sensed VREF, which lags the loop current by R3 times the bus: the forward
+       bias overshot to 325 and 312 mV at two cold crossings at 1.32 V and to 338 mV at ff,
+       bcs, -40 C, 1.32 V, code 0, 1 us ramp.
+     - high
+     - The start-up senses its own copy of the loop current (MSC, the W/L of M1, into 300 k
+       of rppd); VREF drives no start-up gate.
+     - Rows startup_peak_vsb_codes (codes 0, 16, 31, 1 and 10 us ramps, both supply ends),
+       startup_time_codes, dip_settle and dip_peak_vsb; 292.6 mV worst, ss_cold code=0 tramp=10u vdd=1.32
+   * - RV-16
+     - The trim's steps had 1.8% of a step to spare under 0.4%, and the 15 to 16 carry
+       swapped 31 pieces.
+     - high
+     - Bits 1 to 4 pick a tap of a string of 30 pieces of 2.5 by 17.95 um through a tree of
+       switches, bit 0 a pair at the top: no step changes more than three pieces.
+     - Row trim_step_mismatch on the extracted core, 50 samples at tt: 0.3998 % worst, tt sample 7; rows
+       trim_step, trim_monotonic, trim_range_low and trim_range_high at every corner.
+   * - RV-17
+     - The loop's figure could not see a wrong sign or a second crossing, and the gain
+       margin was 7.3 to 8.4 dB.
+     - medium
+     - The loop bench writes the loop gain, refuses a phase more than 45 deg from 0 at 1 Hz,
+       takes the least margin over every 0 dB crossing and the gain margin at every -180 deg
+       crossing; the sink's gate filtered from VS (the cause, doc/failures.md item 41).
+     - tests/test_loop_figures.py; rows gain_margin (13.4 to 14.2 dB) and phase_margin (68.0 to 69.0 deg) at
+       the twelve points.
+   * - RV-18
+     - TRIM4 switched about |Vthp| under VDD: a high 0.25 V under the rail read as 0 when
+       hot, 17.25 mV of VREF at ff_hot, code 16 (bench trimlevels on the release-0.3
+       extraction).
+     - high
+     - The same CMOS inverter on all five pins behind their pulls; the output stage redrawn.
+     - Row trim_pin_levels (0.026 mV worst, ff_hot, code 16); row trim_open_pins.
+   * - RV-19
+     - VREF is a 280 k node: a load current moves it 0.28 mV/nA.
+     - medium
+     - Open: release 0.5 adds the load bench and the datasheet's limit.
+     - None yet; listed in signoff/pending.
+   * - RV-20
+     - The macro is not drawn whole.
+     - high
+     - Open: release 0.5 draws the top level.
+     - None yet; listed in signoff/pending.
+   * - RV-21
+     - The pair's n-well on VBP to the substrate was simulated nowhere.
+     - medium
+     - The kit's ddnwpsub from VBP to VSS, with the drawn well's area and edge, in the
+       netlists that join the blocks; make extract checks it against the GDS.
+     - tests/test_well_diode.py; rows forward_bias, startup_peak_vsb and
+       bulk_well_current_hot rerun with it.
+   * - RV-22
+     - The blocks take 0.095 mm2, a quarter of it empty.
+     - medium
+     - Open: release 0.5 fits the blocks to one macro.
+     - None yet; listed in signoff/pending.
+   * - RV-23
+     - The datasheet's table is from an earlier run and lacks noise, model and load figures.
+     - low
+     - Open: release 0.5 regenerates it from the whole macro's run.
+     - None yet; listed in signoff/pending.
+   * - RV-24
+     - doc/failures.md and doc/layout.md describe circuits that are gone.
+     - low
+     - Open: release 0.5 brings them to the macro as it stands.
+     - None yet; listed in signoff/pending.
+   * - RV-25
+     - Output noise is high for a column-ADC reference and no figure is kept.
+     - medium
+     - Open: release 0.5 adds the noise bench and its rows.
+     - None yet; listed in signoff/pending.
+   * - RV-26
+     - `make sim` on a fresh clone stopped at its first bench: the extracted blocks were
+       not built.
+     - medium
+     - The sim target builds and extracts the blocks and runs tt without mismatch samples.
+     - .ci/run runs `make sim` from its clean clone before the tests.
+   * - RV-27
+     - A binary file made `python3 -m mbr.picker` print a traceback.
+     - low
+     - A file that is not text fails with a one-line message and exit 2.
+     - tests/test_picker.py (300 random bytes, and a NUL in a line).
+   * - RV-28
+     - PSRR 39.87 dB at 1.0 V, ff MOS with bcs passives and a wcs npn, -40 C.
+     - high
+     - The crossing ff_bcs_wcsnpn_cold_low added; the sink gate filter adds 0.2 to 5 dB.
+       The 50 dB aim is not reached at ff_hot and ss_cold: the rejection there is flat to
+       1 kHz and an ideal amplifier in place of mbr_amp does no better (39.6 against 39.2 dB
+       in design runs at the crossing), because node A sits at 0.716 V cold and leaves M1 and
+       M2 0.28 V against M3's 0.40 V. That is the core's headroom, left for a later release.
+     - Row psrr (43.72 to 48.59 dB at the three corners); make crossings, doc/crossings.md (40.03 dB at the new crossing).
+   * - PR-8
+     - After release the CS stage sheds the injector's current within about 0.15 us, the
+       loop current dips 13 to 42%, and the fast sense could see it under the 15%
+       hysteresis and re-engage (worked by the reviewer at ss and sf, -40 C, code 31).
+     - high
+     - None needed: no run re-engaged. The release comparator was doubled in W/L so that it
+       releases earlier, at about 70 to 80% of the working current.
+     - Rows startup_time_codes and vref_cold_high at every corner, the start-up rows at the
+       crossings at codes 0, 16 and 31 (make crossings): each power-up settles once.
+   * - PR-9
+     - The nudge's sense on SU, an nMOS threshold, trips at 0.12 to 0.15 V of SU at ff,
+       125 C, inside the resistor-only state, where the hold once took 74 us.
+     - high
+     - The nudge's length set by runs (5 um); no hold was seen.
+     - Rows startup_fast and startup_time_codes at 125 C (start-up time at most 28.3 us); the crossing
+       ss_wcs_hot_low.
+   * - PR-10
+     - The release trip spreads from 0.33 to 0.54 V over corners; at ss with bcs passives,
+       -40 C, code 31 it sits 4 to 9% under the working SU, and the code moves SU as it
+       moved VREF.
+     - medium
+     - None needed where runs release at every code; the trip stays an nMOS threshold.
+     - Row startup_time_codes (codes 0 and 31) at the corners and at the crossing
+       ss_bcs_cold_low (make crossings).
+   * - PR-11
+     - With VG at VDD the hot leakage of the sense nMOS (0.5 to 2.9 nA) can outweigh the
+       loop-current copy, so the zero-current state may read as running on a slow ramp.
+     - medium
+     - None needed: the 1 ms ramp starts at every corner at 125 C.
+     - Row startup_slow at -40 and 125 C.
+   * - PR-12
+     - A dip to 0.5 V does not stop the loop when hot, and its return could drive the
+       forward bias to 0.45 to 0.58 V (estimate, with VG near 0 during the dip).
+     - medium
+     - None needed: the runs show the bias held.
+     - Rows dip_peak_vsb and dip_settle at the three corners (settled within 13.6 us, peak 287.0 mV).
+   * - PR-13
+     - The forward bias at code 0 is 0.248 V working, 0.261 V at +3 sigma, leaving 13% for
+       the start-up's overshoot under a 280 mV budget.
+     - medium
+     - None: RSB is unchanged; the peak is a measured row at every code.
+     - Row startup_peak_vsb_codes (292.6 mV worst, ss_cold code=0 tramp=10u vdd=1.32).
+   * - PR-14
+     - MSC adds about 1.3 pF of gate to VG, about 1.3 deg of phase margin.
+     - low
+     - MSC drawn at a third of M1's gate area (8u/6u).
+     - Rows phase_margin and gain_margin rerun with it.

@@ -46,57 +46,66 @@ doc/design_review.rst and the design failures met in doc/failures.md.
 
 ## Results
 
-From `signoff run signoff/madbulkref.toml` in .ci/run on a clean clone of commit d7b8c01
-(2026-12-25), copied from its spec/table.md. Every figure is on the extracted blocks: the
+From `signoff run signoff/madbulkref.toml` in .ci/run on a clean clone of commit dc90d0a
+(2026-12-26), copied from its spec/table.md. Every figure is on the extracted blocks: the
 benches simulate the layouts of all five blocks (mbr_core, mbr_amp and mbr_startup on the
-project's own extraction, mbr_bulkbias and mbr_out on Magic's, doc/layout.md), with
-estimated wire loads between the blocks, since the top level is not drawn. The model rows
-are the Verilog-A model's figures against, or beside, those transistors. The corners are tt
-(1.2 V, 27 C), ss_cold (ss, wcs, 1.0 V, -40 C) and ff_hot (ff, bcs, 1.32 V, 125 C), with
-the supplies and temperatures that each row adds. The verdict was SIGNOFF PASS: every row
-was met, and both planted circuit faults were caught. signoff/pending lists what stands
-open outside the sign-off corners (two forward-bias misses at crossings of process and
-temperature) and the picker's eta test.
+project's own extraction, mbr_bulkbias and mbr_out on Magic's, doc/layout.md), with the
+pair's well diode and estimated wire loads between the blocks, since the top level is not
+drawn. The model rows are the Verilog-A model's figures against, or beside, those
+transistors. The corners are tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.0 V, -40 C) and ff_hot
+(ff, bcs, 1.32 V, 125 C), with the supplies and temperatures that each row adds. The verdict
+was SIGNOFF OPEN: 36 of 37 rows were met and both planted circuit faults were caught; the
+row model_tc_excess, the picked code's box TC against the model's best code, missed at tt
+and ss_cold and stands in signoff/pending with the fast, cold PSRR crossing and the parts of
+release 0.5 not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Vref, typical corner, 1.2 V, 27 C, code 16 | at least 0.594, at most 0.606 | 0.60069 | V | tt | 0.60069 | 0.60069 | met |
-| Vref at each corner's supply and temperature, code 16 | at least 0.57, at most 0.63 | 0.59587 | V | ff_hot | 0.59587 | 0.60331 | met |
-| Vref spread before trim, 27 C, 1.2 V, over mismatch: sigma/mean, 5% at 3 sigma | at most 0.016667 | 0.01253 |  | tt, sigma/mean of 50 samples | 0.01253 | 0.01253 | met |
-| Supply current, typical corner, 1.2 V, 27 C | at most 40 | 16.154 | uA | tt | 16.154 | 16.154 | met |
-| Box TC after trim, 1.2 V, -40 to 125 C | at most 50 | 14.762 | ppm/C | tt vdd=1.2 | 11.7 | 14.762 | met |
-| Box TC after trim, 1.2 V, -40 to 125 C (stretch) | at most 25 | 14.762 | ppm/C | tt vdd=1.2 | 11.7 | 14.762 | met (stretch) |
-| Vref change from 1.0 to 1.32 V | at most 3 | 1.1635 | mV | ss_cold temp=125 | 0.33475 | 1.1635 | met |
-| Vref at 0.95 V against its 1.2 V value (stretch) | at most 1 | 0.24317 | % | ss_cold temp=125 | 0.099369 | 0.24317 | met (stretch) |
-| PSRR at 10 kHz, 1.0 V, 10 pF load | at least 40 | 42.366 | dB | ff_hot vdd=1.0 | 42.366 | 50.452 | met |
-| Loop phase margin, 0 and 10 pF on VREF, both supply ends | at least 50 | 67.206 | deg | ss_cold cload=10p vdd=1.32 | 67.206 | 68.812 | met |
-| Time from the end of a 10 us ramp to 1.0 V until Vref stays within 1% of its final value | at most 40 | 30.547 | us | ss_cold temp=125 vdd=1.0 | 12.14 | 30.547 | met |
-| Vref 200 us after the end of a 1 ms ramp to 1.0 V (never stuck) | at least 0.57, at most 0.63 | 0.59519 | V | ff_hot temp=125 vdd=1.0 | 0.59519 | 0.60347 | met |
-| Model against transistors: worst \|Vref difference\| from -40 to 125 C, 1.2 V | at most 1.5 | 0.2127 | mV | ss_cold vdd=1.2 | 0.13011 | 0.2127 | met |
-| Vref settled after a power-up to 1.2 and 1.32 V at -40 C, code 16 (the reference once cycled there) | at least 0.57, at most 0.63 | 0.60304 | V | ss_cold temp=-40 vdd=1.2 | 0.5983 | 0.60304 | met |
-| Trim: the largest step of R2 between adjacent codes (the specification: steps under 0.4%) | at most 0.4 | 0.39529 | % | ss_cold | 0.39333 | 0.39529 | met |
-| Trim: the smallest step of R2 between adjacent codes is positive | at least 0 | 0.36017 | % | ss_cold | 0.36017 | 0.3899 | met |
-| Trim: R2 at code 0 against its centre (the specification: the trim covers -6%) | at most -6 | -6.0604 | % | ss_cold | -6.1022 | -6.0604 | met |
-| Trim: R2 at code 31 against its centre (the specification: the trim covers +6%) | at least 6 | 6.0615 | % | ss_cold | 6.0615 | 6.1048 | met |
+| Vref, typical corner, 1.2 V, 27 C, code 16 | at least 0.594, at most 0.606 | 0.6008 | V | tt | 0.6008 | 0.6008 | met |
+| Vref at each corner's supply and temperature, code 16 | at least 0.57, at most 0.63 | 0.595 | V | ff_hot | 0.595 | 0.60348 | met |
+| Vref spread before trim, 27 C, 1.2 V, over mismatch: sigma/mean, 5% at 3 sigma | at most 0.016667 | 0.011097 |  | tt, sigma/mean of 50 samples | 0.011097 | 0.011097 | met |
+| Supply current, typical corner, 1.2 V, 27 C | at most 40 | 18.448 | uA | tt | 18.448 | 18.448 | met |
+| Box TC after trim, 1.2 V, -40 to 125 C | at most 50 | 9.6316 | ppm/C | ff_hot vdd=1.2 | 8.393 | 9.6316 | met |
+| Box TC after trim, 1.2 V, -40 to 125 C (stretch) | at most 25 | 9.6316 | ppm/C | ff_hot vdd=1.2 | 8.393 | 9.6316 | met (stretch) |
+| Vref change from 1.0 to 1.32 V | at most 3 | 1.0613 | mV | ss_cold temp=125 | 0.38673 | 1.0613 | met |
+| Vref at 0.95 V against its 1.2 V value (stretch) | at most 1 | 0.2367 | % | ff_hot temp=-40 | 0.10358 | 0.2367 | met (stretch) |
+| PSRR at 10 kHz, 1.0 V, 10 pF load | at least 40 | 43.724 | dB | ff_hot vdd=1.0 | 43.724 | 48.592 | met |
+| Loop phase margin, 0 and 10 pF on VREF, both supply ends | at least 50 | 67.962 | deg | ss_cold cload=10p vdd=1.32 | 67.962 | 69.032 | met |
+| Time from the end of a 10 us ramp to 1.0 V until Vref stays within 1% of its final value | at most 40 | 27.629 | us | ss_cold temp=125 vdd=1.0 | 12.312 | 27.629 | met |
+| Vref 200 us after the end of a 1 ms ramp to 1.0 V (never stuck) | at least 0.57, at most 0.63 | 0.59542 | V | ff_hot temp=125 vdd=1.0 | 0.59542 | 0.60354 | met |
+| Model against transistors: worst \|Vref difference\| from -40 to 125 C, 1.2 V | at most 1.5 | 0.22413 | mV | ss_cold vdd=1.2 | 0.12901 | 0.22413 | met |
+| Vref settled after a power-up to 1.2 and 1.32 V at -40 C, code 16 (the reference once cycled there) | at least 0.57, at most 0.63 | 0.60318 | V | ss_cold temp=-40 vdd=1.2 | 0.59835 | 0.60318 | met |
+| Trim: the largest step of R2 between adjacent codes (the specification: steps under 0.4%) | at most 0.4 | 0.39616 | % | ff_hot | 0.39083 | 0.39616 | met |
+| Trim: the smallest step of R2 between adjacent codes is positive | at least 0 | 0.38923 | % | ss_cold | 0.38923 | 0.39239 | met |
+| Trim: R2 at code 0 against its centre (the specification: the trim covers -6%) | at most -6 | -6.045 | % | ss_cold | -6.1079 | -6.045 | met |
+| Trim: R2 at code 31 against its centre (the specification: the trim covers +6%) | at least 6 | 6.0527 | % | ss_cold | 6.0527 | 6.1172 | met |
 | Trim: the code read with every TRIM pin open | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met |
-| Trim: the least VREF fall between adjacent codes on the whole reference (VREF falls at every code step; nominal 1.2 mV) | at least 0.1 | 0.7624 | mV | ff_hot | 0.7624 | 1.2947 | met |
-| Start-up: its current into VG after release, 1.0 V (architecture, section Budgets: at most 1 nA at ff_hot) | at most 1 | 0.022374 | nA | ff_hot vdd=1.0 | 0.0024732 | 0.022374 | met |
-| Start-up: its current into N1 after release, 1.0 V (0.1 nA into N1 moves VREF by about 0.2 mV) | at most 0.1 | 0.01194 | nA | ff_hot vdd=1.0 | 4.5889e-06 | 0.01194 | met |
-| Bulk bias: peak forward bias VS - VBP during a 10 us power-up to 1.0 and 1.32 V (the specification: at or below 0.3 V) | at most 300 | 286.85 | mV | ss_cold vdd=1.32 | 219.9 | 286.85 | met |
-| Loop gain at 10 Hz, broken at VG, from the power-up's state, 0 and 10 pF on VREF, both supply ends | at least 70 | 74.694 | dB | ff_hot cload=0 vdd=1.0 | 74.694 | 83.309 | met |
-| Share of the supply ripple on VSG of M1 to M3 (VDD - VG against VDD), 10 kHz, 1.0 V, from the power-up's state | at most 2 | 0.2722 | % | ss_cold vdd=1.0 | 0.13713 | 0.2722 | met |
-| Core: the R2/R1 that zeroes VREF's slope from -40 to 125 C lies within the trim's reach (8.05 R1 at the centre, plus and minus 6.05%) | at least 7.563, at most 8.537 | 7.7913 |  | ss_cold | 7.7913 | 7.9587 | met |
-| Bulk bias: forward bias VS - VBP of the pair's wells after a power-up | at most 300 | 249.85 | mV | ss_cold | 219.98 | 249.85 | met |
-| Bulk bias: VBP, the pair's well, above the substrate after a power-up | at least 0 | 0.15812 | V | ff_hot | 0.15812 | 0.39376 | met |
-| Amplifier: input offset N1 - N2 at the settled operating point of the whole reference, sigma over mismatch (budget of the spread: 0.3 mV) | at most 0.3 | 0.22018 | mV | tt, sigma of 50 samples | 0.22018 | 0.22018 | met |
-| Model: VREF at 27 C, code 16, 1.2 V, with its parameters from the block runs at the corner (the typical row's window) | at least 0.594, at most 0.606 | 0.60422 | V | ss_cold vdd=1.2 | 0.59822 | 0.60422 | met |
-| Model: box TC from -40 to 125 C at the picker's code, 1.2 V | at most 50 | 17.083 | ppm/C | tt vdd=1.2 | 12.998 | 17.083 | met |
-| Bulk bias: the pair's well current into VBP at 125 C (a tenth of MSB's 0.5 uA takes a tenth of the forward bias) | at most 50 | 21.121 | nA | tt temp=125 | 20.133 | 21.121 | met (stretch) |
+| Trim: the least VREF fall between adjacent codes on the whole reference (VREF falls at every code step; nominal 1.2 mV) | at least 0.1 | 0.88473 | mV | ff_hot | 0.88473 | 1.403 | met |
+| Start-up: its current into VG after release, 1.0 V (architecture, section Budgets: at most 1 nA at ff_hot) | at most 1 | 0.21023 | nA | ff_hot vdd=1.0 | 0.027753 | 0.21023 | met |
+| Start-up: its current into N1 after release, 1.0 V (0.1 nA into N1 moves VREF by about 0.2 mV) | at most 0.1 | 0.011935 | nA | ff_hot vdd=1.0 | 4.5873e-06 | 0.011935 | met |
+| Bulk bias: peak forward bias VS - VBP during a 10 us power-up to 1.0 and 1.32 V (the specification: at or below 0.3 V) | at most 300 | 287.01 | mV | ss_cold vdd=1.32 | 220.45 | 287.01 | met |
+| Loop gain at 10 Hz, broken at VG, from the power-up's state, 0 and 10 pF on VREF, both supply ends | at least 70 | 74.999 | dB | ff_hot cload=0 vdd=1.0 | 74.999 | 84.292 | met |
+| Share of the supply ripple on VSG of M1 to M3 (VDD - VG against VDD), 10 kHz, 1.0 V, from the power-up's state | at most 2 | 0.28294 | % | ss_cold vdd=1.0 | 0.19688 | 0.28294 | met |
+| Core: the R2/R1 that zeroes VREF's slope from -40 to 125 C lies within the trim's reach (8.05 R1 at the centre, plus and minus 6.05%) | at least 7.563, at most 8.537 | 7.7913 |  | ss_cold | 7.7913 | 7.9586 | met |
+| Bulk bias: forward bias VS - VBP of the pair's wells after a power-up | at most 300 | 249.91 | mV | ss_cold | 220.44 | 249.91 | met |
+| Bulk bias: VBP, the pair's well, above the substrate after a power-up | at least 0 | 0.15845 | V | ff_hot | 0.15845 | 0.39377 | met |
+| Amplifier: input offset N1 - N2 at the settled operating point of the whole reference, sigma over mismatch (budget of the spread: 0.3 mV) | at most 0.3 | 0.22677 | mV | tt, sigma of 50 samples | 0.22677 | 0.22677 | met |
+| Model: VREF at 27 C, code 16, 1.2 V, with its parameters from the block runs at the corner (the typical row's window) | at least 0.594, at most 0.606 | 0.60431 | V | ss_cold vdd=1.2 | 0.59827 | 0.60431 | met |
+| Model: box TC at the picker's code less the least over all 32 codes, -40 to 125 C, 1.2 V | at most 1 | 3.4154 | ppm/C | ss_cold vdd=1.2 | 0 | 3.4154 | missed |
+| Model: box TC from -40 to 125 C at the picker's code, 1.2 V | at most 50 | 11.671 | ppm/C | ss_cold vdd=1.2 | 8.9439 | 11.671 | met |
+| Bulk bias: the pair's well current into VBP at 125 C (a tenth of MSB's 0.5 uA takes a tenth of the forward bias) | at most 50 | 21.323 | nA | tt temp=125 | 20.251 | 21.323 | met (stretch) |
+| Trim pins: VREF with the pins driven 0.25 V inside the rails against the rails, codes 15 and 16 (every pin changes between them) | at most 0.1 | 0.0001 | mV | ss_cold code=15 | 0 | 0.0001 | met |
+| Loop gain margin at the least of its -180 deg crossings, broken at VG, 0 and 10 pF on VREF, both supply ends | at least 10 | 13.352 | dB | ff_hot cload=0 vdd=1.0 | 13.352 | 14.155 | met |
+| Trim: the largest step of R2 between adjacent codes, either half, read through the drawn core, over mismatch (the specification: steps under 0.4%) | at most 0.4 | 0.39976 | % | tt sample 7 | 0.39348 | 0.39976 | met |
+| Start-up: peak forward bias VS - VBP during a 1 and a 10 us power-up to 1.0 and 1.32 V at codes 0, 16 and 31 (the specification: at or below 0.3 V) | at most 300 | 292.6 | mV | ss_cold code=0 tramp=10u vdd=1.32 | 214.97 | 292.6 | met |
+| Start-up: time from the end of a 10 us ramp to 1.0 V until VREF stays within 1% of its final value, codes 0 and 31, -40 and 125 C | at most 40 | 28.323 | us | ss_cold code=31 temp=125 vdd=1.0 | 12.277 | 28.323 | met |
+| Supply dip from 1.32 to 0.5 V for 20 us: time from the supply's return until VREF stays within 1% of its level before the dip | at most 40 | 13.581 | us | ss_cold vdd=1.32 | 5.0911 | 13.581 | met |
+| Supply dip from 1.32 to 0.5 V for 20 us: peak forward bias VS - VBP over the power-up, the dip and the return | at most 300 | 287.02 | mV | ss_cold vdd=1.32 | 245.13 | 287.02 | met |
 
 The drawn blocks' own configurations (signoff/mbr_*.toml) ended in SIGNOFF PASS in the same
 run: the kit's DRC deck finds no error, LVS matches, one row on each block alone is met,
-and the core's planted layout fault is caught. The datasheet (doc/datasheet.md) gives the
-blocks' areas and the main curves.
+and the core's planted layout fault is caught. The datasheet (doc/datasheet.md) is still
+release 0.3's.
 
 ## Commands
 
@@ -128,8 +137,9 @@ well diode's area and edge in the netlists that join the blocks) and tools/gen_t
 
 ## Time
 
-.ci/run took 1089 s on 8 cores (2026-12-25, this machine), of which the whole `signoff run`
-of the reference took 631 s for its rows (with 50 mismatch samples each for the spread and
-offset rows) and 315 s for its two planted faults; .ci/run prints its own time at its end.
-Each transient uses a fixed largest step of 0.05 us, but the trim-code bench uses 0.1 us,
-which gave the same steps at ff_hot in 0.6 of the time.
+.ci/run took 3821 s on 8 cores (2026-12-26, this machine), of which the whole `signoff run`
+of the reference took 1781 s for its rows and 667 s for its two planted faults, and `make
+sim` about 20 minutes. For its first 50 minutes the run shared the machine with `make
+crossings` (two simulations at a time), so these times are long; release 0.3's .ci/run took
+1089 s alone. .ci/run prints its own time at its end. Each transient uses a fixed largest
+step of 0.05 us, but the trim-code bench uses 0.1 us.
