@@ -138,8 +138,8 @@ well diode's area and edge in the netlists that join the blocks) and tools/gen_t
 ## Time
 
 .ci/run took 3821 s on 8 cores (2026-12-26, this machine), of which the whole `signoff run`
-of the reference took 1781 s for its rows and 667 s for its two planted faults, and `make
-sim` about 20 minutes. For its first 50 minutes the run shared the machine with `make
+of the reference took 1781 s for its rows and 667 s for its two planted faults; `make sim`, the tests and the builds
+took most of the rest. For its first 50 minutes the run shared the machine with `make
 crossings` (two simulations at a time), so these times are long; release 0.3's .ci/run took
 1089 s alone. .ci/run prints its own time at its end. Each transient uses a fixed largest
 step of 0.05 us, but the trim-code bench uses 0.1 us.
