@@ -79,9 +79,12 @@ class Block:
 
     # a channel of Metal3 tracks, one a net, under the stubs that come to it
 
-    def channel(self, pins, y0, ports=(), x_right=None):
+    def channel(self, pins, y0, ports=(), x_right=None, quiet=None, shield=None):
         """Stubs on Metal2 come down from above, on Metal4 up from below (Metal2 for a local
-        channel over the resistors); returns the channel's top edge and the tracks."""
+        channel over the resistors); returns the channel's top edge and the tracks. With
+        quiet and shield, the quiet nets take the lowest tracks, then one track of the shield
+        net across the whole channel, then every other net, so no quiet track lies beside a
+        driven one."""
         for i, (n1, x1, _, s1) in enumerate(pins):
             for n2, x2, _, s2 in pins[i + 1:]:
                 if s1 == s2 and n1 != n2 and abs(x1 - x2) < STUB_SPACE - 1e-6:
@@ -92,16 +95,28 @@ class Block:
             spans[net] = (min(lo, x), max(hi, x))
         for net in ports:
             spans[net] = (spans[net][0], x_right)
-        ends, track = [], {}
-        for net in sorted(spans, key=lambda n: (spans[n][0], n)):
-            for i, end in enumerate(ends):
-                if spans[net][0] > end + 1.0:
-                    break
-            else:
-                ends.append(None)
-                i = len(ends) - 1
-            ends[i] = spans[net][1]
-            track[net] = y0 + (i + 1) * TRACK
+        if quiet is None:
+            groups = [list(spans)]
+        else:
+            left = min(lo for lo, _ in spans.values())
+            right = max(hi for _, hi in spans.values())
+            lo, hi = spans.get(shield, (left, right))
+            spans[shield] = (min(left, lo), max(right, hi))
+            groups = [[n for n in spans if n in quiet], [shield],
+                      [n for n in spans if n not in quiet and n != shield]]
+        track, count = {}, 0
+        for group in groups:
+            ends = []
+            for net in sorted(group, key=lambda n: (spans[n][0], n)):
+                for i, end in enumerate(ends):
+                    if spans[net][0] > end + 1.0:
+                        break
+                else:
+                    ends.append(None)
+                    i = len(ends) - 1
+                ends[i] = spans[net][1]
+                track[net] = y0 + (count + i + 1) * TRACK
+            count += len(ends)
         for net, (x1, x2) in spans.items():
             self.hline("m3", x1 - 0.2, x2 + 0.2, track[net], 0.4)
         for net, x, y, side in pins:
@@ -110,50 +125,9 @@ class Block:
             self.via(x, track[net], "m2" if layer == "m2" else "m3", "m3" if layer == "m2" else "m4")
         for net in ports:
             self.label(net, x_right, track[net])
-        return y0 + (len(ends) + 1) * TRACK, track
+        return y0 + (count + 1) * TRACK, track
 
     def write(self, out):
         os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
         self.ly.write(out)
 
-
-def grouped_channel(block, pins, y0, quiet, shield, ports=(), x_right=None):
-    """A channel whose quiet nets take the lowest tracks, then one track of the shield net,
-    then every other net, so that no quiet track lies beside a driven one. Otherwise as
-    Block.channel."""
-    for i, (n1, x1, _, s1) in enumerate(pins):
-        for n2, x2, _, s2 in pins[i + 1:]:
-            if s1 == s2 and n1 != n2 and abs(x1 - x2) < STUB_SPACE - 1e-6:
-                raise SystemExit(f"{block.name}: stubs of {n1} and {n2} too close at x = {x1:.2f}")
-    spans = {}
-    for net, x, _, _ in pins:
-        lo, hi = spans.get(net, (x, x))
-        spans[net] = (min(lo, x), max(hi, x))
-    for net in ports:
-        spans[net] = (spans[net][0], x_right)
-    left = min(lo for lo, _ in spans.values())
-    right = max(hi for _, hi in spans.values())
-    spans[shield] = (min(left, spans.get(shield, (left, left))[0]), max(right, spans.get(shield, (right, right))[1]))
-    groups = [[n for n in spans if n in quiet], [shield], [n for n in spans if n not in quiet and n != shield]]
-    track, count = {}, 0
-    for group in groups:
-        ends = []
-        for net in sorted(group, key=lambda n: (spans[n][0], n)):
-            for i, end in enumerate(ends):
-                if spans[net][0] > end + 1.0:
-                    break
-            else:
-                ends.append(None)
-                i = len(ends) - 1
-            ends[i] = spans[net][1]
-            track[net] = y0 + (count + i + 1) * TRACK
-        count += len(ends)
-    for net, (x1, x2) in spans.items():
-        block.hline("m3", x1 - 0.2, x2 + 0.2, track[net], 0.4)
-    for net, x, y, side in pins:
-        layer = {"top": "m2", "bottom": "m4", "up": "m2"}[side]
-        block.vline(layer, x, min(y, track[net]), max(y, track[net]), 0.3)
-        block.via(x, track[net], "m2" if layer == "m2" else "m3", "m3" if layer == "m2" else "m4")
-    for net in ports:
-        block.label(net, x_right, track[net])
-    return y0 + (count + 1) * TRACK, track

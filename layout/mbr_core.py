@@ -3,7 +3,7 @@ import math
 import os
 import sys
 
-from drawing import Block, KIT, METAL_OF, STUB_SPACE, db, grouped_channel
+from drawing import Block, KIT, METAL_OF, STUB_SPACE, db
 
 
 # grids of the three arrays (um)
@@ -377,11 +377,11 @@ def build(channel_y, upper_height):
     xs = core.trim_switches(6.0, y_row, "xtb_", "tb", "N2", "top", avoid)
     x_end = core.trim_inverters(xs + 0.9, y_row, "top", avoid)
     upper += [(n, xp, yp, "up") for n, xp, yp, _ in core.pins]
-    upper_top, _ = grouped_channel(core, upper, y_upper, quiet_nets(upper), "VSS")
+    upper_top, _ = core.channel(upper, y_upper, quiet=quiet_nets(upper), shield="VSS")
 
     core.pins = main
     x_right = max(core.top.dbbox().right + 1.0, x_mirror + 2.0, x_end + 2.0)
-    channel_top, _ = grouped_channel(core, core.pins, bottom_top + 1.0, quiet_nets(core.pins), "VSS", PORTS, x_right)
+    channel_top, _ = core.channel(core.pins, bottom_top + 1.0, PORTS, x_right, quiet=quiet_nets(core.pins), shield="VSS")
     return core, channel_top, upper_top - y_upper
 
 

@@ -28,7 +28,7 @@ Metal2 lines at the right of the trim pieces. The ports are labelled on Metal3 a
 end of their tracks in the main channel.
 
 Both channels put the chain's and the loop's nets on their lowest tracks, then one VSS track,
-then the trim's gate lines, VDD and VSS (layout/drawing.py, grouped_channel), and N2's link
+then the trim's gate lines, VDD and VSS (the channel of layout/drawing.py with quiet nets and a shield), and N2's link
 line runs between tb and VSS. The gate lines sit at VDD or VSS through their inverters and
 carry the supply's ripple. Left to the plain channel's packing they ran beside taps of the
 R2B half more than of the R2A half, and N2's link beside VDD, which took PSRR at 10 kHz from
