@@ -15,7 +15,8 @@ XRSU5 rs4 VSS VSS rppd w=0.5u l=115u b=0
 
 * release comparator: S1 compares a loop-current copy with MSN on SU
 * MCA carries about I/6.7 (W/L 0.2 against M1's 1.33) and MSN on SU = I RSU pulls against
-* it, so S1 trips at a fixed share of the working current, about 3/4, at every code.
+* it, so S1 trips at about 3/4 of the working current at every code and bus (a DC sweep
+* at tt). MSN's threshold moves that share over the corners.
 XMCA S1 VG VDD VDD sg13_lv_pmos w=1u l=5u ng=1
 * hysteresis: MCB adds 15% to the pull-up while the injector is on (S2 low)
 XMHS HB S2 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
