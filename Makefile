@@ -5,10 +5,12 @@ PYTEST := python3 -m pytest -q tests
 
 .PHONY: sim test pytest model model-sweeps kit-curvature layout extract well-diode rules layout-plots signoff pending crossings spread-split datasheet
 
-# the whole reference at typical: the drawn blocks built and extracted, then every locked
-# bench at the tt corner without the mismatch samples, figures printed
+# the whole reference at typical: the drawn blocks built and extracted, then each locked
+# bench of the transistors (all but the model's) at the tt corner without the mismatch samples,
+# as many runs at once as this process has cores, and the table of their figures
 sim: extract
-	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt --samples 0 --out build/sim || exit 1; done
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $$(nproc) --out build/sim
+	@echo "== the typical figures (build/sim/spec/table.md)"; cat build/sim/spec/table.md
 
 # the tests: the project's pytest tests, the model and the drawn blocks built, the kit's two
 # rules measured, then every sign-off configuration and the pending list (printed after each

@@ -1,4 +1,4 @@
-* startup: 10 us supply ramp to {vdd}, then 189 us more
+* startup: 10 us supply ramp to {vdd}, then 89 us more
 .include ../spice/madbulkref.spice
 
 * supply through 10 ohm
@@ -17,11 +17,11 @@ Rt4 T4 VDD 10k
 * the bus
 Cl VREF 0 10p
 
-* fixed largest step 0.05 us: with 0.2 us the npn stalled ngspice cold ("timestep too small")
+* largest step 0.05 us: the figure is a time, and 0.1 us once stalled ngspice at an npn
 .option method=gear reltol=1e-4
 .control
 save v(VREF) v(VDD) i(Vsup)
-tran 0.1u 200u 0 0.05u
+tran 0.1u 100u 0 0.05u
 let idd = -i(Vsup)
 set wr_singlescale
 set wr_vecnames

@@ -17,11 +17,11 @@ Rt4 T4 VDD 10k
 * the bus
 Cl VREF 0 10p
 
-* fixed largest step 0.05 us: with 0.2 us the npn stalled ngspice cold ("timestep too small")
+* largest step 1 us: the figure is a settled level, equal to that of a 0.05 us step
 .option method=gear reltol=1e-4
 .control
 save v(VREF) v(VDD) i(Vsup)
-tran 0.1u 150u 0 0.05u
+tran 0.1u 100u 0 1u
 let idd = -i(Vsup)
 set wr_singlescale
 set wr_vecnames

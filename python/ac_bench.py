@@ -12,7 +12,8 @@ from tc_bench import BenchError, run_ngspice, setup_from  # noqa: E402
 
 TOP_INCLUDE = re.compile(r"(?i)^\.include\s+\S*spice/madbulkref\.spice\s*$")
 IC_LINE = re.compile(r"(?i)^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$")
-POWERUP = ["save v(vref)", "tran 0.1u 100u 0 0.05u", "wrdata powerup.txt v(vref)", "wrnodev powerup.ic"]
+# The power-up gives a settled state, so its largest step is 1 us.
+POWERUP = ["save v(vref)", "tran 0.1u 100u 0 1u", "wrdata powerup.txt v(vref)", "wrnodev powerup.ic"]
 
 # The operating point from the nodesets once diverged (ss, wcs, 125 C, 1.0 V: NaN in an rppd's
 # self-heating, then gmin and source stepping failed on the extraction's floating nodes), and

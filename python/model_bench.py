@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import tc_bench  # noqa: E402
-from tc_bench import BenchError, checked_powerup, run_ngspice, setup_from, simulate  # noqa: E402
+from tc_bench import BenchError, checked_powerup, run_ngspice, setup_from, simulate, simulate_each  # noqa: E402
 from mbr.measures import MeasureError, check_window, read_table  # noqa: E402
 from mbr.picker import CODES, KELVIN, PickerError, box_tc_ppm, pick, thermal_voltage  # noqa: E402
 
@@ -25,7 +25,7 @@ VON = 0.9  # V: the model comes up here, under the specification's least supply 
 FIT_TEMPS = (-32.0, 27.0, 117.0)
 CAL_CODES = (16, 0)  # the picker's readings; code 0 at 27 C also gives the trim step
 LINE_STEP = 0.12  # V: the supply step after the 27 C power-up at code 16
-LINE_END = 220e-6  # s: that power-up runs on this long
+LINE_END = tc_bench.POWERUP + 70e-6  # s: that power-up runs on this long
 SWEEP_GRID = tuple(range(-40, 126, 5))  # C: the model's own box TC
 
 # R3 in rppd units of 1 by 117 um and a 22.3 um piece, for the output's impedance alone
@@ -148,21 +148,19 @@ def circuit(setup, code):
     return lines
 
 
-def blocks_deck(setup):
-    files, control = {}, []
-    for temp in tc_bench.READING_TEMPS:
-        for code in CAL_CODES:
-            files[temp, code] = f"model_{temp:g}c_code{code}.txt"
-            control += core_probe(temp, code, files[temp, code])
-    for temp in (FIT_TEMPS[0], FIT_TEMPS[2]):
-        files[temp, 16] = f"model_{'m' if temp < 0 else ''}{abs(temp):g}c_code16.txt"
-        control += core_probe(temp, 16, files[temp, 16])
-    files["line"] = "model_27c_code16_line.txt"
-    control += core_probe(27, 16, files["line"], line=True)
-    body = ["* madbulkref model bench, the block runs: power-ups with the core's nodes",
-            *circuit(setup, 16), "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            *control, ".endc", ".end"]
-    return "\n".join(body) + "\n", files
+def blocks_decks(setup):
+    """The block runs, a power-up a deck: {key: (deck name, text, trace file)}."""
+    runs = {(temp, code): False for temp in tc_bench.READING_TEMPS for code in CAL_CODES}
+    runs.update({(FIT_TEMPS[0], 16): False, (FIT_TEMPS[2], 16): False, "line": True})
+    decks = {}
+    for key, line in runs.items():
+        temp, code = (27, 16) if line else key
+        file = "model_27c_code16_line.txt" if line else f"model_{'m' if temp < 0 else ''}{abs(temp):g}c_code{code}.txt"
+        body = ["* madbulkref model bench, a block run: a power-up with the core's nodes",
+                *circuit(setup, code), "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                *core_probe(temp, code, file, line=line), ".endc", ".end"]
+        decks[key] = (file.replace(".txt", ".sp"), "\n".join(body) + "\n", file)
+    return decks
 
 
 COLUMNS = ("time", "v(vref)", "v(vdd)", "idd", "v(xdut.xcore.a)", "v(xdut.xcore.c)", "v(xdut.n1)", "v(xdut.n2)")
@@ -314,18 +312,18 @@ def run(setup, runner=run_ngspice, out=sys.stdout):
     """Returns the figures {name: value}; raises BenchError."""
     if not OSDI.is_file():
         raise BenchError(f"no compiled model {OSDI} (make model)")
-    text, files = blocks_deck(setup)
-    simulate(setup, "model_blocks.sp", text, files.values(), runner)
-    params, readings = fit(setup, files, out)
+    decks = blocks_decks(setup)
+    simulate_each(setup, decks.values(), runner)
+    params, readings = fit(setup, {key: file for key, (_, _, file) in decks.items()}, out)
     try:
         code = pick(readings).code
     except PickerError as error:
         raise BenchError(f"the picker: {error}") from None
 
-    text, curve_files = tc_bench.curve_deck(setup, code)
-    simulate(setup, "model_transistors.sp", text, curve_files.values(), runner)
-    temps = sorted(curve_files)
-    transistors = np.array([checked_powerup(setup.folder / curve_files[t], f"the power-up at {t:g} C, code {code}")
+    decks = tc_bench.curve_decks(setup, code)
+    simulate_each(setup, decks.values(), runner)
+    temps = sorted(decks)
+    transistors = np.array([checked_powerup(setup.folder / decks[t][2], f"the power-up at {t:g} C, code {code}")
                             for t in temps])
     model = model_curve(setup, params, code, temps, runner)
     grid = model_curve(setup, params, code, SWEEP_GRID, runner)

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,8 +20,10 @@ TOP = ROOT / "spice" / "madbulkref.spice"
 READING_TEMPS = (27, 125)  # C: where the picker's readings are taken
 CURVE_TEMPS = tuple(range(-40, 126, 15))  # C: the row's range in 15 C steps, one power-up each (12)
 RAMP = 10e-6  # s: the supply's power-up ramp
-POWERUP = 150e-6  # s: length of a power-up transient (start-up row: settled 40 us after a 10 us ramp)
-TSTEP, TMAX = 0.1e-6, 0.05e-6  # s: print step and fixed largest step (0.2 us stalled the npn cold)
+POWERUP = 100e-6  # s: a power-up, settled 40 us after its 10 us ramp (the start-up row), then its 20 us window
+# The figure is a settled level, so the largest step is 1 us: VREF at the window's end equals
+# that of the 0.05 us step to 1 uV at the three corners (doc/plan_changes.md).
+TSTEP, TMAX = 0.1e-6, 1e-6  # s: print step and largest step
 SUPPLY_R = 10.0  # ohm: the supply's source resistance
 TRIM_R = 10e3  # ohm: each trim pin's drive
 CLOAD = 10e-12  # F: the VREF bus
@@ -113,26 +116,21 @@ def powerup_file(temp, code):
     return f"powerup_{'m' if temp < 0 else ''}{abs(temp):g}c_code{code}.txt"
 
 
-def readings_deck(setup, codes):
-    """The first run: power-ups at both reading temperatures and both codes."""
-    files, control = {}, []
-    for temp in READING_TEMPS:
-        for code in codes:
-            files[temp, code] = powerup_file(temp, code)
-            control += powerup(temp, code, files[temp, code])
-    title = f"madbulkref tc bench, readings at {READING_TEMPS[0]} and {READING_TEMPS[1]} C, codes {codes[0]} and {codes[1]}"
-    return deck(setup, title, codes[0], control), files
+def powerup_deck(setup, temp, code):
+    """One power-up as its own deck: (deck name, text, trace file)."""
+    file = powerup_file(temp, code)
+    title = f"madbulkref tc bench, power-up at {temp:g} C, code {code}"
+    return file.replace(".txt", ".sp"), deck(setup, title, code, powerup(temp, code, file)), file
 
 
-def curve_deck(setup, code):
-    """The second run: a power-up at each of CURVE_TEMPS, all at the picked code."""
-    files, control = {}, []
-    for temp in CURVE_TEMPS:
-        files[temp] = powerup_file(temp, code)
-        control += powerup(temp, code, files[temp])
-    title = (f"madbulkref tc bench, power-ups from {CURVE_TEMPS[0]} to {CURVE_TEMPS[-1]} C "
-             f"in steps of {CURVE_TEMPS[1] - CURVE_TEMPS[0]} C at code {code}")
-    return deck(setup, title, code, control), files
+def readings_decks(setup, codes):
+    """The readings: a power-up at both reading temperatures and both codes."""
+    return {(temp, code): powerup_deck(setup, temp, code) for temp in READING_TEMPS for code in codes}
+
+
+def curve_decks(setup, code):
+    """The curve: a power-up at each of CURVE_TEMPS, all at the picked code."""
+    return {temp: powerup_deck(setup, temp, code) for temp in CURVE_TEMPS}
 
 
 def run_ngspice(deck_path):
@@ -149,6 +147,11 @@ def run_ngspice(deck_path):
     return text
 
 
+def cores():
+    """How many simulations run at once: the cores that this process may use."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
 def simulate(setup, name, text, files, runner):
     """Write the deck, clear the outputs it will write, and run it."""
     for file in files:
@@ -156,6 +159,29 @@ def simulate(setup, name, text, files, runner):
     path = setup.folder / name
     path.write_text(text)
     runner(path)
+
+
+def simulate_each(setup, decks, runner, jobs=None):
+    """Run each (name, text, file) deck as its own ngspice process, at most jobs at once
+    (default: cores()). Every deck runs to its end; then the first failure in the list's
+    order is raised."""
+    paths = []
+    for name, text, file in decks:
+        (setup.folder / file).unlink(missing_ok=True)
+        path = setup.folder / name
+        path.write_text(text)
+        paths.append(path)
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs or cores(), len(paths)))) as pool:
+        futures = [pool.submit(runner, path) for path in paths]
+    failed = []
+    for future in futures:
+        try:
+            future.result()
+        except BenchError as error:
+            failed.append(str(error))
+    if failed:
+        more = f" (and {len(failed) - 1} more)" if len(failed) > 1 else ""
+        raise BenchError(failed[0] + more)
 
 
 def checked_powerup(path, what):
@@ -191,10 +217,10 @@ def arguments(argv):
 
 def run(setup, codes, runner=run_ngspice, out=sys.stdout):
     """The whole bench. Returns (code, tc_ppm); raises BenchError."""
-    text, files = readings_deck(setup, codes)
-    simulate(setup, "tc_readings.sp", text, files.values(), runner)
+    decks = readings_decks(setup, codes)
+    simulate_each(setup, decks.values(), runner)
     readings = {}
-    for (temp, code), file in files.items():
+    for (temp, code), (_, _, file) in decks.items():
         readings[temp, code] = checked_powerup(setup.folder / file, f"the power-up at {temp:g} C, code {code}")
         print(f"tc_bench: reading at {temp:g} C, code {code}: VREF {readings[temp, code]:.6f} V", file=out)
     try:
@@ -203,10 +229,10 @@ def run(setup, codes, runner=run_ngspice, out=sys.stdout):
         raise BenchError(f"the picker: {error}") from None
     print(f"tc_bench: the picker predicts {picked.tc_ppm:.2f} ppm/C at code {picked.code}", file=out)
 
-    text, files = curve_deck(setup, picked.code)
-    simulate(setup, "tc_curve.sp", text, files.values(), runner)
-    temps = sorted(files)
-    vref = [checked_powerup(setup.folder / files[temp], f"the power-up at {temp:g} C, code {picked.code}")
+    decks = curve_decks(setup, picked.code)
+    simulate_each(setup, decks.values(), runner)
+    temps = sorted(decks)
+    vref = [checked_powerup(setup.folder / decks[temp][2], f"the power-up at {temp:g} C, code {picked.code}")
             for temp in temps]
     for temp, volts in zip(temps, vref):
         print(f"tc_bench: curve at {temp:g} C, code {picked.code}: VREF {volts:.6f} V", file=out)

@@ -81,7 +81,7 @@ def test_checked_powerup_gives_figures(setup):
     fake, out = FakeNgspice(powerup_trace(0.6012)), io.StringIO()
     assert ac_bench.run(setup, DECK, "psrr", fake, out)
     first, second = fake.decks
-    assert f'.include "{setup.header}"' in first and "wrnodev powerup.ic" in first and "tran 0.1u 100u 0 0.05u" in first
+    assert f'.include "{setup.header}"' in first and "wrnodev powerup.ic" in first and "tran 0.1u 100u 0 1u" in first
     last = 0.6012 * (1 - np.exp(-10))
     assert ".nodeset v(xdut.vg)=0.4630" in second and f"let vref_up = {last:.9g}" in second
     assert second.index("let vref_up") < second.index("\nop\n")

@@ -17,7 +17,7 @@ def write_trace(path, time, vref, vdd=1.2):
     return path
 
 
-def flat(value, end=150e-6, step=0.1e-6):
+def flat(value, end=100e-6, step=0.1e-6):
     time = np.arange(0, end + step / 2, step)
     return time, np.full_like(time, value)
 

@@ -128,3 +128,19 @@ def test_codes_deck_has_every_code_and_its_pins(tmp_path):
     assert text.count(" mbr\n") == 32
     assert "RTB5_0 t5_0 vdd 10k" in text and "RTB5_1 t5_1 0 10k" in text and "RTB5_2 t5_2 vdd 10k" in text
     assert "> codes_m40c.txt" in text and "> codes_27c.txt" in text
+
+
+def test_blocks_decks_one_power_up_each(bench_files):
+    env, top = bench_files
+    setup = mb.setup_from(env, top=top)
+    decks = mb.blocks_decks(setup)
+    assert list(decks) == [(27, 16), (27, 0), (125, 16), (125, 0), (-32.0, 16), (117.0, 16), "line"]
+    for key, (name, text, file) in decks.items():
+        assert name == file.replace(".txt", ".sp")
+        assert text.count("\ntran ") == 1 and text.count("\nwrdata ") == 1 and f"\nwrdata {file} " in text
+        stop = mb.LINE_END if key == "line" else mb.tc_bench.POWERUP
+        assert f"\ntran 0.1u {stop * 1e6:g}u 0 1u\n" in text
+        step = mb.LINE_STEP if key == "line" else 0
+        assert f"alter VLINE pwl = [ 0 0 100u 0 101u {step:g} ]" in text
+    assert decks["line"][2] == "model_27c_code16_line.txt" and decks[-32.0, 16][2] == "model_m32c_code16.txt"
+    assert "ETB4 tb4 0 sup 0 0" in decks[27, 0][1] and "ETB4 tb4 0 sup 0 1" in decks[27, 16][1]

@@ -3,6 +3,7 @@
 import io
 import re
 import stat
+import threading
 
 import numpy as np
 import pytest
@@ -190,53 +191,61 @@ def test_trim_bits_refuse(code):
         tc_bench.trim_bits(code)
 
 
-def test_readings_deck(setup):
+def powerup_blocks(text):
+    """The control lines of each power-up in a deck, from its option temp= line to its wrdata line."""
+    control = text.splitlines()
+    control = control[control.index(".control"):]
+    starts = [i for i, line in enumerate(control) if line.startswith("option temp=")]
+    return [control[i:i + 9] for i in starts]
+
+
+def test_readings_decks(setup):
     env, top = setup
     s = tc_bench.setup_from(env, top)
-    text, files = tc_bench.readings_deck(s, [16, 0])
-    lines = text.splitlines()
-    assert lines[0].startswith("* madbulkref tc bench")
-    includes = [line for line in lines if line.startswith(".include")]
-    assert includes == [f'.include "{s.header}"', f'.include "{s.netlist}"', f'.include "{s.top}"']
-    assert "VSUP sup 0 DC 1.2 PWL(0 0 10u 1.2)" in lines and "RSUP sup vdd 10" in lines
-    assert "XDUT vdd 0 vref trim0 trim1 trim2 trim3 trim4 madbulkref" in lines and "CLOAD vref 0 10p" in lines
-    assert [line for line in lines if line.startswith("ETB")] == [f"ETB{n} tb{n} 0 sup 0 {b}" for n, b in enumerate([0, 0, 0, 0, 1])]
-    assert all(f"RTB{n} tb{n} trim{n} 10k" in lines for n in range(5))
-    assert set(files) == {(27, 16), (27, 0), (125, 16), (125, 0)}
-    control = lines[lines.index(".control"):]
-    assert "set num_threads=1" in control and "set wr_singlescale" in control and "set wr_vecnames" in control
-    # each power-up: temperature, code, transient, trace
-    for (temp, code), file in files.items():
-        at = control.index(f"wrdata {file} v(vref) v(vdd) idd")
-        block = control[at - 8:at + 1]
-        assert block[0] == f"option temp={temp:g}"
-        assert block[1:6] == [f"alter ETB{n} gain={b}" for n, b in enumerate(tc_bench.trim_bits(code))]
-        assert block[6] == "tran 0.1u 150u 0 0.05u" and block[7] == "let idd = -i(VSUP)"
-    assert control.count("destroy all") == 4 and lines[-1] == ".end"
+    decks = tc_bench.readings_decks(s, [16, 0])
+    assert list(decks) == [(27, 16), (27, 0), (125, 16), (125, 0)]
+    for (temp, code), (name, text, file) in decks.items():
+        assert file == f"powerup_{temp}c_code{code}.txt" and name == f"powerup_{temp}c_code{code}.sp"
+        lines = text.splitlines()
+        assert lines[0] == f"* madbulkref tc bench, power-up at {temp} C, code {code}"
+        includes = [line for line in lines if line.startswith(".include")]
+        assert includes == [f'.include "{s.header}"', f'.include "{s.netlist}"', f'.include "{s.top}"']
+        assert "VSUP sup 0 DC 1.2 PWL(0 0 10u 1.2)" in lines and "RSUP sup vdd 10" in lines
+        assert "XDUT vdd 0 vref trim0 trim1 trim2 trim3 trim4 madbulkref" in lines and "CLOAD vref 0 10p" in lines
+        bits = tc_bench.trim_bits(code)
+        assert [line for line in lines if line.startswith("ETB")] == [f"ETB{n} tb{n} 0 sup 0 {b}" for n, b in enumerate(bits)]
+        assert all(f"RTB{n} tb{n} trim{n} 10k" in lines for n in range(5))
+        control = lines[lines.index(".control"):]
+        assert "set num_threads=1" in control and "set wr_singlescale" in control and "set wr_vecnames" in control
+        # one power-up: temperature, code, transient, trace
+        (block,) = powerup_blocks(text)
+        assert block[0] == f"option temp={temp}"
+        assert block[1:6] == [f"alter ETB{n} gain={b}" for n, b in enumerate(bits)]
+        assert block[6] == "tran 0.1u 100u 0 1u" and block[7] == "let idd = -i(VSUP)"
+        assert block[8] == f"wrdata {file} v(vref) v(vdd) idd"
+        assert control.count("destroy all") == 1 and lines[-1] == ".end"
 
 
 CURVE = [-40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110, 125]  # C: the curve's power-ups
 
 
-def test_curve_deck(setup):
+def test_curve_decks(setup):
     env, top = setup
-    text, files = tc_bench.curve_deck(tc_bench.setup_from(env, top), 9)
-    lines = text.splitlines()
-    assert list(tc_bench.CURVE_TEMPS) == CURVE
-    assert files == {t: f"powerup_{'m' if t < 0 else ''}{abs(t)}c_code9.txt" for t in CURVE}
-    assert files[-40] == "powerup_m40c_code9.txt" and files[5] == "powerup_5c_code9.txt"
-    # one power-up a temperature, in order, each at code 9 with its own transient and trace; no DC analysis
-    control = lines[lines.index(".control"):]
-    assert [line for line in control if line.startswith("option temp=")] == [f"option temp={t}" for t in CURVE]
-    for temp, file in files.items():
-        at = control.index(f"wrdata {file} v(vref) v(vdd) idd")
-        block = control[at - 8:at + 1]
+    decks = tc_bench.curve_decks(tc_bench.setup_from(env, top), 9)
+    assert list(tc_bench.CURVE_TEMPS) == CURVE and list(decks) == CURVE
+    assert {t: file for t, (_, _, file) in decks.items()} == {t: f"powerup_{'m' if t < 0 else ''}{abs(t)}c_code9.txt" for t in CURVE}
+    assert decks[-40][2] == "powerup_m40c_code9.txt" and decks[5][2] == "powerup_5c_code9.txt"
+    # one power-up a deck, each at code 9 with its own transient and trace; no DC analysis
+    for temp, (name, text, file) in decks.items():
+        lines = text.splitlines()
+        (block,) = powerup_blocks(text)
         assert block[0] == f"option temp={temp}"
         assert block[1:6] == [f"alter ETB{n} gain={b}" for n, b in enumerate([1, 0, 0, 1, 0])]
-        assert block[6] == "tran 0.1u 150u 0 0.05u" and block[7] == "let idd = -i(VSUP)"
-    assert control.count("destroy all") == 12 and sum(line.startswith("tran ") for line in control) == 12
-    assert not any(re.match(r"\.?(dc|op)\b", line) for line in lines)
-    assert [line for line in lines if line.startswith("ETB")] == [f"ETB{n} tb{n} 0 sup 0 {b}" for n, b in enumerate([1, 0, 0, 1, 0])]
+        assert block[6] == "tran 0.1u 100u 0 1u" and block[7] == "let idd = -i(VSUP)"
+        assert block[8] == f"wrdata {file} v(vref) v(vdd) idd"
+        assert sum(line.startswith("tran ") for line in lines) == 1
+        assert not any(re.match(r"\.?(dc|op)\b", line) for line in lines)
+        assert [line for line in lines if line.startswith("ETB")] == [f"ETB{n} tb{n} 0 sup 0 {b}" for n, b in enumerate([1, 0, 0, 1, 0])]
 
 
 @pytest.mark.parametrize("change", [
@@ -260,14 +269,27 @@ def test_setup_refuses_a_missing_top(setup, tmp_path):
 class FakeNgspice:
     """Stands in for ngspice: follows the deck's control lines and writes the traces that a
     made-up core would give. spoil(temp, code, time, vref) may change a power-up's trace.
-    It knows no DC analysis: a deck that asks for one gets no trace of it."""
+    It knows no DC analysis: a deck that asks for one gets no trace of it. The bench calls it
+    from several threads: each call is logged under a lock, with the most calls under way at once."""
 
     def __init__(self, b, spoil=None):
         self.b, self.spoil, self.decks, self.powerups = b, spoil, [], []
+        self.lock, self.running, self.most = threading.Lock(), 0, 0
 
     def __call__(self, deck_path):
+        with self.lock:
+            self.running += 1
+            self.most = max(self.most, self.running)
+        try:
+            self.follow(deck_path)
+        finally:
+            with self.lock:
+                self.running -= 1
+
+    def follow(self, deck_path):
         text = deck_path.read_text()
-        self.decks.append(text)
+        with self.lock:
+            self.decks.append(text)
         temp, bits = None, {}
         for line in text.splitlines():
             if match := re.fullmatch(r"option temp=(\S+)", line):
@@ -278,8 +300,10 @@ class FakeNgspice:
                 self.powerup(deck_path.parent / match[1], temp, sum(b << n for n, b in bits.items()))
 
     def powerup(self, path, temp, code):
-        self.powerups.append((len(self.decks), temp, code))
-        time = np.arange(0, 150e-6 + 0.05e-6, 0.2e-6)
+        threading.Event().wait(0.01)  # so that the power-ups overlap when they run in parallel
+        with self.lock:
+            self.powerups.append((temp, code))
+        time = np.arange(0, 100e-6 + 0.05e-6, 0.2e-6)
         final = float(truth(temp, code, self.b))
         vref = final * (1 - np.exp(-np.clip(time - 10e-6, 0, None) / 3e-6))
         if self.spoil:
@@ -306,9 +330,12 @@ def test_bench_with_a_made_up_core(setup, argv):
     tc = float(re.search(r"(?m)^tc_ppm = (\S+)$", out)[1])
     # the box TC of the made-up core's curve at code 9, on the 12 power-ups' temperatures
     assert tc == pytest.approx(box_tc_ppm(CURVE, truth(CURVE, 9, b)), rel=1e-5)
-    assert len(fake.decks) == 2  # two ngspice runs in all
-    assert sum(run == 1 for run, _, _ in fake.powerups) == 4  # the readings: 4 power-ups
-    assert [(t, c) for run, t, c in fake.powerups if run == 2] == [(t, 9) for t in CURVE]
+    # one ngspice run a power-up: the 4 readings, then the 12 of the curve at the picked code
+    readings = {(t, c) for t in (27, 125) for c in ({16, 0} if not argv else set(map(int, argv[1].split(","))))}
+    assert len(fake.decks) == 16 and len(fake.powerups) == 16
+    assert set(fake.powerups[:4]) == readings
+    assert sorted(fake.powerups[4:]) == [(t, 9) for t in CURVE]
+    assert 1 < fake.most <= tc_bench.cores() or tc_bench.cores() == 1
     assert [line for line in out.splitlines() if "=" in line] == ["code = 9", out.splitlines()[-1]]
 
 
@@ -408,6 +435,52 @@ def test_ngspice_exit_code(tmp_path, monkeypatch):
     (tmp_path / "deck.sp").write_text("* deck\n.end\n")
     with pytest.raises(tc_bench.BenchError, match="exit code 1"):
         tc_bench.run_ngspice(tmp_path / "deck.sp")
+
+
+def test_simulate_each_runs_at_most_jobs_at_once(setup):
+    env, top = setup
+    s = tc_bench.setup_from(env, top)
+    lock, state = threading.Lock(), {"running": 0, "most": 0, "ran": []}
+
+    def runner(path):
+        with lock:
+            state["running"] += 1
+            state["most"] = max(state["most"], state["running"])
+        threading.Event().wait(0.02)
+        with lock:
+            state["running"] -= 1
+            state["ran"].append(path.name)
+    decks = [(f"d{i}.sp", f"* deck {i}\n", f"d{i}.txt") for i in range(7)]
+    tc_bench.simulate_each(s, decks, runner, jobs=3)
+    assert state["most"] == 3 and sorted(state["ran"]) == [f"d{i}.sp" for i in range(7)]
+    assert (s.folder / "d4.sp").read_text() == "* deck 4\n"
+    state["most"] = 0
+    tc_bench.simulate_each(s, decks, runner, jobs=1)
+    assert state["most"] == 1
+
+
+def test_simulate_each_runs_every_deck_and_raises_the_first_failure(setup):
+    env, top = setup
+    s = tc_bench.setup_from(env, top)
+    ran = []
+
+    def runner(path):
+        ran.append(path.name)
+        if path.name in ("d2.sp", "d5.sp"):
+            raise tc_bench.BenchError(f"ngspice on {path.name}: Timestep too small")
+    (s.folder / "d3.txt").write_text("stale")
+    decks = [(f"d{i}.sp", "* deck\n", f"d{i}.txt") for i in range(6)]
+    with pytest.raises(tc_bench.BenchError, match=r"^ngspice on d2\.sp: Timestep too small \(and 1 more\)$"):
+        tc_bench.simulate_each(s, decks, runner, jobs=2)
+    assert sorted(ran) == [f"d{i}.sp" for i in range(6)]
+    assert not (s.folder / "d3.txt").exists()  # a stale trace is gone before the run
+
+
+def test_cores_follow_the_affinity(monkeypatch):
+    monkeypatch.setattr(tc_bench.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert tc_bench.cores() == 2
+    monkeypatch.setattr(tc_bench.os, "sched_getaffinity", lambda pid: set(range(8)))
+    assert tc_bench.cores() == 8
 
 
 def test_codes_argument():

@@ -16,19 +16,20 @@ Cl VREF 0 10p
 .option method=gear reltol=1e-4
 .control
 save v(VREF) v(xdut.n1) v(xdut.n2) v(xdut.vs) v(xdut.vbp) v(xdut.vg) v(xdut.xamp.x)
-tran 0.1u 150u 0 0.05u
+* largest step 1 us: the figures are settled levels, equal to those of a 0.05 us step
+tran 0.1u 100u 0 1u
 
 * settled window: the last 20 us
 let tfin = time[length(time)-1]
-if tfin < 150u - 1n
+if tfin < 100u - 1n
   echo "amp bench: the transient stopped early: no figures"
   quit
 end
-let inw = time ge 130u
+let inw = time ge 80u
 let vlo = vecmin(v(vref) + 10*(1-inw))
 let vhi = vecmax(v(vref)*inw)
 let pp_mv = (vhi - vlo)/1m
-meas tran vref_v avg v(vref) from=130u to=150u
+meas tran vref_v avg v(vref) from=80u to=100u
 print vref_v pp_mv
 if vlo < 0.570 or vhi > 0.630 or pp_mv >= 1
   echo "amp bench: VREF's last 20 us fail the window (0.570 to 0.630 V, under 1 mV pp): no figures"
@@ -36,12 +37,12 @@ if vlo < 0.570 or vhi > 0.630 or pp_mv >= 1
 end
 
 * figures at the settled point
-meas tran n1_v avg v(xdut.n1) from=140u to=150u
-meas tran n2_v avg v(xdut.n2) from=140u to=150u
-meas tran vs_v avg v(xdut.vs) from=140u to=150u
-meas tran vbp_v avg v(xdut.vbp) from=140u to=150u
-meas tran vg_v avg v(xdut.vg) from=140u to=150u
-meas tran x_v avg v(xdut.xamp.x) from=140u to=150u
+meas tran n1_v avg v(xdut.n1) from=90u to=100u
+meas tran n2_v avg v(xdut.n2) from=90u to=100u
+meas tran vs_v avg v(xdut.vs) from=90u to=100u
+meas tran vbp_v avg v(xdut.vbp) from=90u to=100u
+meas tran vg_v avg v(xdut.vg) from=90u to=100u
+meas tran x_v avg v(xdut.xamp.x) from=90u to=100u
 let offset_mv = (n1_v - n2_v)/1m
 let vsb_mv = (vs_v - vbp_v)/1m
 print offset_mv vbp_v vsb_mv vg_v x_v

@@ -53,8 +53,8 @@ Xpnp0 qc fvbp fvbp pnpMPA a=18.2p p=107.3u ac=1376p pc=360u
 set num_threads=1
 save v(VREF) v(xdut.vs) v(xdut.vbp) v(xdut.xbulk.nd) v(gb) v(fn1) i(Vsa) i(Vda) i(Vba) i(Vpe) i(Vpc) i(Vdw) i(Vqc)
 
-* power-up, 10 us ramp, fixed largest step
-tran 0.1u 100u 0 0.05u
+* power-up, 10 us ramp; largest step 1 us, the figures being settled levels
+tran 0.1u 100u 0 1u
 let tfin = time[length(time)-1]
 if tfin < 100u - 1n
   echo "bulkbias: the power-up stopped before 100 us: no figures"

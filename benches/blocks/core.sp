@@ -25,7 +25,7 @@ set runs = ( )
 * 27 C first, where the reference settles at every corner and supply
 foreach celsius 27 125 -40
   option temp=$celsius
-  tran 0.1u 100u 0 0.05u
+  tran 0.1u 100u 0 1u
   let tfin = time[length(time)-1]
   if tfin < 100u - 1n
     echo "core: the power-up at $celsius C stopped before 100 us: no figures"

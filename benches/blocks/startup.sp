@@ -1,6 +1,6 @@
 * startup block bench: release point, peak forward bias, settling and leakage into VG
 .include ../../spice/madbulkref.spice
-.param vdd=1.0 tramp=10u code=16 tafter=120u
+.param vdd=1.0 tramp=10u code=16 tafter=70u
 .param tstop={1u+tramp+tafter}
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
@@ -33,6 +33,7 @@ Vsg sg sgm 0
 Vsn sn snm 0
 Xsu sddm 0 sgm snm mbr_startup
 .option method=gear reltol=1e-4
+* largest step 0.05 us: the peak and the settling time need it, and 0.1 us once stalled ngspice at an npn
 .tran 0.1u {tstop} 0 0.05u
 .control
 set num_threads=1

@@ -40,15 +40,16 @@ Cli vref_inside 0 10p
 .control
 set num_threads=1
 save v(vref_rail) v(vref_inside)
-tran 0.1u 120u 0 0.05u
+* largest step 1 us: the figure is a difference of settled levels
+tran 0.1u 100u 0 1u
 let tfin = time[length(time)-1]
-if tfin < 120u - 1n
+if tfin < 100u - 1n
   echo "trimlevels: the transient stopped before its end: no figures"
   quit
 end
 
 * both VREFs checked over the last 20 us
-let inw = time ge 100u
+let inw = time ge 80u
 let rail_lo = vecmin(v(vref_rail) + 10*(1-inw))
 let rail_hi = vecmax(v(vref_rail)*inw)
 let inside_lo = vecmin(v(vref_inside) + 10*(1-inw))
@@ -57,8 +58,8 @@ if rail_lo < 0.570 or rail_hi > 0.630 or rail_hi - rail_lo >= 1m or inside_lo < 
   echo "trimlevels: a VREF's last 20 us fail the window (0.570 to 0.630 V, under 1 mV pp): no figures"
   quit
 end
-meas tran vref_rail_v avg v(vref_rail) from=100u to=120u
-meas tran vref_inside_v avg v(vref_inside) from=100u to=120u
+meas tran vref_rail_v avg v(vref_rail) from=80u to=100u
+meas tran vref_inside_v avg v(vref_inside) from=80u to=100u
 let diff_mv = abs(vref_inside_v - vref_rail_v)/1m
 print diff_mv
 .endc
