@@ -66,8 +66,9 @@ layout-plots: layout
 signoff:
 	@mkdir -p build
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c > build/signoff-$$(basename $$c .toml).log 2>&1; rc=$$?; \
-	  cat build/signoff-$$(basename $$c .toml).log; $(MAKE) --no-print-directory pending; \
+	  echo "== signoff run $$c"; begin=$$(date +%s); signoff run $$c > build/signoff-$$(basename $$c .toml).log 2>&1; rc=$$?; \
+	  cat build/signoff-$$(basename $$c .toml).log; echo "signoff run $$c: $$(( $$(date +%s) - begin )) s"; \
+	  $(MAKE) --no-print-directory pending; \
 	  [ $$rc -eq 0 ] || exit $$rc; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; done
 

@@ -346,3 +346,13 @@ scratch folder on the schematic, at the corner named; "signoff sim" means
    the core's two channels put the chain's nets on their lowest tracks, a VSS track, then
    the gate lines: 43.7 to 48.6 dB. The fast, cold crossing with a slow npn stays at 39.33 dB
    (38.42 dB after the first change alone), listed in signoff/pending.
+
+57. **A 0.1 us step stalled the start-up block bench.** subench at tt, 1.0 V, code 16, 10 us
+   ramp, with its largest step raised from 0.05 to 0.1 us to save time: ngspice warned of a
+   singular matrix at two nodes of the bench's start-up twin, the npn's self-heating read a
+   NaN, and the run stopped at 15.2 us with "timestep too small" at a core npn, 4 us after
+   the ramp. Up to the stop its trace follows the 0.05 us run within 0.3 mV on VREF, VS and
+   VBP (VREF rising through 0.24 V with the injector on), so the circuit was not at fault. Fix: the benches
+   that read a peak or a time (subench, startup, dip) keep 0.05 us; only those whose figures
+   are settled levels take 1 us, which ran without a stall in the runs of
+   doc/plan_changes.md, section "Bench run times".
