@@ -352,7 +352,7 @@ scratch folder on the schematic, at the corner named; "signoff sim" means
    singular matrix at two nodes of the bench's start-up twin, the npn's self-heating read a
    NaN, and the run stopped at 15.2 us with "timestep too small" at a core npn, 4 us after
    the ramp. Up to the stop its trace follows the 0.05 us run within 0.3 mV on VREF, VS and
-   VBP (VREF rising through 0.24 V with the injector on), so the circuit was not at fault. Fix: the benches
-   that read a peak or a time (subench, startup, dip) keep 0.05 us; only those whose figures
-   are settled levels take 1 us, which ran without a stall in the runs of
-   doc/plan_changes.md, section "Bench run times".
+   VBP (VREF rising through 0.24 V with the injector on), so the circuit was not at fault.
+   Fix: the benches that read a peak or a time (subench, startup, dip) keep 0.05 us, and
+   only those whose figures are settled levels take 1 us, which ran without a stall in the
+   runs of doc/plan_changes.md, section "Bench run times".
