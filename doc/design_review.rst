@@ -8,7 +8,10 @@ review of the landed release-0.1 schematic, PR-1 to PR-7 from two reviews of the
 plan (doc/plan_changes.md), held by reviewers who got only the specification and that plan,
 RV-11 to RV-28 from the review of releases 0.2 and 0.3, and PR-8 to PR-14 from the review of
 release 0.4's start-up plan (doc/plan_changes.md, section "Start-up on an internal sense"),
-held the same way. Rows marked open belong to release 0.5 and stand in signoff/pending.
+held the same way. RV-38 and PR4-5 come from the review of release 0.4's first landing and
+from the plan review of releases 0.4.1, 0.6 and 0.7; only their run-time parts are answered
+here, and the rest of that review belongs to releases 0.6 and 0.7. Rows marked open belong
+to release 0.5 and stand in signoff/pending.
 Severity is high where a binding row failed at a corner, medium where a margin was under
 20% or a row was at risk, and low otherwise.
 
@@ -56,10 +59,10 @@ the README; every row named is met there.
      - Weak pulls, TRIM4 up and TRIM0 to 3 down, mirrored from one bias branch.
      - Row trim_open_pins: code 16 at every corner.
    * - DR-6
-     - The forward bias buys about 36 mV of |Vth|, not 70.
+     - The forward bias buys about 36 mV of \|Vth|, not 70.
      - medium
      - Bias kept at about 0.24 V (under 0.30 V).
-     - Bench bulkbias: |Vth| shift 46 to 49 mV measured; row forward_bias (220 to 251 mV).
+     - Bench bulkbias: \|Vth| shift 46 to 49 mV measured; row forward_bias (220 to 251 mV).
    * - DR-7
      - Hot junction currents were not in the netlist; the injector could overdrive the bias.
      - medium
@@ -257,7 +260,7 @@ the README; every row named is met there.
      - tests/test_loop_figures.py; rows gain_margin (13.4 to 14.2 dB) and phase_margin (68.0 to 69.0 deg) at
        the twelve points.
    * - RV-18
-     - TRIM4 switched about |Vthp| under VDD: a high 0.25 V under the rail read as 0 when
+     - TRIM4 switched about \|Vthp| under VDD: a high 0.25 V under the rail read as 0 when
        hot, 17.25 mV of VREF at ff_hot, code 16 (bench trimlevels on the release-0.3
        extraction).
      - high
@@ -367,3 +370,22 @@ the README; every row named is met there.
      - low
      - MSC drawn at a third of M1's gate area (8u/6u).
      - Rows phase_margin and gain_margin rerun with it.
+   * - RV-38
+     - ``make sim`` ran its seven benches one after another for about 23 minutes on a
+       fresh clone, and .ci/run took 4563 s on 8 cores, with about 18,000 s of simulation
+       in the rows: over CI's 120 minutes on two cores. The figures in the documents that
+       trail the runs are release 0.7's part of this finding.
+     - high
+     - ``make sim`` runs its benches in one parallel ``signoff sim``; tc and model run
+       their power-ups in parallel by count; transients end when their window has passed,
+       and those of settled levels step at up to 1 us (doc/plan_changes.md, section "Bench
+       run times").
+     - The clean-clone .ci/run on 8 and on 2 cores named in the README, section "Time";
+       the before and after table of doc/plan_changes.md.
+   * - PR4-5
+     - Parallel runs shorten CI only on 8 cores; on two the floor is the whole simulation
+       time over two, about 150 minutes for the 18,000 s measured.
+     - high
+     - The simulation time cut with nothing dropped (same section); the two-core run
+       measured with ``taskset -c 0,1 bash .ci/run``.
+     - The two-core run in the README, section "Time".
