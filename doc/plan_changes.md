@@ -284,9 +284,11 @@ dip, trim, trimcode and trimcore are unchanged. trimcode's steps are set by its 
 edges: at 1 us it wrote 7,857 rows where 0.1 us writes 13,036, and its least fall moved by
 0.004 mV at tt, so it keeps 0.1 us for now.
 
-The figures before and after, from the whole `signoff run signoff/madbulkref.toml` of
-7139a3f (before) and of this change (after), on the extracted blocks, taken from the two
-runs' spec/values.csv. Each corner's cell is the row's worst figure there, before / after.
+The figures before and after come from the whole `signoff run signoff/madbulkref.toml` of
+7139a3f (before) and of this change (after), on the extracted blocks, as the two runs'
+spec/values.csv give them. The model rows before come from `signoff sim
+signoff/madbulkref.toml model` on 7139a3f at the three corners (figures as printed), since
+that whole run had no compiled model. Each corner's cell is the row's worst figure there, before / after.
 The largest change is over every point of the row (its supplies, temperatures, loads, codes
 and samples). Every change is within the tolerance stated beside it.
 
@@ -302,10 +304,10 @@ and samples). Every change is within the tolerance stated beside it.
 | startup_slow (V) | slowramp | 0.601022 / 0.601022 | 0.603539 / 0.603539 | 0.599397 / 0.599397 | 0 | 0.01 mV |
 | startup_fast (us) | startup | 24.5826 / 24.5826 | 27.6294 / 27.6294 | 22.7997 / 22.7997 | 0 | 0.1 us |
 | tc_trimmed (ppm/C) | tc | 8.393 / 8.39177 | 8.5253 / 8.52309 | 9.6316 / 9.63364 | 0.0022 | 0.01 ppm/C |
-| model_agreement (mV) | model | TT_ERR | 0.22413 / 0.223944 | 0.12901 / 0.128955 | TT_ERRD | 0.01 mV |
-| model_vref (V) | model | TT_VREF | 0.60431 / 0.604313 | 0.59827 / 0.598267 | TT_VREFD | 0.01 mV |
-| model_tc (ppm/C) | model | TT_TC | 11.671 / 11.6666 | 8.9439 / 8.94232 | TT_TCD | 0.01 ppm/C |
-| model_tc_excess (ppm/C) | model | TT_EX | 3.4154 / 3.41472 | 0 / 0 | TT_EXD | 0.01 ppm/C |
+| model_agreement (mV) | model | 0.152723 / 0.152731 | 0.22413 / 0.223944 | 0.12901 / 0.128955 | 0.0002 mV | 0.01 mV |
+| model_vref (V) | model | 0.600869 / 0.600869 | 0.60431 / 0.604313 | 0.59827 / 0.598267 | 0.003 mV | 0.01 mV |
+| model_tc (ppm/C) | model | 10.7444 / 10.7443 | 11.671 / 11.6666 | 8.9439 / 8.94232 | 0.0044 | 0.01 ppm/C |
+| model_tc_excess (ppm/C) | model | 2.16354 / 2.16308 | 3.4154 / 3.41472 | 0 / 0 | 0.0007 | 0.01 ppm/C |
 | amp_offset (sigma, mV, 50 samples) | amp | 0.226771 / 0.226774 | | | 3e-6 mV | 0.01 mV |
 | trim_pin_levels (mV) | trimlevels | 0 / 0.0001 | 0.0001 / 0 | 0 / 0.0002 | 0.0002 mV | 0.01 mV |
 | core_zero_tc_ratio | core | 7.89311 / 7.89311 | 7.79131 / 7.79131 | 7.9586 / 7.9586 | 2.1e-6 | 1e-4 |
@@ -324,6 +326,6 @@ and samples). Every change is within the tolerance stated beside it.
 | startup_time_codes (us) | subench | 25.1371 / 25.1371 | 28.3227 / 28.3227 | 23.2625 / 23.2625 | 0 | 0.1 us |
 
 The model's start-up lag tau, which no row reads yet, moved with the step by up to 1.8%
-(4.244 to 4.184 us at ss_cold, 3.456 to 3.518 us at ff_hot), since it is taken from the
-1% settling of a power-up now sampled at up to 1 us. Both planted circuit faults are still
+(3.816 to 3.776 us at tt, 4.244 to 4.184 us at ss_cold, 3.456 to 3.518 us at ff_hot),
+since it is taken from the 1% settling of a power-up now sampled at up to 1 us. Both planted circuit faults are still
 caught (the faults check of the run after: 2 of 2).
