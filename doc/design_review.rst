@@ -380,12 +380,14 @@ the README; every row named is met there.
        their power-ups in parallel by count; transients end when their window has passed,
        and those of settled levels step at up to 1 us (doc/plan_changes.md, section "Bench
        run times").
-     - The clean-clone .ci/run on 8 and on 2 cores named in the README, section "Time";
-       the before and after table of doc/plan_changes.md.
+     - The clean-clone .ci/run on 8 and on 2 cores named in the README, section "Time"
+       (``make sim`` 151 and 328 s, the whole run 1813 and 4940 s); the before and after
+       table of doc/plan_changes.md.
    * - PR4-5
      - Parallel runs shorten CI only on 8 cores; on two the floor is the whole simulation
        time over two, about 150 minutes for the 18,000 s measured.
      - high
      - The simulation time cut with nothing dropped (same section); the two-core run
        measured with ``taskset -c 0,1 bash .ci/run``.
-     - The two-core run in the README, section "Time".
+     - The two-core run in the README, section "Time": 4940 s, with 7,384 s of simulation
+       in the rows.

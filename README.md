@@ -46,8 +46,9 @@ doc/design_review.rst and the design failures met in doc/failures.md.
 
 ## Results
 
-From `signoff run signoff/madbulkref.toml` in .ci/run on a clean clone of commit dc90d0a
-(2026-12-26), copied from its spec/table.md. Every figure is on the extracted blocks: the
+From `signoff run signoff/madbulkref.toml` in .ci/run on a clean clone of commit c93c74b
+(2026-12-26, 8 cores), copied from its spec/table.md; the two-core run of section "Time"
+gave the same figures. Every figure is on the extracted blocks: the
 benches simulate the layouts of all five blocks (mbr_core, mbr_amp and mbr_startup on the
 project's own extraction, mbr_bulkbias and mbr_out on Magic's, doc/layout.md), with the
 pair's well diode and estimated wire loads between the blocks, since the top level is not
@@ -65,15 +66,15 @@ release 0.5 not built yet.
 | Vref at each corner's supply and temperature, code 16 | at least 0.57, at most 0.63 | 0.595 | V | ff_hot | 0.595 | 0.60348 | met |
 | Vref spread before trim, 27 C, 1.2 V, over mismatch: sigma/mean, 5% at 3 sigma | at most 0.016667 | 0.011097 |  | tt, sigma/mean of 50 samples | 0.011097 | 0.011097 | met |
 | Supply current, typical corner, 1.2 V, 27 C | at most 40 | 18.448 | uA | tt | 18.448 | 18.448 | met |
-| Box TC after trim, 1.2 V, -40 to 125 C | at most 50 | 9.6316 | ppm/C | ff_hot vdd=1.2 | 8.393 | 9.6316 | met |
-| Box TC after trim, 1.2 V, -40 to 125 C (stretch) | at most 25 | 9.6316 | ppm/C | ff_hot vdd=1.2 | 8.393 | 9.6316 | met (stretch) |
-| Vref change from 1.0 to 1.32 V | at most 3 | 1.0613 | mV | ss_cold temp=125 | 0.38673 | 1.0613 | met |
-| Vref at 0.95 V against its 1.2 V value (stretch) | at most 1 | 0.2367 | % | ff_hot temp=-40 | 0.10358 | 0.2367 | met (stretch) |
+| Box TC after trim, 1.2 V, -40 to 125 C | at most 50 | 9.6336 | ppm/C | ff_hot vdd=1.2 | 8.3918 | 9.6336 | met |
+| Box TC after trim, 1.2 V, -40 to 125 C (stretch) | at most 25 | 9.6336 | ppm/C | ff_hot vdd=1.2 | 8.3918 | 9.6336 | met (stretch) |
+| Vref change from 1.0 to 1.32 V | at most 3 | 1.0615 | mV | ss_cold temp=125 | 0.38658 | 1.0615 | met |
+| Vref at 0.95 V against its 1.2 V value (stretch) | at most 1 | 0.23673 | % | ff_hot temp=-40 | 0.10352 | 0.23673 | met (stretch) |
 | PSRR at 10 kHz, 1.0 V, 10 pF load | at least 40 | 43.724 | dB | ff_hot vdd=1.0 | 43.724 | 48.592 | met |
 | Loop phase margin, 0 and 10 pF on VREF, both supply ends | at least 50 | 67.962 | deg | ss_cold cload=10p vdd=1.32 | 67.962 | 69.032 | met |
 | Time from the end of a 10 us ramp to 1.0 V until Vref stays within 1% of its final value | at most 40 | 27.629 | us | ss_cold temp=125 vdd=1.0 | 12.312 | 27.629 | met |
 | Vref 200 us after the end of a 1 ms ramp to 1.0 V (never stuck) | at least 0.57, at most 0.63 | 0.59542 | V | ff_hot temp=125 vdd=1.0 | 0.59542 | 0.60354 | met |
-| Model against transistors: worst \|Vref difference\| from -40 to 125 C, 1.2 V | at most 1.5 | 0.22413 | mV | ss_cold vdd=1.2 | 0.12901 | 0.22413 | met |
+| Model against transistors: worst \|Vref difference\| from -40 to 125 C, 1.2 V | at most 1.5 | 0.22394 | mV | ss_cold vdd=1.2 | 0.12895 | 0.22394 | met |
 | Vref settled after a power-up to 1.2 and 1.32 V at -40 C, code 16 (the reference once cycled there) | at least 0.57, at most 0.63 | 0.60318 | V | ss_cold temp=-40 vdd=1.2 | 0.59835 | 0.60318 | met |
 | Trim: the largest step of R2 between adjacent codes (the specification: steps under 0.4%) | at most 0.4 | 0.39616 | % | ff_hot | 0.39083 | 0.39616 | met |
 | Trim: the smallest step of R2 between adjacent codes is positive | at least 0 | 0.38923 | % | ss_cold | 0.38923 | 0.39239 | met |
@@ -81,9 +82,9 @@ release 0.5 not built yet.
 | Trim: R2 at code 31 against its centre (the specification: the trim covers +6%) | at least 6 | 6.0527 | % | ss_cold | 6.0527 | 6.1172 | met |
 | Trim: the code read with every TRIM pin open | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met |
 | Trim: the least VREF fall between adjacent codes on the whole reference (VREF falls at every code step; nominal 1.2 mV) | at least 0.1 | 0.88473 | mV | ff_hot | 0.88473 | 1.403 | met |
-| Start-up: its current into VG after release, 1.0 V (architecture, section Budgets: at most 1 nA at ff_hot) | at most 1 | 0.21023 | nA | ff_hot vdd=1.0 | 0.027753 | 0.21023 | met |
-| Start-up: its current into N1 after release, 1.0 V (0.1 nA into N1 moves VREF by about 0.2 mV) | at most 0.1 | 0.011935 | nA | ff_hot vdd=1.0 | 4.5873e-06 | 0.011935 | met |
-| Bulk bias: peak forward bias VS - VBP during a 10 us power-up to 1.0 and 1.32 V (the specification: at or below 0.3 V) | at most 300 | 287.01 | mV | ss_cold vdd=1.32 | 220.45 | 287.01 | met |
+| Start-up: its current into VG after release, 1.0 V (architecture, section Budgets: at most 1 nA at ff_hot) | at most 1 | 0.21023 | nA | ff_hot code=16 tramp=10u vdd=1.0 | 0.027727 | 0.21023 | met |
+| Start-up: its current into N1 after release, 1.0 V (0.1 nA into N1 moves VREF by about 0.2 mV) | at most 0.1 | 0.011935 | nA | ff_hot code=16 tramp=10u vdd=1.0 | 4.5877e-06 | 0.011935 | met |
+| Bulk bias: peak forward bias VS - VBP during a 10 us power-up to 1.0 and 1.32 V (the specification: at or below 0.3 V) | at most 300 | 287.01 | mV | ss_cold code=16 tramp=10u vdd=1.32 | 220.45 | 287.01 | met |
 | Loop gain at 10 Hz, broken at VG, from the power-up's state, 0 and 10 pF on VREF, both supply ends | at least 70 | 74.999 | dB | ff_hot cload=0 vdd=1.0 | 74.999 | 84.292 | met |
 | Share of the supply ripple on VSG of M1 to M3 (VDD - VG against VDD), 10 kHz, 1.0 V, from the power-up's state | at most 2 | 0.28294 | % | ss_cold vdd=1.0 | 0.19688 | 0.28294 | met |
 | Core: the R2/R1 that zeroes VREF's slope from -40 to 125 C lies within the trim's reach (8.05 R1 at the centre, plus and minus 6.05%) | at least 7.563, at most 8.537 | 7.7913 |  | ss_cold | 7.7913 | 7.9586 | met |
@@ -91,10 +92,10 @@ release 0.5 not built yet.
 | Bulk bias: VBP, the pair's well, above the substrate after a power-up | at least 0 | 0.15845 | V | ff_hot | 0.15845 | 0.39377 | met |
 | Amplifier: input offset N1 - N2 at the settled operating point of the whole reference, sigma over mismatch (budget of the spread: 0.3 mV) | at most 0.3 | 0.22677 | mV | tt, sigma of 50 samples | 0.22677 | 0.22677 | met |
 | Model: VREF at 27 C, code 16, 1.2 V, with its parameters from the block runs at the corner (the typical row's window) | at least 0.594, at most 0.606 | 0.60431 | V | ss_cold vdd=1.2 | 0.59827 | 0.60431 | met |
-| Model: box TC at the picker's code less the least over all 32 codes, -40 to 125 C, 1.2 V | at most 1 | 3.4154 | ppm/C | ss_cold vdd=1.2 | 0 | 3.4154 | missed |
-| Model: box TC from -40 to 125 C at the picker's code, 1.2 V | at most 50 | 11.671 | ppm/C | ss_cold vdd=1.2 | 8.9439 | 11.671 | met |
+| Model: box TC at the picker's code less the least over all 32 codes, -40 to 125 C, 1.2 V | at most 1 | 3.4147 | ppm/C | ss_cold vdd=1.2 | 0 | 3.4147 | missed |
+| Model: box TC from -40 to 125 C at the picker's code, 1.2 V | at most 50 | 11.667 | ppm/C | ss_cold vdd=1.2 | 8.9423 | 11.667 | met |
 | Bulk bias: the pair's well current into VBP at 125 C (a tenth of MSB's 0.5 uA takes a tenth of the forward bias) | at most 50 | 21.323 | nA | tt temp=125 | 20.251 | 21.323 | met (stretch) |
-| Trim pins: VREF with the pins driven 0.25 V inside the rails against the rails, codes 15 and 16 (every pin changes between them) | at most 0.1 | 0.0001 | mV | ss_cold code=15 | 0 | 0.0001 | met |
+| Trim pins: VREF with the pins driven 0.25 V inside the rails against the rails, codes 15 and 16 (every pin changes between them) | at most 0.1 | 0.0002 | mV | ff_hot code=16 | 0 | 0.0002 | met |
 | Loop gain margin at the least of its -180 deg crossings, broken at VG, 0 and 10 pF on VREF, both supply ends | at least 10 | 13.352 | dB | ff_hot cload=0 vdd=1.0 | 13.352 | 14.155 | met |
 | Trim: the largest step of R2 between adjacent codes, either half, read through the drawn core, over mismatch (the specification: steps under 0.4%) | at most 0.4 | 0.39976 | % | tt sample 7 | 0.39348 | 0.39976 | met |
 | Start-up: peak forward bias VS - VBP during a 1 and a 10 us power-up to 1.0 and 1.32 V at codes 0, 16 and 31 (the specification: at or below 0.3 V) | at most 300 | 292.6 | mV | ss_cold code=0 tramp=10u vdd=1.32 | 214.97 | 292.6 | met |
@@ -116,8 +117,10 @@ line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that a
 failed is listed in signoff/pending.
 
 Simulate the whole reference at typical and print its figures. The target draws and
-extracts the blocks first, then runs one locked bench after another at the tt corner
-without mismatch samples (a few minutes on a fresh clone):
+extracts the blocks first, then runs the locked benches of the transistors at the tt corner
+without mismatch samples, as many runs at once as the machine has cores, and prints one
+table of their figures. On a fresh clone it took 151 s on 8 cores and 328 s on 2 (the runs
+of section "Time"):
 
     make sim
 
@@ -137,9 +140,49 @@ well diode's area and edge in the netlists that join the blocks) and tools/gen_t
 
 ## Time
 
-.ci/run took 3821 s on 8 cores (2026-12-26, this machine), of which the whole `signoff run`
-of the reference took 1781 s for its rows and 667 s for its two planted faults; `make sim`, the tests and the builds
-took most of the rest. For its first 50 minutes the run shared the machine with `make
-crossings` (two simulations at a time), so these times are long; release 0.3's .ci/run took
-1089 s alone. .ci/run prints its own time at its end. Each transient uses a fixed largest
-step of 0.05 us, but the trim-code bench uses 0.1 us.
+.ci/run on a clean clone with an empty HOME, on this machine on 2026-12-26, once on its 8
+cores and once on two (`taskset -c 0,1 bash .ci/run`). Each printed its own times. Both
+runs gave the same figures.
+
+| Part | 8 cores, c93c74b | 2 cores, 36950c9 |
+|---|---|---|
+| `make sim` | 151 s | 328 s |
+| `make test` | 1659 s | 4610 s |
+| of which `signoff run signoff/madbulkref.toml` | 1416 s | 4334 s |
+| of which its rows | 1204 s | 3722 s |
+| of which its two planted faults | 211 s | 611 s |
+| of which signoff/mbr_amp, mbr_bulkbias, mbr_core, mbr_out, mbr_startup | 10, 9, 17, 8, 9 s | 19, 14, 29, 14, 17 s |
+| .ci/run in all | 1813 s | 4940 s |
+
+The two commits differ in documents only. Before release 0.4.1 (commit 7139a3f), .ci/run
+took 4563 s on 8 cores in a clean clone, about 45 minutes of it shared with other runs;
+`make sim` ran its benches one after another for about 23 minutes, and the rows spent about
+18,000 s of simulation.
+
+Time a bench spent, summed over its runs (a run's first to last file time in its run
+folder), before (7139a3f, the clean-clone run above) and in the two runs of this release.
+tc and model run their power-ups in parallel inside each run, so their figure is the wall
+time of their three runs, which understates their simulation time. Runs took longer on 8
+cores than on two, trimcode's too, which did not change: on 8 cores tc and model each start
+up to eight power-ups beside signoff's own eight runs, so the runs share the cores.
+
+| Bench | Runs | 7139a3f, 8 cores | 8 cores | 2 cores |
+|---|---|---|---|---|
+| subench | 48 (54 before) | 1,720 s | 2,031 s | 1,572 s |
+| vref | 59 | 3,250 s | 1,383 s | 896 s |
+| trimcode | 3 | 480 s | 939 s | 706 s |
+| amp | 50 | 1,320 s | 829 s | 696 s |
+| model | 3 | 2,070 s | 563 s | 836 s |
+| tc | 3 | 3,130 s | 555 s | 682 s |
+| line | 6 | 970 s | 502 s | 199 s |
+| slowramp | 6 | 2,420 s | 394 s | 173 s |
+| trimlevels | 6 | 600 s | 384 s | 355 s |
+| startup | 6 | 510 s | 381 s | 230 s |
+| trimcore | 50 | under 250 s | 357 s | 308 s |
+| loop | 12 | 640 s | 326 s | 229 s |
+| core, psrr, dip, bulkbias, trim, bulkcurrent, share | 21 | each under 250 s | 762 s | 503 s |
+| all | | about 18,000 s | 9,406 s | 7,384 s |
+
+Transients whose figures are settled levels use a largest step of 1 us; those that read a
+peak or a time (startup, subench, dip) keep 0.05 us, and trimcode 0.1 us
+(doc/plan_changes.md, section "Bench run times").

@@ -327,5 +327,6 @@ and samples). Every change is within the tolerance stated beside it.
 
 The model's start-up lag tau, which no row reads yet, moved with the step by up to 1.8%
 (3.816 to 3.776 us at tt, 4.244 to 4.184 us at ss_cold, 3.456 to 3.518 us at ff_hot),
-since it is taken from the 1% settling of a power-up now sampled at up to 1 us. Both planted circuit faults are still
-caught (the faults check of the run after: 2 of 2).
+since it is taken from the 1% settling of a power-up now sampled at up to 1 us. Both
+planted circuit faults are still caught (the faults check of the run after: 2 of 2). On a
+clean clone .ci/run then took 1813 s on 8 cores and 4940 s on two (README, section "Time").
