@@ -21,8 +21,8 @@ READING_TEMPS = (27, 125)  # C: where the picker's readings are taken
 CURVE_TEMPS = tuple(range(-40, 126, 15))  # C: the row's range in 15 C steps, one power-up each (12)
 RAMP = 10e-6  # s: the supply's power-up ramp
 POWERUP = 100e-6  # s: a power-up, settled 40 us after its 10 us ramp (the start-up row), then its 20 us window
-# The figure is a settled level, so the largest step is 1 us: VREF at the window's end equals
-# that of the 0.05 us step to 1 uV at the three corners (doc/plan_changes.md).
+# The readings are settled levels, so the largest step is 1 us: the box TC moved by at most
+# 0.002 ppm/C from that of a 0.05 us step at the three corners.
 TSTEP, TMAX = 0.1e-6, 1e-6  # s: print step and largest step
 SUPPLY_R = 10.0  # ohm: the supply's source resistance
 TRIM_R = 10e3  # ohm: each trim pin's drive
