@@ -155,10 +155,11 @@ runs gave the same figures.
 | .ci/run in all | 1813 s | 4940 s |
 
 The two commits differ in documents only. A second 8-core run, of 23e3746 (a comment more),
-took 1768 s in all, 137 s for `make sim` and 1402 s for the reference's run. Before release 0.4.1 (commit 7139a3f), .ci/run
-took 4563 s on 8 cores in a clean clone, about 45 minutes of it shared with other runs;
-`make sim` ran its benches one after another for about 23 minutes, and the rows spent about
-18,000 s of simulation.
+took 1768 s in all, 137 s for `make sim` and 1402 s for the reference's run.
+
+Before release 0.4.1 (commit 7139a3f), .ci/run took 4563 s on 8 cores in a clean clone,
+about 45 minutes of it shared with other runs. `make sim` ran its benches one after another
+for about 23 minutes, and the rows spent about 18,000 s of simulation.
 
 Time a bench spent, summed over its runs (a run's first to last file time in its run
 folder), before (7139a3f, the clean-clone run above) and in the two runs of this release.
