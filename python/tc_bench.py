@@ -116,21 +116,22 @@ def powerup_file(temp, code):
     return f"powerup_{'m' if temp < 0 else ''}{abs(temp):g}c_code{code}.txt"
 
 
-def powerup_deck(setup, temp, code):
-    """One power-up as its own deck: (deck name, text, trace file)."""
+def powerup_deck(setup, kind, temp, code):
+    """One power-up as its own deck: (deck name, text, trace file). The deck's name starts
+    with its kind, so that a curve point at a reading's code keeps the reading's deck and log."""
     file = powerup_file(temp, code)
-    title = f"madbulkref tc bench, power-up at {temp:g} C, code {code}"
-    return file.replace(".txt", ".sp"), deck(setup, title, code, powerup(temp, code, file)), file
+    title = f"madbulkref tc bench, {kind} power-up at {temp:g} C, code {code}"
+    return f"{kind}_{file.replace('.txt', '.sp')}", deck(setup, title, code, powerup(temp, code, file)), file
 
 
 def readings_decks(setup, codes):
     """The readings: a power-up at both reading temperatures and both codes."""
-    return {(temp, code): powerup_deck(setup, temp, code) for temp in READING_TEMPS for code in codes}
+    return {(temp, code): powerup_deck(setup, "reading", temp, code) for temp in READING_TEMPS for code in codes}
 
 
 def curve_decks(setup, code):
     """The curve: a power-up at each of CURVE_TEMPS, all at the picked code."""
-    return {temp: powerup_deck(setup, temp, code) for temp in CURVE_TEMPS}
+    return {temp: powerup_deck(setup, "curve", temp, code) for temp in CURVE_TEMPS}
 
 
 def run_ngspice(deck_path):

@@ -205,9 +205,9 @@ def test_readings_decks(setup):
     decks = tc_bench.readings_decks(s, [16, 0])
     assert list(decks) == [(27, 16), (27, 0), (125, 16), (125, 0)]
     for (temp, code), (name, text, file) in decks.items():
-        assert file == f"powerup_{temp}c_code{code}.txt" and name == f"powerup_{temp}c_code{code}.sp"
+        assert file == f"powerup_{temp}c_code{code}.txt" and name == f"reading_powerup_{temp}c_code{code}.sp"
         lines = text.splitlines()
-        assert lines[0] == f"* madbulkref tc bench, power-up at {temp} C, code {code}"
+        assert lines[0] == f"* madbulkref tc bench, reading power-up at {temp} C, code {code}"
         includes = [line for line in lines if line.startswith(".include")]
         assert includes == [f'.include "{s.header}"', f'.include "{s.netlist}"', f'.include "{s.top}"']
         assert "VSUP sup 0 DC 1.2 PWL(0 0 10u 1.2)" in lines and "RSUP sup vdd 10" in lines
@@ -238,6 +238,7 @@ def test_curve_decks(setup):
     # one power-up a deck, each at code 9 with its own transient and trace; no DC analysis
     for temp, (name, text, file) in decks.items():
         lines = text.splitlines()
+        assert name == "curve_" + file.replace(".txt", ".sp")
         (block,) = powerup_blocks(text)
         assert block[0] == f"option temp={temp}"
         assert block[1:6] == [f"alter ETB{n} gain={b}" for n, b in enumerate([1, 0, 0, 1, 0])]
@@ -573,3 +574,11 @@ def test_cli_a_binary_file_fails_with_a_message(tmp_path, capsys):
     path.write_bytes(b"temp_c,code,vref_v\n27,16,0.6\x00\n")
     assert picker.main([str(path)]) == 2
     assert capsys.readouterr().err.count("\n") == 1
+
+
+def test_a_curve_point_at_a_reading_keeps_the_reading_deck(setup):
+    env, top = setup
+    s = tc_bench.setup_from(env, top)
+    reading = tc_bench.readings_decks(s, [16, 0])[125, 16]
+    curve = tc_bench.curve_decks(s, 16)[125]
+    assert reading[2] == curve[2] and reading[0] != curve[0]
