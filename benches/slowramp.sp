@@ -17,11 +17,12 @@ Rt4 T4 VDD 10k
 * the bus
 Cl VREF 0 10p
 
-* largest step 1 us: a thousandth of the ramp, and the figure is the level 200 us after it
+* largest step 0.2 us: at 1 us, five of 24 mismatch samples at ss_cold stopped at an npn with
+* "timestep too small" while the start-up released
 .option method=gear reltol=1e-4
 .control
 save v(VREF) v(VDD) i(Vsup)
-tran 0.5u 1201u 0 1u
+tran 0.5u 1201u 0 0.2u
 let idd = -i(Vsup)
 set wr_singlescale
 set wr_vecnames
