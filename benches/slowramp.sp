@@ -17,12 +17,12 @@ Rt4 T4 VDD 10k
 * the bus
 Cl VREF 0 10p
 
-* largest step 0.2 us: at 1 us, five of 24 mismatch samples at ss_cold stopped at an npn with
-* "timestep too small" while the start-up released
-.option method=gear reltol=1e-4
+* largest step 1 us and trtol 1 (the default is 7): at the default some runs stepped over the
+* start-up's release edge and stopped at an npn with "timestep too small", even at 0.1 us
+.option method=gear reltol=1e-4 trtol=1
 .control
 save v(VREF) v(VDD) i(Vsup)
-tran 0.5u 1201u 0 0.2u
+tran 0.5u 1201u 0 1u
 let idd = -i(Vsup)
 set wr_singlescale
 set wr_vecnames

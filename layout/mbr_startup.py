@@ -1,4 +1,5 @@
 """Layout of mbr_startup: pMOS row, nMOS row, the injector's resistor and the sense resistor."""
+import math
 import os
 import sys
 
@@ -10,6 +11,8 @@ RES_L = 115.0
 RES_DY = 1.5
 
 # (name, w, l, drain, gate, source), left to right
+# The two devices on N1, an amplifier input, come last, beside the port edge, so that N1's
+# track in the channel stays short.
 PMOS = [
     ("MSC", 8, 6, "SU", "VG", "VDD"),
     ("MCA", 1, 5, "S1", "VG", "VDD"),
@@ -22,7 +25,10 @@ PMOS = [
     ("MCAB", 0.5, 5, "S1B", "VG", "VDD"),
     ("MPMB", 0.15, 40, "S1B", "SU", "VDD"),
     ("MBP", 0.3, 1, "S2B", "S1B", "VDD"),
-    ("MNUDGE", 0.15, 5, "N1", "S2B", "VG"),
+    ("M5P", 0.3, 1, "S4B", "S1B", "VDD"),
+    ("MNL", 0.15, 120, "NC", "S4B", "VDD"),
+    ("MNS", 0.15, 1, "N1", "S2B", "NC"),
+    ("MNUDGE", 0.15, 0.6, "N1", "S2B", "VG"),
 ]
 NMOS = [
     ("MINJ", 0.3, 1, "VG", "S3", "ri0"),
@@ -32,6 +38,8 @@ NMOS = [
     ("M4N", 0.15, 2, "Z", "S3", "VSS"),
     ("MSNB", 0.6, 10, "S1B", "SU", "VSS"),
     ("MBN", 0.15, 20, "S2B", "S1B", "VSS"),
+    ("M5N", 0.15, 20, "S4B", "S1B", "VSS"),
+    ("MPD", 0.15, 1, "NC", "S2B", "VSS"),
 ]
 PORTS = ["VDD", "VSS", "VG", "N1"]
 
@@ -100,9 +108,11 @@ class Startup(Block):
             x = xg + 0.6
 
             # A 40 um channel has its middle over 20 um from the ties at its ends, so it
-            # gets one more tie above its gate.
+            # gets one more tie above its gate, and a longer one a tie every 30 um.
             if l > 15:
-                self.ntap(gc - 0.5, ym + 1.2)
+                ties = math.ceil(l / 30) - 1
+                for k in range(ties):
+                    self.ntap(gc - 0.5 + (k - (ties - 1) / 2) * l / (ties + 1), ym + 1.2)
         self.ntap(x, y)
         self.box("nwell", x0 - 0.5, y - 1.2, x + 1.5, y + 2.9)
 
@@ -115,6 +125,7 @@ class Startup(Block):
         self.place(tie, x0 - 1.0, y - 2.2)
         self.via(x0 - 0.61, y - 1.81, "m1", "m4")
         self.pin("VSS", x0 - 0.61, y - 1.81, "bottom")
+        return x
 
     # a resistor: units across the block in a serpentine, its first end on the left
 
@@ -129,23 +140,29 @@ class Startup(Block):
             x = x0 + RES_L + 0.13 if k % 2 == 0 else x0 - 0.43
             self.box("m1", x, y1, x + 0.3, y2)
         for net, k, xv in ((first, 0, stubs[0]), (last, units - 1, stubs[1])):
-            yk = y0 + k * RES_DY + 0.25
-            end = x0 - 0.13 if k == 0 or k % 2 else x0 + RES_L + 0.13
-            self.hline("m1", min(xv - 0.2, end), max(xv + 0.2, end), yk, 0.3)
-            self.via(xv, yk, "m1", "m4")
-            self.pin(net, xv, yk, "bottom")
+            if xv is not None:
+                self.end_stub(net, x0 - 0.13 if k == 0 or k % 2 else x0 + RES_L + 0.13,
+                              y0 + k * RES_DY + 0.25, xv)
         return y0 + (units - 1) * RES_DY + 0.5
+
+    def end_stub(self, net, end, y, xv):
+        """A resistor end taken along Metal1 to a stub at xv."""
+        self.hline("m1", min(xv - 0.2, end), max(xv + 0.2, end), y, 0.3)
+        self.via(xv, y, "m1", "m4")
+        self.pin(net, xv, y, "bottom")
 
 
 def build(channel_top):
     """RSU at the bottom, RINJ over it, the nMOS row, the channel, the pMOS row. RSU's foot
-    comes up right of RINJ, and the other three resistor stubs pass left of the nMOS row."""
+    comes up right of RINJ and of the nMOS row, and the other three resistor stubs pass left
+    of the nMOS row."""
     start = Startup()
     x0 = 4.6
-    rsu_top = start.serpentine(x0, 1.0, 5, "SU", "VSS", (x0 - 2.9, x0 + RES_L + 1.5))
+    rsu_top = start.serpentine(x0, 1.0, 5, "SU", "VSS", (x0 - 2.9, None))
     rinj_top = start.serpentine(x0, rsu_top + 1.0, 10, "ri0", "Z", (x0 - 1.3, x0 - 2.1))
     y_nmos = rinj_top + 3.2
-    start.nmos_row(x0 + 0.5, y_nmos)
+    nmos_end = start.nmos_row(x0 + 0.5, y_nmos)
+    start.end_stub("VSS", x0 + RES_L + 0.13, rsu_top - 0.25, max(x0 + RES_L + 1.5, nmos_end + 1.0))
     start.pmos_row(1.0, channel_top + 1.8)
     top, _ = start.channel(start.pins, y_nmos + 1.4, PORTS, start.top.dbbox().right + 1.0)
     return start, top

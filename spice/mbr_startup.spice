@@ -65,11 +65,21 @@ XMBP S2B S1B VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1
 XMBN S2B S1B VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
 
 * input nudge: from VG into N1 until the nudge sense trips
-* Without it the amplifier, which regulates N1 - N2 to its own offset, held the loop in
-* the resistor-only state against the injector when hot (ff, 125 C, 1.0 V: 74 us to start).
-* Raising N1 makes the amplifier itself drive VG down. Its own sense drops it at about half
-* of the working current, before the injector's release. At L 5 um the loop catches sooner
-* than at 7 or 10 um, with less overshoot at 1.32 V, -40 C and a faster start hot. At
-* 2.5 um the overshoot grew again.
-XMNUDGE N1 S2B VG VDD sg13_lv_pmos w=0.15u l=5u ng=1
+* Below about half of the working current cold (a fifth hot) the npns barely conduct, the
+* core gives the amplifier no signal, and the amplifier holds N1 - N2 at its own offset
+* against the injector. Raising N1 makes the amplifier itself drive VG down. Its own sense
+* drops it at about half of the working current, before the injector's release. L is short
+* for a strong push hot, where the pair needs tens of mV to steer its whole tail.
+XMNUDGE N1 S2B VG VDD sg13_lv_pmos w=0.15u l=0.6u ng=1
+
+* constant nudge: about 28 nA from VDD into N1 (4.7 mV on R2A2) while the nudge is on
+* The input nudge fades where VG sits near 0.5 V (ss, -40 C, 1.0 V), where a pair offset of
+* 0.25 mV would otherwise hold the loop at a quarter of its current. Once released, MPD
+* holds NC at VSS, so MNS sits at VGS = N1 - VDD and leaks nothing into N1. MNL's 18 um2
+* gate has its own inverter: on S2B it slowed the input nudge's release.
+XM5P S4B S1B VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1
+XM5N S4B S1B VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
+XMNL NC S4B VDD VDD sg13_lv_pmos w=0.15u l=120u ng=1
+XMNS N1 S2B NC VDD sg13_lv_pmos w=0.15u l=1u ng=1
+XMPD NC S2B VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
 .ends mbr_startup
