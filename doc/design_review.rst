@@ -391,3 +391,9 @@ the README; every row named is met there.
        measured with ``taskset -c 0,1 bash .ci/run``.
      - The two-core run in the README, section "Time": 4940 s, with 7,384 s of simulation
        in the rows.
+   * - ST-1
+     - At ss_cold 6 of 24 mismatch samples stuck after a 1 ms ramp, and restarts after a
+       short power-down took over 60 us.
+     - high
+     - A constant 28 nA nudge into N1, and a stronger input nudge.
+     - Rows slowramp_mismatch and cycle_settle.

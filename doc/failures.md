@@ -356,3 +356,32 @@ scratch folder on the schematic, at the corner named; "signoff sim" means
    Fix: the benches that read a peak or a time (subench, startup, dip) keep 0.05 us, and
    only those whose figures are settled levels take 1 us, which ran without a stall in the
    runs of doc/plan_changes.md, section "Bench run times".
+
+58. **Slow, cold parts stayed in a low-current state.** slowramp at ss_cold, -40 C, 1.0 V over
+   24 mismatch samples, extracted: 6 held VREF at 0.154 to 0.204 V 200 us after a 1 ms ramp,
+   with the start-up fully on. The powercycle bench (1.0 V to 0, off for 5 to 20 us, a 10 us
+   ramp back) took 70.8 and 61.6 us at ss_cold, -40 C after 10 and 20 us off, over 80 us
+   after 5 us off, and 38.6 us at 125 C after 20 us off. Cause: below about half of the
+   working current cold the npns barely conduct and the core gives the amplifier no signal,
+   so the amplifier holds N1 - N2 at its own offset and its CS stage absorbs the injector's
+   current. The nudge from VG gave about 3 nA there, where VG sits near 0.5 V. Design runs
+   with an offset source in series with the pair's N1 gate (other blocks extracted) started
+   the nominal circuit at 0 mV and held it at -0.25 mV. After a short power-down VS and the
+   pair's well still hold 0.1 to 0.3 V, and the loop crawled in the same state. Fix: a
+   constant nudge of about 28 nA from VDD into N1 while the nudge is on, and the input nudge
+   at 0.15u/0.6u instead of 0.15u/5u (doc/plan_changes.md, section "Start-up nudges"). Tried
+   first, in the same design runs: the input nudge alone at two to eight times its strength
+   still held the loop at -1 mV, or at -2 mV with eight times its width; MNL's gate on S2B slowed the nudge's release and raised the
+   peak forward bias at ss_cold, 1.32 V, code 0 from 288.5 to 298 mV; an nMOS switch from a
+   loop-current copy into N1 leaked 0.36 nA into N1 at ff, 125 C, 1.0 V, where the narrow
+   nMOS's threshold is 0.08 V.
+
+59. **The slow ramp stopped at the start-up's release.** slowramp with its 1 us largest
+   step, 24 mismatch samples at ss_cold: five stopped with "timestep too small" at a core npn
+   at 0.61 to 0.74 ms, as the start-up released. With the nudges of item 58, 0.2 us and
+   0.1 us steps stopped as well, always at the release edge. Run again at 0.05 us, one such
+   run passes the edge smoothly and matches the stopped run on VREF within 0.1 mV up to its
+   stop. Fix: trtol 1 in the slow-ramp deck (the default is 7), which shortens the step ahead
+   of the edge, with the 1 us largest step kept. The four stopped runs tried then ran
+   through, three of them within 0.3 uV of VREF from their runs at 0.1 us, which got
+   through with the default trtol.

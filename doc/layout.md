@@ -367,26 +367,29 @@ gives both blocks their layout key).
 ## Start-up
 
 mbr_startup is drawn by layout/mbr_startup.py
-(`python3 layout/mbr_startup.py build/gds/mbr_startup.gds`). It measures 164.8 by 44.7 um
-(7369 um2). The pMOS row sits above the channel and the nMOS row below it. Under the nMOS
+(`python3 layout/mbr_startup.py build/gds/mbr_startup.gds`). It measures 293.9 by 44.7 um
+(13145 um2). The pMOS row sits above the channel and the nMOS row below it. Under the nMOS
 row lie RINJ's ten 0.5 by 115 um rppd units and, below them, RSU's five. Each resistor's
 units are joined end to end in a serpentine. RINJ has both ends on the left, where their
 stubs pass beside the nMOS row, and RSU has SU on the left and its VSS foot on the right,
-whose stub comes up past RINJ's right end. The pMOS stubs come down to the channel on
-Metal2, and the nMOS and resistor stubs come up on Metal4. Nothing in this block is
-matched: MSC and RSU set only the start-up's trip points.
+whose stub comes up past the right end of the nMOS row. The pMOS stubs come down to the
+channel on Metal2, and the nMOS and resistor stubs come up on Metal4. The constant nudge's
+source MNL (0.15 by 120 um) sets most of the block's width. MNS and the input nudge, the two
+devices on N1, are the last of the pMOS row, beside the port edge, so N1's track is short
+and N1 carries 4.6 fF in all, 1.3 fF of it to VDD. Nothing in this block is matched: MSC and
+RSU set only the start-up's trip points, and MNL only the nudge's size.
 
 ![mbr_startup](../layout/mbr_startup.png)
 
-All twelve pMOS share one n-well on VDD, with a well tie between every two devices. MPM
-and MPMB each get one more tie above the middle of their 40 um gates, because the kit's
-LU.a rule wants every part of a P+ area within 20 um of a tie. The nMOS row has a
-substrate tie along its whole length.
+All fifteen pMOS share one n-well on VDD, with a well tie between every two devices. MPM
+and MPMB each get one more tie above the middle of their 40 um gates, and MNL three, 30 um
+apart along its 120 um gate, because the kit's LU.a rule wants every part of a P+ area
+within 20 um of a tie. The nMOS row has a substrate tie along its whole length.
 
 The block's own extraction drops the rppd bodies, whose capacitance the kit's rppd card
 already carries, and sign-off's pex check asks that it keep at least half of Magic's
-capacitance. With RSU at 300 k it keeps 216 of 418 fF (52%). A 600 k RSU of ten units
-kept 44% and failed that check.
+capacitance. It keeps 345 of 546 fF (63%). With the block's first drawing, before the
+nudge's devices, a 600 k RSU of ten units kept 44% and failed that check, so RSU is 300 k.
 
 `signoff run signoff/mbr_startup.toml` (2026-12-26) ends in SIGNOFF PASS, with no DRC
 error and an LVS match. The row startup_released_leakage runs on the extracted block alone
@@ -422,12 +425,12 @@ Wiring capacitance of the ports, from `signoff extract` (capacitance only, mbr_b
 
 | Net | mbr_bulkbias (fF) | mbr_startup (fF) |
 |---|---|---|
-| VG | 71 | 55 |
+| VG | 71 | 84 |
 | VS | 33 | |
 | VBP | 21 | |
-| SU (inside) | | 69 |
-| N1 | | 2 |
-| VDD | 62 | 74 |
+| SU (inside) | | 70 |
+| N1 | | 5 |
+| VDD | 62 | 114 |
 
 | VG | 106 |
 | N1 | 87 |

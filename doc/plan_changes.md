@@ -189,12 +189,12 @@ Three changes depart from the plan, each from design runs on the whole reference
 - MCA, MCB and MSN have twice their release-0.3 W/L, with the same ratios and so the same
   trip points, so that S1 slews faster and the loop current overshoots less before the
   release.
-- The nudge pMOS is 0.15u/5u instead of 0.15u/10u. With the amplifier's sink gate filter
-  and the well diode, the stronger nudge lowered the worst peak forward bias at 1.32 V and
-  -40 C (ss_cold and fs_cold_high, code 0, 1 us ramp) from about 293 to 286 mV and brings
-  the hot start forward. At 2.5 um the overshoot grew again.
+- The nudge pMOS was 0.15u/5u instead of 0.15u/10u (now 0.15u/0.6u, section "Start-up
+  nudges"). With the amplifier's sink gate filter and the well diode, the stronger nudge
+  lowered the worst peak forward bias at 1.32 V and -40 C (ss_cold and fs_cold_high, code
+  0, 1 us ramp) from about 293 to 286 mV and brought the hot start forward.
 
-The sense costs 2 uA of supply and about 290 um2 of rppd, and the block grows from 5041 to
+The sense costs 2 uA of supply and about 290 um2 of rppd, and the block grew from 5041 to
 7369 um2. VREF no longer carries any start-up gate. MSC's gate current, about 0.2 nA at
 ff, 125 C, 1.0 V, now makes most of the start-up's current into VG. The start-up's rows
 are:
@@ -231,6 +231,62 @@ peaks at 256 to 258 mV against 338.4 mV with the VREF sense (the same bench on r
 0.3's extracted blocks, before the well diode). The margin at ss_cold and fs_cold_high is
 about 13 mV. There the peak comes after the release, from the amplifier's own overshoot,
 which the nudge's strength moves but does not remove.
+
+## Start-up nudges
+
+Below about half of the working current cold, and a fifth hot, the npns barely conduct and
+both R2 halves carry the same current, so the core gives the amplifier no signal. The
+amplifier then holds N1 - N2 at its own offset, and its CS stage absorbs the injector's
+current. Only the nudge into N1 moves the loop on from there. The 0.15u/5u nudge from VG gave
+about 3 nA at ss, -40 C, 1.0 V, where VG sits near 0.5 V, and an amplifier offset of 0.25
+mV was enough to hold the loop at a quarter of its current (doc/failures.md, item 58). The
+start-up now has two nudges, both on while the nudge sense says the loop is below about
+half of its current:
+
+- The input nudge from VG is 0.15u/0.6u. It is strong where VG is high, which is at the
+  zero-current state and hot, where the pair needs tens of mV to steer its whole tail. It
+  also shortens the slow climb out of the low-current state after a short power-down,
+  when VS and the pair's well still hold 0.1 to 0.3 V.
+- The constant nudge sends about 28 nA from VDD at ss, -40 C, 1.0 V (4.7 mV on R2A2, about
+  20 times the amplifier's offset sigma) and 68 nA at 1.32 V. MNL (0.15u/120u) is its
+  source, with its gate on an inverter of its own from S1B. MNS (gate S2B) joins it to N1.
+  Once released, MPD holds NC at VSS, so MNS is off at VGS = N1 - VDD and the released
+  start-up sends no more current into N1 than before.
+
+The block grew from 7369 to 13145 um2, nearly all of it MNL's length. The supply current is
+unchanged, since MNL is off once released. Two rows hold the fault's cases:
+
+| Row | Limit | Points |
+|---|---|---|
+| slowramp_mismatch | VREF 200 us after a 1 ms ramp to 1.0 V within 0.570 to 0.630 V | ss_cold, -40 C, each of 24 fixed-seed mismatch samples |
+| cycle_settle | VREF within 1% of its level before, at most 40 us after the end of the ramp back | 1.0 V to 0 in 1 us, off for 5, 10 and 20 us, a 10 us ramp back, each corner at -40 and 125 C |
+
+Figures on the extracted blocks, before (the start-up of release 0.4.1) and after. The
+before column of the new rows is from `signoff sim signoff/madbulkref.toml slowramp
+powercycle` on release 0.4.1's blocks with the two rows added, and that of the other rows
+from the README's table of release 0.4.1. The after column is the whole `signoff run
+signoff/madbulkref.toml` of commit 0aaa519 on 2026-12-26.
+
+| Row | Before | After | Where (after) |
+|---|---|---|---|
+| slowramp_mismatch | 6 of 24 stuck at 0.154 to 0.204 V | 0.594 to 0.611 V | ss_cold, 24 samples |
+| cycle_settle | over 80 us | 24.3 us | ss_cold, 125 C, 20 us off |
+| startup_fast | 27.6 us | 24.7 us | ss_cold, 125 C |
+| startup_time_codes | 28.3 us | 25.2 us | ss_cold, 125 C, code 31 |
+| startup_peak_vsb_codes | 292.6 mV | 288.1 mV | ss_cold, 1.32 V, code 0, 10 us ramp |
+| startup_peak_vsb | 287.0 mV | 281.3 mV | ss_cold, 1.32 V |
+| dip_peak_vsb | 287.0 mV | 281.3 mV | ss_cold |
+| dip_settle | 13.6 us | 13.6 us | ss_cold |
+| startup_leak_n1 | 0.012 nA | 0.024 nA | ff_hot, 1.0 V |
+| startup_leak | 0.210 nA | 0.210 nA | ff_hot, 1.0 V |
+| idd | 18.448 uA | 18.448 uA | tt |
+| psrr | 43.7 dB | 43.8 dB | ff_hot |
+| phase_margin | 68.0 deg | 67.9 deg | ss_cold, 10 pF, 1.32 V |
+
+In design runs with an offset source in series with the pair's N1 gate (the other blocks
+extracted, the start-up as its schematic, ss_cold, 1 ms ramp), the start-up of release
+0.4.1 held the loop at an offset of -0.25 mV. This one started the loop with offsets down
+to -4 mV, where VREF settles at 0.526 V, far outside its window, and held it at -5 mV.
 
 ## Trim pins (release 0.4)
 
