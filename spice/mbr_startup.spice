@@ -77,6 +77,7 @@ XMNUDGE N1 S2B VG VDD sg13_lv_pmos w=0.15u l=0.6u ng=1
 * 0.25 mV would otherwise hold the loop at a quarter of its current. Once released, MPD
 * holds NC at VSS, so MNS sits at VGS = N1 - VDD and leaks nothing into N1. MNL's 18 um2
 * gate has its own inverter: on S2B it slowed the input nudge's release.
+* INV5: sized as MBP and MBN, so S4B rises with S2B
 XM5P S4B S1B VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1
 XM5N S4B S1B VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
 XMNL NC S4B VDD VDD sg13_lv_pmos w=0.15u l=120u ng=1
