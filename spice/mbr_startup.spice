@@ -69,8 +69,9 @@ XMBN S2B S1B VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
 * core gives the amplifier no signal, and the amplifier holds N1 - N2 at its own offset
 * against the injector. Raising N1 makes the amplifier itself drive VG down. Its own sense
 * drops it at about half of the working current, before the injector's release. L is short
-* for a strong push hot, where the pair needs tens of mV to steer its whole tail.
-XMNUDGE N1 S2B VG VDD sg13_lv_pmos w=0.15u l=0.6u ng=1
+* for a strong push hot, where the pair needs tens of mV to steer its whole tail. At 0.6 um
+* it overdrove the loop during a 1 us ramp with slow nMOS and fast pMOS at -40 C, 1.32 V.
+XMNUDGE N1 S2B VG VDD sg13_lv_pmos w=0.15u l=1.5u ng=1
 
 * constant nudge: about 28 nA from VDD into N1 (4.7 mV on R2A2) while the nudge is on
 * The input nudge fades where VG sits near 0.5 V (ss, -40 C, 1.0 V), where a pair offset of
