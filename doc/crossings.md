@@ -54,7 +54,11 @@ bench has no row here.
 ## Results
 
 Figures from `make crossings` on the extracted blocks (the worst point of each row where a
-bench runs several). A miss is in bold.
+bench runs several). A miss is in bold. The five start-up rows are from subench run again at
+every crossing the same way on commit 287f6b0 (2026-12-26), after the start-up's nudges
+changed (doc/plan_changes.md, section "Start-up nudges"). With the input nudge at 0.6 um
+that run missed startup_peak_vsb_codes at sf_cold_high (359.2 mV, doc/failures.md, item
+60).
 
 | Row | Limit | ss_bcs_cold_low | ff_bcs_hot_low | ff_bcs_cold_high | sf_cold_low | sf_cold_high | fs_cold_low | fs_cold_high | ss_wcs_hot_low | ff_bcs_wcsnpn_cold_low |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -62,10 +66,10 @@ bench runs several). A miss is in bold.
 | forward_bias | at most 300 mV | 247.7 | 220.4 | 245.2 | 245.5 | 244.9 | 250.3 | 249.5 | 234.3 | 248.7 |
 | vbp_positive | at least 0 V | 0.403 | 0.157 | 0.311 | 0.331 | 0.332 | 0.373 | 0.374 | 0.229 | 0.310 |
 | startup_leak | at most 1 nA | 0.032 | 0.210 | 0.100 | 0.072 | 0.071 | 0.041 | 0.040 | 0.039 | 0.103 |
-| startup_leak_n1 | at most 0.1 nA | 4.6e-06 | 0.012 | 0.00012 | 3.2e-05 | 6.2e-05 | 8.7e-06 | 1.8e-05 | 0.0099 | 6e-05 |
-| startup_peak_vsb | at most 300 mV | 247.9 | 220.4 | 245.3 | 245.8 | 261.5 | 259.7 | 277.2 | 234.4 | 248.9 |
-| startup_peak_vsb_codes | at most 300 mV | 259.0 | 227.0 | 266.7 | 256.9 | 281.9 | 264.7 | 290.1 | 240.6 | 260.2 |
-| startup_time_codes | at most 40 us | 14.8 | 23.3 | 10.3 | 14.7 | 11.8 | 14.3 | 12.0 | 28.3 | 12.2 |
+| startup_leak_n1 | at most 0.1 nA | 8.8e-06 | 0.024 | 0.00023 | 6.3e-05 | 0.00012 | 1.7e-05 | 3.5e-05 | 0.020 | 0.00012 |
+| startup_peak_vsb | at most 300 mV | 247.9 | 220.5 | 246.3 | 247.2 | 274.6 | 256.9 | 271.9 | 234.4 | 249.1 |
+| startup_peak_vsb_codes | at most 300 mV | 259.0 | 227.0 | 257.4 | 258.2 | 288.1 | 262.1 | 277.9 | 240.6 | 260.5 |
+| startup_time_codes | at most 40 us | 14.7 | 19.7 | 10.0 | 14.3 | 11.4 | 14.3 | 11.8 | 26.8 | 11.9 |
 | trim_step | at most 0.4 % | 0.392 | 0.393 | 0.394 | 0.391 | 0.394 | 0.392 | 0.394 | 0.393 | 0.393 |
 | trim_monotonic | at least 0 % | 0.390 | 0.387 | 0.390 | 0.390 | 0.390 | 0.390 | 0.390 | 0.387 | 0.390 |
 | trim_range_low | at most -6 % | -6.05 | -6.07 | -6.09 | -6.05 | -6.07 | -6.06 | -6.08 | -6.05 | -6.07 |
@@ -95,7 +99,7 @@ Release 0.3's run on the schematic missed startup_peak_vsb at sf_cold_high (324.
 mV extracted) and ff_bcs_cold_high (310.1 mV, 311.6 mV extracted): the start-up sensed VREF,
 which lagged the loop current on R3 and the bus, so the injector stayed on while the loop
 current overshot by 42 to 50%. With the start-up that senses its own copy of the loop
-current, the table above gives 245.3 and 261.5 mV at code 16 and 266.7 and 281.9 mV at the
+current, release 0.4's run gave 245.3 and 261.5 mV at code 16 and 266.7 and 281.9 mV at the
 worst code and ramp. The runs that could not run then (subench at ss_bcs_cold_low, trim at
 ss_wcs_hot_low) ran through, and psrr at ss_wcs_hot_low (39.95 dB on the schematic) is
 42.29 dB.

@@ -369,7 +369,7 @@ scratch folder on the schematic, at the corner named; "signoff sim" means
    the nominal circuit at 0 mV and held it at -0.25 mV. After a short power-down VS and the
    pair's well still hold 0.1 to 0.3 V, and the loop crawled in the same state. Fix: a
    constant nudge of about 28 nA from VDD into N1 while the nudge is on, and the input nudge
-   at 0.15u/0.6u instead of 0.15u/5u (doc/plan_changes.md, section "Start-up nudges"). Tried
+   at 0.15u/1.5u instead of 0.15u/5u (doc/plan_changes.md, section "Start-up nudges"). Tried
    first, in the same design runs: the input nudge alone at two to eight times its strength
    still held the loop at -1 mV, or at -2 mV with eight times its width; MNL's gate on S2B slowed the nudge's release and raised the
    peak forward bias at ss_cold, 1.32 V, code 0 from 288.5 to 298 mV; an nMOS switch from a
@@ -385,3 +385,15 @@ scratch folder on the schematic, at the corner named; "signoff sim" means
    of the edge, with the 1 us largest step kept. The four stopped runs tried then ran
    through, three of them within 0.3 uV of VREF from their runs at 0.1 us, which got
    through with the default trtol.
+
+60. **The input nudge at 0.6 um overdrove a fast cold start.** subench at the crossing
+   sf_cold_high (slow nMOS, fast pMOS, -40 C, 1.32 V), extracted, with the nudges of item 58
+   and the input nudge at 0.15u/0.6u: the peak forward bias reached 359.2 mV after a 1 us
+   ramp, at codes 0, 16 and 31, against 300 mV. Cause: at the zero-current state VG is at
+   VDD, and the short nudge drew about 5 uA from VG into N1 (the injector's twin read 7.8 uA
+   against 2.9 uA after a 10 us ramp), the start-up's current from VG stopped only 3.2 us
+   after the ramp, and the amplifier drove the loop current far over. The same design run with the
+   schematic start-up gave 334.6 mV, so only the extracted block showed the size of it.
+   Fix: the input nudge at 0.15u/1.5u, chosen from design runs of the extracted start-up at
+   0.6, 1.2, 1.5, 2 and 3 um (peak 288.1 mV at this crossing, 292.3 mV at ss_cold, 1.32 V,
+   code 0, 10 us ramp, and 28.4 us for the restart at ss, 125 C after 20 us off).

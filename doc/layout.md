@@ -367,8 +367,8 @@ gives both blocks their layout key).
 ## Start-up
 
 mbr_startup is drawn by layout/mbr_startup.py
-(`python3 layout/mbr_startup.py build/gds/mbr_startup.gds`). It measures 293.9 by 44.7 um
-(13145 um2). The pMOS row sits above the channel and the nMOS row below it. Under the nMOS
+(`python3 layout/mbr_startup.py build/gds/mbr_startup.gds`). It measures 294.8 by 44.7 um
+(13178 um2). The pMOS row sits above the channel and the nMOS row below it. Under the nMOS
 row lie RINJ's ten 0.5 by 115 um rppd units and, below them, RSU's five. Each resistor's
 units are joined end to end in a serpentine. RINJ has both ends on the left, where their
 stubs pass beside the nMOS row, and RSU has SU on the left and its VSS foot on the right,
@@ -376,7 +376,7 @@ whose stub comes up past the right end of the nMOS row. The pMOS stubs come down
 channel on Metal2, and the nMOS and resistor stubs come up on Metal4. The constant nudge's
 source MNL (0.15 by 120 um) sets most of the block's width. MNS and the input nudge, the two
 devices on N1, are the last of the pMOS row, beside the port edge, so N1's track is short
-and N1 carries 4.6 fF in all, 1.3 fF of it to VDD. Nothing in this block is matched: MSC and
+and N1 carries 4.7 fF in all, 1.4 fF of it to VDD. Nothing in this block is matched: MSC and
 RSU set only the start-up's trip points, and MNL only the nudge's size.
 
 ![mbr_startup](../layout/mbr_startup.png)
@@ -388,7 +388,7 @@ within 20 um of a tie. The nMOS row has a substrate tie along its whole length.
 
 The block's own extraction drops the rppd bodies, whose capacitance the kit's rppd card
 already carries, and sign-off's pex check asks that it keep at least half of Magic's
-capacitance. It keeps 345 of 546 fF (63%). With the block's first drawing, before the
+capacitance. It keeps 345 of 547 fF (63%). With the block's first drawing, before the
 nudge's devices, a 600 k RSU of ten units kept 44% and failed that check, so RSU is 300 k.
 
 `signoff run signoff/mbr_startup.toml` (2026-12-26) ends in SIGNOFF PASS, with no DRC

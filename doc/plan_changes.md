@@ -189,7 +189,7 @@ Three changes depart from the plan, each from design runs on the whole reference
 - MCA, MCB and MSN have twice their release-0.3 W/L, with the same ratios and so the same
   trip points, so that S1 slews faster and the loop current overshoots less before the
   release.
-- The nudge pMOS was 0.15u/5u instead of 0.15u/10u (now 0.15u/0.6u, section "Start-up
+- The nudge pMOS was 0.15u/5u instead of 0.15u/10u (now 0.15u/1.5u, section "Start-up
   nudges"). With the amplifier's sink gate filter and the well diode, the stronger nudge
   lowered the worst peak forward bias at 1.32 V and -40 C (ss_cold and fs_cold_high, code
   0, 1 us ramp) from about 293 to 286 mV and brought the hot start forward.
@@ -243,10 +243,11 @@ mV was enough to hold the loop at a quarter of its current (doc/failures.md, ite
 start-up now has two nudges, both on while the nudge sense says the loop is below about
 half of its current:
 
-- The input nudge from VG is 0.15u/0.6u. It is strong where VG is high, which is at the
+- The input nudge from VG is 0.15u/1.5u. It is strong where VG is high, which is at the
   zero-current state and hot, where the pair needs tens of mV to steer its whole tail. It
   also shortens the slow climb out of the low-current state after a short power-down,
-  when VS and the pair's well still hold 0.1 to 0.3 V.
+  when VS and the pair's well still hold 0.1 to 0.3 V. At 0.6 um it overdrove the loop
+  during a 1 us ramp at the crossing sf_cold_high (doc/failures.md, item 60).
 - The constant nudge sends about 28 nA from VDD at ss, -40 C, 1.0 V (4.7 mV on R2A2, about
   20 times the amplifier's offset sigma) and 68 nA at 1.32 V. MNL (0.15u/120u) is its
   source, with its gate on an inverter of its own from S1B. MNS (gate S2B) joins it to N1.
