@@ -22,7 +22,8 @@ sets the temperature coefficient. The macro has no logic and no clock.
 | TRIM0 to TRIM4 | input | static trim code, TRIM0 the least significant bit |
 
 An open trim pin reads as code 16, since TRIM0 to TRIM3 are pulled to VSS and TRIM4 to
-VDD. A pin driven against its pull draws at most 73 nA.
+VDD. A pin driven against its pull draws at most 73 nA at the three sign-off corners, and
+more at 1.32 V when cold.
 
 ## Operating conditions
 
