@@ -46,16 +46,16 @@ doc/design_review.rst and the design failures met in doc/failures.md.
 
 ## Results
 
-From `signoff run signoff/madbulkref.toml` in .ci/run on a clean clone of commit c93c74b
-(2026-12-26, 8 cores), copied from its spec/table.md; the two-core run of section "Time"
-gave the same figures. Every figure is on the extracted blocks: the
+From `signoff run signoff/madbulkref.toml` on commit 287f6b0 (2026-12-26, 6 cores), copied
+from its spec/table.md; the two-core clean-clone run of section "Time" gave the same
+figures. Every figure is on the extracted blocks: the
 benches simulate the layouts of all five blocks (mbr_core, mbr_amp and mbr_startup on the
 project's own extraction, mbr_bulkbias and mbr_out on Magic's, doc/layout.md), with the
 pair's well diode and estimated wire loads between the blocks, since the top level is not
 drawn. The model rows are the Verilog-A model's figures against, or beside, those
 transistors. The corners are tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.0 V, -40 C) and ff_hot
 (ff, bcs, 1.32 V, 125 C), with the supplies and temperatures that each row adds. The verdict
-was SIGNOFF OPEN: 36 of 37 rows were met and both planted circuit faults were caught; the
+was SIGNOFF OPEN: 38 of 39 rows were met and both planted circuit faults were caught; the
 row model_tc_excess, the picked code's box TC against the model's best code, missed at tt
 and ss_cold and stands in signoff/pending with the fast, cold PSRR crossing and the parts of
 release 0.5 not built yet.
@@ -63,45 +63,47 @@ release 0.5 not built yet.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Vref, typical corner, 1.2 V, 27 C, code 16 | at least 0.594, at most 0.606 | 0.6008 | V | tt | 0.6008 | 0.6008 | met |
-| Vref at each corner's supply and temperature, code 16 | at least 0.57, at most 0.63 | 0.595 | V | ff_hot | 0.595 | 0.60348 | met |
-| Vref spread before trim, 27 C, 1.2 V, over mismatch: sigma/mean, 5% at 3 sigma | at most 0.016667 | 0.011097 |  | tt, sigma/mean of 50 samples | 0.011097 | 0.011097 | met |
+| Vref at each corner's supply and temperature, code 16 | at least 0.57, at most 0.63 | 0.59503 | V | ff_hot | 0.59503 | 0.60348 | met |
+| Vref spread before trim, 27 C, 1.2 V, over mismatch: sigma/mean, 5% at 3 sigma | at most 0.016667 | 0.011115 |  | tt, sigma/mean of 50 samples | 0.011115 | 0.011115 | met |
 | Supply current, typical corner, 1.2 V, 27 C | at most 40 | 18.448 | uA | tt | 18.448 | 18.448 | met |
-| Box TC after trim, 1.2 V, -40 to 125 C | at most 50 | 9.6336 | ppm/C | ff_hot vdd=1.2 | 8.3918 | 9.6336 | met |
-| Box TC after trim, 1.2 V, -40 to 125 C (stretch) | at most 25 | 9.6336 | ppm/C | ff_hot vdd=1.2 | 8.3918 | 9.6336 | met (stretch) |
-| Vref change from 1.0 to 1.32 V | at most 3 | 1.0615 | mV | ss_cold temp=125 | 0.38658 | 1.0615 | met |
-| Vref at 0.95 V against its 1.2 V value (stretch) | at most 1 | 0.23673 | % | ff_hot temp=-40 | 0.10352 | 0.23673 | met (stretch) |
-| PSRR at 10 kHz, 1.0 V, 10 pF load | at least 40 | 43.724 | dB | ff_hot vdd=1.0 | 43.724 | 48.592 | met |
-| Loop phase margin, 0 and 10 pF on VREF, both supply ends | at least 50 | 67.962 | deg | ss_cold cload=10p vdd=1.32 | 67.962 | 69.032 | met |
-| Time from the end of a 10 us ramp to 1.0 V until Vref stays within 1% of its final value | at most 40 | 27.629 | us | ss_cold temp=125 vdd=1.0 | 12.312 | 27.629 | met |
-| Vref 200 us after the end of a 1 ms ramp to 1.0 V (never stuck) | at least 0.57, at most 0.63 | 0.59542 | V | ff_hot temp=125 vdd=1.0 | 0.59542 | 0.60354 | met |
-| Model against transistors: worst \|Vref difference\| from -40 to 125 C, 1.2 V | at most 1.5 | 0.22394 | mV | ss_cold vdd=1.2 | 0.12895 | 0.22394 | met |
+| Box TC after trim, 1.2 V, -40 to 125 C | at most 50 | 9.3624 | ppm/C | ff_hot vdd=1.2 | 8.1267 | 9.3624 | met |
+| Box TC after trim, 1.2 V, -40 to 125 C (stretch) | at most 25 | 9.3624 | ppm/C | ff_hot vdd=1.2 | 8.1267 | 9.3624 | met (stretch) |
+| Vref change from 1.0 to 1.32 V | at most 3 | 1.0693 | mV | ss_cold temp=125 | 0.3865 | 1.0693 | met |
+| Vref at 0.95 V against its 1.2 V value (stretch) | at most 1 | 0.23669 | % | ff_hot temp=-40 | 0.10352 | 0.23669 | met (stretch) |
+| PSRR at 10 kHz, 1.0 V, 10 pF load | at least 40 | 43.842 | dB | ff_hot vdd=1.0 | 43.842 | 49.183 | met |
+| Loop phase margin, 0 and 10 pF on VREF, both supply ends | at least 50 | 67.944 | deg | ss_cold cload=10p vdd=1.32 | 67.944 | 69.007 | met |
+| Time from the end of a 10 us ramp to 1.0 V until Vref stays within 1% of its final value | at most 40 | 26.244 | us | ss_cold temp=125 vdd=1.0 | 11.953 | 26.244 | met |
+| Vref 200 us after the end of a 1 ms ramp to 1.0 V (never stuck) | at least 0.57, at most 0.63 | 0.59544 | V | ff_hot temp=125 vdd=1.0 | 0.59544 | 0.60356 | met |
+| Model against transistors: worst \|Vref difference\| from -40 to 125 C, 1.2 V | at most 1.5 | 0.23531 | mV | ss_cold vdd=1.2 | 0.12093 | 0.23531 | met |
 | Vref settled after a power-up to 1.2 and 1.32 V at -40 C, code 16 (the reference once cycled there) | at least 0.57, at most 0.63 | 0.60318 | V | ss_cold temp=-40 vdd=1.2 | 0.59835 | 0.60318 | met |
 | Trim: the largest step of R2 between adjacent codes (the specification: steps under 0.4%) | at most 0.4 | 0.39616 | % | ff_hot | 0.39083 | 0.39616 | met |
 | Trim: the smallest step of R2 between adjacent codes is positive | at least 0 | 0.38923 | % | ss_cold | 0.38923 | 0.39239 | met |
 | Trim: R2 at code 0 against its centre (the specification: the trim covers -6%) | at most -6 | -6.045 | % | ss_cold | -6.1079 | -6.045 | met |
 | Trim: R2 at code 31 against its centre (the specification: the trim covers +6%) | at least 6 | 6.0527 | % | ss_cold | 6.0527 | 6.1172 | met |
 | Trim: the code read with every TRIM pin open | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met |
-| Trim: the least VREF fall between adjacent codes on the whole reference (VREF falls at every code step; nominal 1.2 mV) | at least 0.1 | 0.88473 | mV | ff_hot | 0.88473 | 1.403 | met |
-| Start-up: its current into VG after release, 1.0 V (architecture, section Budgets: at most 1 nA at ff_hot) | at most 1 | 0.21023 | nA | ff_hot code=16 tramp=10u vdd=1.0 | 0.027727 | 0.21023 | met |
-| Start-up: its current into N1 after release, 1.0 V (0.1 nA into N1 moves VREF by about 0.2 mV) | at most 0.1 | 0.011935 | nA | ff_hot code=16 tramp=10u vdd=1.0 | 4.5877e-06 | 0.011935 | met |
-| Bulk bias: peak forward bias VS - VBP during a 10 us power-up to 1.0 and 1.32 V (the specification: at or below 0.3 V) | at most 300 | 287.01 | mV | ss_cold code=16 tramp=10u vdd=1.32 | 220.45 | 287.01 | met |
+| Trim: the least VREF fall between adjacent codes on the whole reference (VREF falls at every code step; nominal 1.2 mV) | at least 0.1 | 0.88451 | mV | ff_hot | 0.88451 | 1.4031 | met |
+| Start-up: its current into VG after release, 1.0 V (architecture, section Budgets: at most 1 nA at ff_hot) | at most 1 | 0.21024 | nA | ff_hot code=16 tramp=10u vdd=1.0 | 0.027728 | 0.21024 | met |
+| Start-up: its current into N1 after release, 1.0 V (0.1 nA into N1 moves VREF by about 0.2 mV) | at most 0.1 | 0.023869 | nA | ff_hot code=16 tramp=10u vdd=1.0 | 8.7601e-06 | 0.023869 | met |
+| Bulk bias: peak forward bias VS - VBP during a 10 us power-up to 1.0 and 1.32 V (the specification: at or below 0.3 V) | at most 300 | 285.66 | mV | ss_cold code=16 tramp=10u vdd=1.32 | 220.45 | 285.66 | met |
 | Loop gain at 10 Hz, broken at VG, from the power-up's state, 0 and 10 pF on VREF, both supply ends | at least 70 | 74.999 | dB | ff_hot cload=0 vdd=1.0 | 74.999 | 84.292 | met |
-| Share of the supply ripple on VSG of M1 to M3 (VDD - VG against VDD), 10 kHz, 1.0 V, from the power-up's state | at most 2 | 0.28294 | % | ss_cold vdd=1.0 | 0.19688 | 0.28294 | met |
-| Core: the R2/R1 that zeroes VREF's slope from -40 to 125 C lies within the trim's reach (8.05 R1 at the centre, plus and minus 6.05%) | at least 7.563, at most 8.537 | 7.7913 |  | ss_cold | 7.7913 | 7.9586 | met |
-| Bulk bias: forward bias VS - VBP of the pair's wells after a power-up | at most 300 | 249.91 | mV | ss_cold | 220.44 | 249.91 | met |
+| Share of the supply ripple on VSG of M1 to M3 (VDD - VG against VDD), 10 kHz, 1.0 V, from the power-up's state | at most 2 | 0.28183 | % | ss_cold vdd=1.0 | 0.19353 | 0.28183 | met |
+| Core: the R2/R1 that zeroes VREF's slope from -40 to 125 C lies within the trim's reach (8.05 R1 at the centre, plus and minus 6.05%) | at least 7.563, at most 8.537 | 7.7912 |  | ss_cold | 7.7912 | 7.9584 | met |
+| Bulk bias: forward bias VS - VBP of the pair's wells after a power-up | at most 300 | 249.91 | mV | ss_cold | 220.45 | 249.91 | met |
 | Bulk bias: VBP, the pair's well, above the substrate after a power-up | at least 0 | 0.15845 | V | ff_hot | 0.15845 | 0.39377 | met |
-| Amplifier: input offset N1 - N2 at the settled operating point of the whole reference, sigma over mismatch (budget of the spread: 0.3 mV) | at most 0.3 | 0.22677 | mV | tt, sigma of 50 samples | 0.22677 | 0.22677 | met |
-| Model: VREF at 27 C, code 16, 1.2 V, with its parameters from the block runs at the corner (the typical row's window) | at least 0.594, at most 0.606 | 0.60431 | V | ss_cold vdd=1.2 | 0.59827 | 0.60431 | met |
-| Model: box TC at the picker's code less the least over all 32 codes, -40 to 125 C, 1.2 V | at most 1 | 3.4147 | ppm/C | ss_cold vdd=1.2 | 0 | 3.4147 | missed |
-| Model: box TC from -40 to 125 C at the picker's code, 1.2 V | at most 50 | 11.667 | ppm/C | ss_cold vdd=1.2 | 8.9423 | 11.667 | met |
-| Bulk bias: the pair's well current into VBP at 125 C (a tenth of MSB's 0.5 uA takes a tenth of the forward bias) | at most 50 | 21.323 | nA | tt temp=125 | 20.251 | 21.323 | met (stretch) |
+| Amplifier: input offset N1 - N2 at the settled operating point of the whole reference, sigma over mismatch (budget of the spread: 0.3 mV) | at most 0.3 | 0.22678 | mV | tt, sigma of 50 samples | 0.22678 | 0.22678 | met |
+| Model: VREF at 27 C, code 16, 1.2 V, with its parameters from the block runs at the corner (the typical row's window) | at least 0.594, at most 0.606 | 0.60432 | V | ss_cold vdd=1.2 | 0.59827 | 0.60432 | met |
+| Model: box TC at the picker's code less the least over all 32 codes, -40 to 125 C, 1.2 V | at most 1 | 3.3997 | ppm/C | ss_cold vdd=1.2 | 0 | 3.3997 | missed |
+| Model: box TC from -40 to 125 C at the picker's code, 1.2 V | at most 50 | 11.551 | ppm/C | ss_cold vdd=1.2 | 8.8307 | 11.551 | met |
+| Bulk bias: the pair's well current into VBP at 125 C (a tenth of MSB's 0.5 uA takes a tenth of the forward bias) | at most 50 | 21.325 | nA | tt temp=125 | 20.254 | 21.325 | met (stretch) |
 | Trim pins: VREF with the pins driven 0.25 V inside the rails against the rails, codes 15 and 16 (every pin changes between them) | at most 0.1 | 0.0002 | mV | ff_hot code=16 | 0 | 0.0002 | met |
-| Loop gain margin at the least of its -180 deg crossings, broken at VG, 0 and 10 pF on VREF, both supply ends | at least 10 | 13.352 | dB | ff_hot cload=0 vdd=1.0 | 13.352 | 14.155 | met |
+| Loop gain margin at the least of its -180 deg crossings, broken at VG, 0 and 10 pF on VREF, both supply ends | at least 10 | 13.356 | dB | ff_hot cload=0 vdd=1.0 | 13.356 | 14.159 | met |
 | Trim: the largest step of R2 between adjacent codes, either half, read through the drawn core, over mismatch (the specification: steps under 0.4%) | at most 0.4 | 0.39976 | % | tt sample 7 | 0.39348 | 0.39976 | met |
-| Start-up: peak forward bias VS - VBP during a 1 and a 10 us power-up to 1.0 and 1.32 V at codes 0, 16 and 31 (the specification: at or below 0.3 V) | at most 300 | 292.6 | mV | ss_cold code=0 tramp=10u vdd=1.32 | 214.97 | 292.6 | met |
-| Start-up: time from the end of a 10 us ramp to 1.0 V until VREF stays within 1% of its final value, codes 0 and 31, -40 and 125 C | at most 40 | 28.323 | us | ss_cold code=31 temp=125 vdd=1.0 | 12.277 | 28.323 | met |
-| Supply dip from 1.32 to 0.5 V for 20 us: time from the supply's return until VREF stays within 1% of its level before the dip | at most 40 | 13.581 | us | ss_cold vdd=1.32 | 5.0911 | 13.581 | met |
-| Supply dip from 1.32 to 0.5 V for 20 us: peak forward bias VS - VBP over the power-up, the dip and the return | at most 300 | 287.02 | mV | ss_cold vdd=1.32 | 245.13 | 287.02 | met |
+| Start-up: peak forward bias VS - VBP during a 1 and a 10 us power-up to 1.0 and 1.32 V at codes 0, 16 and 31 (the specification: at or below 0.3 V) | at most 300 | 292.27 | mV | ss_cold code=0 tramp=10u vdd=1.32 | 214.98 | 292.27 | met |
+| Start-up: time from the end of a 10 us ramp to 1.0 V until VREF stays within 1% of its final value, codes 0 and 31, -40 and 125 C | at most 40 | 26.829 | us | ss_cold code=31 temp=125 vdd=1.0 | 11.923 | 26.829 | met |
+| Supply dip from 1.32 to 0.5 V for 20 us: time from the supply's return until VREF stays within 1% of its level before the dip | at most 40 | 13.576 | us | ss_cold vdd=1.32 | 5.1705 | 13.576 | met |
+| Supply dip from 1.32 to 0.5 V for 20 us: peak forward bias VS - VBP over the power-up, the dip and the return | at most 300 | 285.66 | mV | ss_cold vdd=1.32 | 245.12 | 285.66 | met |
+| Vref 200 us after the end of a 1 ms ramp to 1.0 V at the slow corner, -40 C, every one of 24 mismatch samples (never stuck) | at least 0.57, at most 0.63 | 0.61144 | V | ss_cold temp=-40 vdd=1.0 sample 8 | 0.59396 | 0.61144 | met |
+| Start-up after a power-down: VDD from 1.0 V to 0 in 1 us, off for 5, 10 and 20 us, a 10 us ramp back; time from the end of the ramp until VREF stays within 1% of its level before | at most 40 | 28.421 | us | ss_cold temp=125 toff=20u vdd=1.0 | 10.3 | 28.421 | met |
 
 The drawn blocks' own configurations (signoff/mbr_*.toml) ended in SIGNOFF PASS in the same
 run: the kit's DRC deck finds no error, LVS matches, one row on each block alone is met,

@@ -67,8 +67,8 @@ table in the README.
 | Loop phase margin | 0 and 10 pF, 1.0 and 1.32 V | 67.9 | 69.4 | 69.5 | | deg | R2 | extracted |
 | Loop gain at 10 Hz | 0 and 10 pF, 1.0 and 1.32 V | 74.4 | 81.1 | 83.3 | | dB | R2 | extracted |
 | Loop unity-gain frequency | 0 and 10 pF, 1.0 and 1.32 V | 94.7 | 121.4 | 140.8 | | kHz | R2 | extracted |
-| Start-up, 1% settling after a 10 us ramp | 1.0 V, -40 and 125 C | 11.7 | 20.0 | 24.7 | | us | R7 | extracted |
-| Restart, 1% settling after VDD is off for 5 to 20 us and ramps back in 10 us | 1.0 V, -40 and 125 C | 9.4 | 19.5 | 24.3 | | us | R7 | extracted |
+| Start-up, 1% settling after a 10 us ramp | 1.0 V, -40 and 125 C | 12.0 | 22.1 | 26.2 | | us | R7 | extracted |
+| Restart, 1% settling after VDD is off for 5 to 20 us and ramps back in 10 us | 1.0 V, -40 and 125 C | 10.3 | 22.0 | 28.4 | | us | R7 | extracted |
 | VREF 200 us after a 1 ms ramp | 1.0 V, -40 and 125 C | 0.5954 | 0.5989 | 0.6036 | | V | R7 | extracted |
 | VREF 200 us after a 1 ms ramp, over mismatch | ss_cold, -40 C, 24 samples | 0.5940 | | 0.6114 | | V | R7 | extracted |
 | R2 at code 0 against its centre | corner's supply and temperature | -6.10 | -6.09 | -6.06 | | % | R2 | schematic |
@@ -101,7 +101,7 @@ the extracted transistors.
 | R4 | `signoff run signoff/CELL.toml --only lvs` for each drawn block |
 | R5 | `signoff sim signoff/madbulkref.toml bulkbias --corner ff_hot` |
 | R6 | `signoff sim signoff/madbulkref.toml vref tc startup psrr loop --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/runs`, then `python3 python/datasheet_plots.py`, which reads those runs and runs our own AC and supply decks on their netlists |
-| R7 | `signoff run signoff/madbulkref.toml` on commit 0aaa519 (2026-12-26), with every block extracted, the amplifier too |
+| R7 | `signoff run signoff/madbulkref.toml` on commit 287f6b0 (2026-12-26), with every block extracted, the amplifier too |
 
 The next whole `signoff run signoff/madbulkref.toml` writes the same figures to its
 spec/table.md and spec/values.csv, with the amplifier's offset over 50 samples, which was

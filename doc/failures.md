@@ -365,16 +365,17 @@ scratch folder on the schematic, at the corner named; "signoff sim" means
    working current cold the npns barely conduct and the core gives the amplifier no signal,
    so the amplifier holds N1 - N2 at its own offset and its CS stage absorbs the injector's
    current. The nudge from VG gave about 3 nA there, where VG sits near 0.5 V. Design runs
-   with an offset source in series with the pair's N1 gate (other blocks extracted) started
+   with an offset source in series with the pair's N1 gate (every block extracted) started
    the nominal circuit at 0 mV and held it at -0.25 mV. After a short power-down VS and the
    pair's well still hold 0.1 to 0.3 V, and the loop crawled in the same state. Fix: a
    constant nudge of about 28 nA from VDD into N1 while the nudge is on, and the input nudge
    at 0.15u/1.5u instead of 0.15u/5u (doc/plan_changes.md, section "Start-up nudges"). Tried
-   first, in the same design runs: the input nudge alone at two to eight times its strength
-   still held the loop at -1 mV, or at -2 mV with eight times its width; MNL's gate on S2B slowed the nudge's release and raised the
-   peak forward bias at ss_cold, 1.32 V, code 0 from 288.5 to 298 mV; an nMOS switch from a
-   loop-current copy into N1 leaked 0.36 nA into N1 at ff, 125 C, 1.0 V, where the narrow
-   nMOS's threshold is 0.08 V.
+   first, in design runs with the start-up as its schematic and the other blocks extracted:
+   the input nudge alone at two to eight times its strength still held the loop at -1 mV,
+   or at -2 mV with eight times its width; MNL's gate on S2B slowed the nudge's release and
+   raised the peak forward bias at ss_cold, 1.32 V, code 0 from 288.5 to 298 mV; an nMOS
+   switch from a loop-current copy into N1 leaked 0.36 nA into N1 at ff, 125 C, 1.0 V,
+   where the narrow nMOS's threshold is 0.08 V.
 
 59. **The slow ramp stopped at the start-up's release.** slowramp with its 1 us largest
    step, 24 mismatch samples at ss_cold: five stopped with "timestep too small" at a core npn

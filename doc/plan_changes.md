@@ -266,17 +266,17 @@ Figures on the extracted blocks, before (the start-up of release 0.4.1) and afte
 before column of the new rows is from `signoff sim signoff/madbulkref.toml slowramp
 powercycle` on release 0.4.1's blocks with the two rows added, and that of the other rows
 from the README's table of release 0.4.1. The after column is the whole `signoff run
-signoff/madbulkref.toml` of commit 0aaa519 on 2026-12-26.
+signoff/madbulkref.toml` of commit 287f6b0 on 2026-12-26.
 
 | Row | Before | After | Where (after) |
 |---|---|---|---|
 | slowramp_mismatch | 6 of 24 stuck at 0.154 to 0.204 V | 0.594 to 0.611 V | ss_cold, 24 samples |
-| cycle_settle | over 80 us | 24.3 us | ss_cold, 125 C, 20 us off |
-| startup_fast | 27.6 us | 24.7 us | ss_cold, 125 C |
-| startup_time_codes | 28.3 us | 25.2 us | ss_cold, 125 C, code 31 |
-| startup_peak_vsb_codes | 292.6 mV | 288.1 mV | ss_cold, 1.32 V, code 0, 10 us ramp |
-| startup_peak_vsb | 287.0 mV | 281.3 mV | ss_cold, 1.32 V |
-| dip_peak_vsb | 287.0 mV | 281.3 mV | ss_cold |
+| cycle_settle | over 80 us | 28.4 us | ss_cold, 125 C, 20 us off |
+| startup_fast | 27.6 us | 26.2 us | ss_cold, 125 C |
+| startup_time_codes | 28.3 us | 26.8 us | ss_cold, 125 C, code 31 |
+| startup_peak_vsb_codes | 292.6 mV | 292.3 mV | ss_cold, 1.32 V, code 0, 10 us ramp |
+| startup_peak_vsb | 287.0 mV | 285.7 mV | ss_cold, 1.32 V |
+| dip_peak_vsb | 287.0 mV | 285.7 mV | ss_cold |
 | dip_settle | 13.6 us | 13.6 us | ss_cold |
 | startup_leak_n1 | 0.012 nA | 0.024 nA | ff_hot, 1.0 V |
 | startup_leak | 0.210 nA | 0.210 nA | ff_hot, 1.0 V |
@@ -284,10 +284,10 @@ signoff/madbulkref.toml` of commit 0aaa519 on 2026-12-26.
 | psrr | 43.7 dB | 43.8 dB | ff_hot |
 | phase_margin | 68.0 deg | 67.9 deg | ss_cold, 10 pF, 1.32 V |
 
-In design runs with an offset source in series with the pair's N1 gate (the other blocks
-extracted, the start-up as its schematic, ss_cold, 1 ms ramp), the start-up of release
-0.4.1 held the loop at an offset of -0.25 mV. This one started the loop with offsets down
-to -4 mV, where VREF settles at 0.526 V, far outside its window, and held it at -5 mV.
+In design runs with an offset source in series with the pair's N1 gate (every block
+extracted, ss_cold, 1 ms ramp), the start-up of release 0.4.1 started the loop at 0 mV and
+held it at -0.25 mV. This one started the loop with offsets down to -4 mV, where VREF
+settles at 0.526 V, far outside its window, and held it at -5 mV.
 
 ## Trim pins (release 0.4)
 
