@@ -190,3 +190,9 @@ up to eight power-ups beside signoff's own eight runs, so the runs share the cor
 Transients whose figures are settled levels use a largest step of 1 us; those that read a
 peak or a time (startup, subench, dip) keep 0.05 us, and trimcode 0.1 us
 (doc/plan_changes.md, section "Bench run times").
+
+In the whole run of commit 287f6b0 on 6 cores (`taskset -c 2-7`, 1620 s in all, while a
+two-core CI run shared the machine), slowramp's 30 runs, 24 of them the mismatch samples
+of the start-up row added after release 0.4.1, took 875 s against 394 s for its 6 runs on
+8 cores before, and the added powercycle bench's 18 runs took 963 s. The slow ramp steps at up to 1 us with trtol 1, which stops
+ngspice from stepping over the start-up's release edge (doc/failures.md, item 59).
