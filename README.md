@@ -47,8 +47,7 @@ doc/design_review.rst and the design failures met in doc/failures.md.
 ## Results
 
 From `signoff run signoff/madbulkref.toml` on commit 287f6b0 (2026-12-26, 6 cores), copied
-from its spec/table.md; the two-core clean-clone run of section "Time" gave the same
-figures. Every figure is on the extracted blocks: the
+from its spec/table.md. Every figure is on the extracted blocks: the
 benches simulate the layouts of all five blocks (mbr_core, mbr_amp and mbr_startup on the
 project's own extraction, mbr_bulkbias and mbr_out on Magic's, doc/layout.md), with the
 pair's well diode and estimated wire loads between the blocks, since the top level is not
