@@ -251,10 +251,11 @@ half of its current:
 - The constant nudge sends about 28 nA from VDD at ss, -40 C, 1.0 V (4.7 mV on R2A2, about
   20 times the amplifier's offset sigma) and 68 nA at 1.32 V. MNL (0.15u/120u) is its
   source, with its gate on an inverter of its own from S1B. MNS (gate S2B) joins it to N1.
-  Once released, MPD holds NC at VSS, so MNS is off at VGS = N1 - VDD and the released
-  start-up sends no more current into N1 than before.
+  Once released, MPD holds NC at VSS, so MNS is off at VGS = N1 - VDD. The released
+  start-up's current into N1 is 0.024 nA at ff_hot, 1.0 V (0.012 nA before), against the
+  row's 0.1 nA.
 
-The block grew from 7369 to 13145 um2, nearly all of it MNL's length. The supply current is
+The block grew from 7369 to 13178 um2, nearly all of it MNL's length. The supply current is
 unchanged, since MNL is off once released. Two rows hold the fault's cases:
 
 | Row | Limit | Points |
